@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Build, simulation and sign-off targets of betsar
+# ----------------------------------------------------------------------------
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := bias refbuf bootstrap comparator cdac
+NETLISTS   := $(CELLS:%=build/cells/%.spice)
+CONFIG     := signoff/betsar.toml
+CORNERS    := tt slow fast
+
+.PHONY: all build netlists logic typ corners test unit lock signoff extract model sweep-fs histogram clean
+
+all: build
+
+build: netlists logic
+
+# ---------------------------------------------------------------- netlists
+# xschem needs a ~/.xschem folder, and HOME may be empty in CI.
+build/xhome/.xschem:
+	mkdir -p $@
+
+cells/cdac.sch: tools/gen_cdac.py
+	$(PYTHON) tools/gen_cdac.py $@
+
+build/cells/%.spice: cells/%.sch | build/xhome/.xschem
+	mkdir -p build/cells
+	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -o $(CURDIR)/build/cells -N $*.spice $<
+	test -s $@
+
+netlists: $(NETLISTS)
+
+# ---------------------------------------------------------------- logic
+build/logic/sar_ctrl.json: rtl/sar_ctrl.sv flow/synth.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l build/logic/synth.log
+
+build/logic/sar_ctrl.spice: build/logic/sar_ctrl.json tools/yosys_to_spice.py
+	$(PYTHON) tools/yosys_to_spice.py build/logic/sar_ctrl.json $@
+
+logic: build/logic/sar_ctrl.spice
+
+# ---------------------------------------------------------------- simulation
+typ: build
+	signoff sim $(CONFIG) conversion --corner tt
+
+corners: build
+	signoff sim $(CONFIG) conversion --corner $(CORNERS)
+
+# ---------------------------------------------------------------- tests and sign-off
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: build unit
+	@echo "Open items of the sign-off (signoff/pending):"
+	@grep -v '^#' signoff/pending
+	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- not built yet
+extract model sweep-fs histogram:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

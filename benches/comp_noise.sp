@@ -1,0 +1,110 @@
+comp_noise: comparator input-referred noise estimate from .noise
+* ----------------------------------------------------------------------------
+* comp_noise.sp
+* Comparator input-referred noise estimate
+* ----------------------------------------------------------------------------
+
+* ngspice has no periodic noise analysis and its devices are silent in a
+* transient, so this figure is an estimate. The preamp integrates its
+* drain noise current on the integration nodes for a time T before the
+* latch fires, which weights the input-referred density with
+* sinc^2(pi f T). A .noise run at the integrating operating point gives the
+* density, a transient of a second instance gives T, and the weighted
+* density is integrated from flow to fhigh. The latch noise, divided by
+* the preamp gain, is left out.
+
+.options sparse
+.param flow    = 1k
+.param fhigh   = 20G
+.param vhold   = 'vdd - 0.25'
+.csparam flow_c  = 'flow'
+.csparam fhigh_c = 'fhigh'
+.csparam vhalf_c = 'vdd/2'
+.csparam vtrig_c = 'vdd/10'
+.csparam vout_c  = '0.9*vdd'
+
+* ---------------------------------------------------------------- supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* ---------------------------------------------------------------- integration time
+* T runs from the clock edge to the first latch output reaching a tenth of
+* vdd, where the latch input pair starts to conduct. The same run gives the
+* decision time for a 0.2 mV input, taken when outp reaches 90% of vdd
+* because the output latch may start from its metastable operating point.
+vtp tinp 0 'vref + 0.1m'
+vtn tinn 0 'vref - 0.1m'
+xrtp tinp tp vss sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+xrtn tinn tn vss sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+xctp tp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+xctn tn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+vck ck0 0 pulse(0 {vdd} 20n 0.2n 0.2n 31n 62.5n)
+xck1p ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xck1n ck1 ck0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
+xck2p clk ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xck2n clk ck1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
+x1 tp tn clk t1p t1n vdd vss comparator
+xl1p t1p vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xl1n t1n vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+
+* ---------------------------------------------------------------- integrating operating point
+* The clock is held high and both integration nodes are held halfway down
+* their swing by sources at the cell's inner nets. The difference of the
+* two source currents, read through unit transresistances, is the preamp's
+* differential drain noise current.
+vin inp 0 dc {vref} ac 1
+vinn inn 0 {vref}
+x2 inp inn vdd t2p t2n vdd vss comparator
+xl2p t2p vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xl2n t2n vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+vholdp x2.intp 0 {vhold}
+vholdn x2.intn 0 {vhold}
+hsensep sense1 0 vholdp 1
+hsensen sense sense1 vholdn -1
+
+.control
+set num_threads=1
+
+* integration time
+save v(clk) v(x1.latp) v(t1p)
+tran 0.02n 60n
+let rising  = v(clk) gt $&vhalf_c
+let trig    = v(x1.latp) gt $&vtrig_c
+let done    = (v(t1p) gt $&vout_c)*(time gt 20n)
+let tedge   = vecmin(time + (1 - rising)*1)
+let tfire   = vecmin(time + (1 - trig)*1)
+let tdone   = vecmin(time + (1 - done)*1)
+let tint    = tfire - tedge
+let tdec_ns = (tdone - tedge)*1e9
+set tint_text = "$&tint"
+set tdec_text = "$&tdec_ns"
+
+* input capacitance
+delete all
+save i(vin)
+ac lin 1 1meg 1meg
+let cin_ff = abs(imag(i(vin)))/(2*pi*1e6)*1e15
+set cin_text = "$&cin_ff"
+
+* weighted noise
+delete all
+noise v(sense) vin dec 40 $&flow_c $&fhigh_c
+setplot noise1
+let tint  = $tint_text
+let f     = real(frequency)
+let x     = pi*f*tint
+let w     = (sin(x)/x)^2
+let dens  = real(inoise_spectrum)^2*w
+let n     = length(f)
+let df    = f[1,n-1] - f[0,n-2]
+let mid   = (dens[1,n-1] + dens[0,n-2])/2
+let total = mean(df*mid)*(n-1)
+let vn_uv = sqrt(total)*1e6
+let tint_ns = tint*1e9
+echo "comp_noise_uv = $&vn_uv"
+echo "comp_input_cap_ff = $cin_text"
+echo "comp_decision_ns = $tdec_text"
+echo "integration time $&tint_ns ns"
+.endc
+
+.end

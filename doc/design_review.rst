@@ -1,0 +1,165 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst
+.. Design review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=========================
+betsar design review
+=========================
+
+1. Method
+=========
+
+The plan was read by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding below comes with its failing case. The
+plan was then fixed, and no limit of the specification was eased. Later cases
+were found by a second reading of the plan and the specification, without
+simulation, and each was run through the shortest simulation that shows it.
+
+A finding is covered once the named bench or test exists and runs in CI. Where
+its bench is not built yet, the finding is listed in signoff/pending under the
+part that will carry it.
+
+2. Findings
+===========
+
+Table 1 lists every finding, its severity, the fix and the run that covers it.
+
+.. list-table:: Table 1. Findings of the plan review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Slow corner, cap high, tau_ref 60 ns, worst code history: vref is 0.91 LSB low before D8 and 0.59 LSB
+       before D9, which have no redundancy. A row on D11 alone passes and hides it.
+     - serious
+     - The 0.5 LSB limit applies before each of D8 to D11. tau_ref is held to 40 ns at the slow corner. The
+       model re-derives the weights (not built yet).
+     - ref_settling prints the error before D8, D9, D10 and D11 (fixed history until the model finds the worst
+       one). conversion has DC inputs at -0.74 and +0.74 V. refbuf_kick prints tau_ref at every corner.
+   * - 2
+     - cap_mim_m3_1 adds sw_cap_mim_dw to each edge, so a 2 um unit is 11.24 fF at cap high, 40% above the
+       value used for sizing.
+     - minor
+     - Switches and drivers are sized for cap high.
+     - cdac_settle at the slow corner prints the residue of the largest step 31 ns after it.
+   * - 3
+     - A buffer current set at the slow corner puts the typical total near the 500 uA row.
+     - minor
+     - The buffer is sized at typical, and its slow-corner speed is shown with the lower bias.
+     - conversion prints the current of every block; refbuf_loop prints refbuf_idd_ua at every corner.
+   * - 4
+     - Phase margin set at one corner falls to about 53 degrees at the fast corner.
+     - minor
+     - Phase margin target of 65 degrees at slow and fast.
+     - refbuf_loop at every corner (row buffer_phase_margin).
+   * - 5
+     - Comparator noise counted at the comparator, not at the input (top-plate attenuation about 0.87).
+     - minor
+     - Noise budget referred to the input.
+     - comp_noise prints the .noise estimate. The model is not built yet.
+   * - 6
+     - At power-up, three-stated driver drains at vin forward-bias the n-well on vref while the decap charges.
+     - minor
+     - Reset holds phi_s low, so the bottom-plate switches stay open. rst_n is held low until vref has settled.
+     - powerup prints the time for vref to settle after VDD reaches 1.62 V.
+   * - 7
+     - CI time of the typical benches in series is about 38 minutes, and the whole-circuit time is unknown.
+     - minor
+     - One whole-circuit conversion is timed first, and jobs run side by side.
+     - CPU time of every bench recorded in the README.
+   * - 8
+     - At typical, a DC input near code 959 or 1015 can reach 2.2 to 2.56 LSB of error.
+     - serious
+     - DC budget re-split: quantisation and kick 0.89, settling 0.1, offset 0.35, gain 0.65 LSB.
+     - conversion has DC inputs at codes 64 and 959 and at both ends. The model terms are not built yet.
+   * - 9
+     - The buffer at the slow corner drives about 47.7 pF, and a 1.5 mS second stage leaves a 64 ns decay.
+     - serious
+     - gm2 at least 3.0 mS, UGB at least 3.6 MHz, p2 at least 2.75 w_u, 250 uA budget, tau_ref from a
+       large-signal kick run.
+     - refbuf_loop prints PM, UGB and A0 at every corner; refbuf_kick prints tau_ref.
+   * - 10
+     - A whole-circuit conversion of 7 us would take 17 to 34 minutes of CPU.
+     - serious
+     - One ngspice job for each DC input, about 1.3 us from an operating point with the logic in reset,
+       several at once.
+     - conversion runs that way; times recorded in the README.
+   * - 11
+     - The logic draws 40 to 45 uA, and drivers sized for 8 fF units leave 0.93 LSB at 29 ns.
+     - minor
+     - Logic budget of 60 uA. Drivers sized for 11.24 fF.
+     - conversion prints the logic current; cdac_settle at the slow corner.
+   * - 12
+     - The decap sits on the output of a Miller OTA, so a kick recovers as a damped two-pole response, and a
+       single exponential in the model picks the wrong worst history.
+     - serious
+     - The model takes the two closed-loop poles from a kick run (model not built yet).
+     - refbuf_kick prints the recovery at every corner.
+   * - 13
+     - At ss, 1.62 V, -40 C the top-plate reset nfet has almost no gate drive, so the top plate is not back at
+       vref when sampling starts.
+     - serious
+     - The reset gate is boosted to vref + VDD by a third copy of the bootstrap cell.
+     - top_reset steps the bottom plates at the start of tracking and prints the top-plate residue at the
+       sampling instant. conversion converts +FS, -FS, +FS in one job at every corner.
+
+3. Second reading
+=================
+
+Table 2 lists the cases of the second reading and what became of each.
+
+.. list-table:: Table 2. Cases of the second reading
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The logic waits for vref with no way to know that it has settled, and a wait long enough for real start-up
+       leaves no code in a 1.3 us bench.
+     - serious
+     - rst_n is the ready condition. It must stay low until VDD and vref_in are valid and vref has settled, for
+       the time given in the datasheet. The logic has no internal wait.
+     - powerup prints the settling time of vref at every corner.
+   * - 15
+     - A bias that never starts reads 0% error when the final current is taken from the end of the same run.
+     - serious
+     - The final current comes from a separate instance forced into its live state, and must lie in a stated
+       band around 10 uA.
+     - bias_startup prints ifinal_ua, held by the project rows bias_final_low and bias_final_high.
+   * - 16
+     - The SNDR row ignores the weight errors of the drawn array.
+     - serious
+     - The model will take the weight of every half from the extracted capacitances.
+     - Not built yet: listed under model in signoff/pending.
+   * - 17
+     - Comparator noise is in the SNDR budget but not among the inputs of the model.
+     - serious
+     - The model will add the .noise estimate at the same corner to every decision, and the sndr command will fail
+       without it.
+     - comp_noise prints the estimate. The model is listed in signoff/pending.
+   * - 18
+     - No transistor bench judges a second conversion, so a boost that droops from one conversion to the next
+       passes.
+     - serious
+     - One job at every corner converts three times while the input jumps from one end of the range to the other.
+       Its last code is held to the DC-error row.
+     - conversion job sequence; bootstrap_track prints the boost droop over three cycles.
+
+4. Cases that held
+==================
+
+These cases were worked through and held for the plan: the start kick is common mode at D1, every switching
+event draws its charge from vref, the top plates stay between 0.51 and 1.29 V at full scale, the bootstrap keeps
+gate stress at VDD, an unresolved comparator still leaves a valid decision for a tiny input, a missing MSB unit
+costs about 3 dB of SNDR, kT/C is 0.03 LSB, unit mismatch is 0.05 LSB at the major transition, CDAC charge from
+vref is 3.7 uA, and tracking holds for a source resistance up to 2.9 kOhm at the slow corner.

@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------------
+# test_measure.py
+# Known answers for the converter bench measurements
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import harness  # noqa: E402
+import ref_settling  # noqa: E402
+from measure import LSB, MeasureError, code_errors, code_from_levels, ideal_code, read_figures, worst  # noqa: E402
+
+
+# ---------------------------------------------------------------- codes
+def test_lsb_is_two_reference_over_1024():
+    assert LSB == pytest.approx(1.8 / 1024)
+
+
+def test_ideal_code_centres_and_ends():
+    assert ideal_code(0.0) == pytest.approx(511.5)
+    assert ideal_code(LSB) == pytest.approx(512.5)
+    assert ideal_code(-0.4) == pytest.approx(511.5 - 0.4 / LSB)
+    assert ideal_code(5.0) == 1023
+    assert ideal_code(-5.0) == 0
+
+
+def levels(code, vdd=1.8):
+    return [vdd * ((code >> bit) & 1) for bit in range(10)]
+
+
+def test_code_from_levels_reads_dout0_as_lsb():
+    assert code_from_levels(levels(1), 1.8) == 1
+    assert code_from_levels(levels(512), 1.8) == 512
+    assert code_from_levels(levels(739), 1.62) == 739
+
+
+def test_code_from_levels_refuses_bad_levels():
+    with pytest.raises(MeasureError):
+        code_from_levels([0.9] + levels(0)[1:], 1.8)
+    with pytest.raises(MeasureError):
+        code_from_levels(levels(3)[:9], 1.8)
+    with pytest.raises(MeasureError):
+        code_from_levels([math.nan] + levels(0)[1:], 1.8)
+
+
+def test_code_errors_catch_gain_and_sign():
+    vid = 0.4
+    exact = round(ideal_code(vid))
+    assert abs(code_errors([exact], [vid])[0]) < 0.5
+    assert code_errors([exact + 3], [vid])[0] == pytest.approx(exact + 3 - ideal_code(vid))
+    assert code_errors([exact - 3], [vid])[0] < -2.5
+    # twice the LSB would put the code 114 codes away
+    assert abs(code_errors([round(ideal_code(vid, 2 * LSB))], [vid])[0]) > 100
+    with pytest.raises(MeasureError):
+        code_errors([1, 2], [0.1])
+    with pytest.raises(MeasureError):
+        code_errors([], [])
+
+
+def test_worst_keeps_the_largest_magnitude_in_either_order():
+    assert worst([0.5, -1.2]) == -1.2
+    assert worst([-1.2, 0.5]) == -1.2
+    assert worst([1.2, -0.5]) == 1.2
+    assert worst([-0.5, 1.2]) == 1.2
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+# ---------------------------------------------------------------- logs
+LOG = """
+c0_b0               =  1.799e+00 at=  1.0e-06
+idd_total           = -3.120000e-04 from=  2.5e-07 to=  1.25e-06
+idd_total2          =  7.0e+00
+"""
+
+
+def test_read_figures_takes_exact_names():
+    found = read_figures(LOG, ["c0_b0", "idd_total"])
+    assert found == {"c0_b0": pytest.approx(1.799), "idd_total": pytest.approx(-3.12e-4)}
+
+
+def test_read_figures_refuses_missing_failed_and_garbled():
+    with pytest.raises(MeasureError):
+        read_figures(LOG, ["c0_b1"])
+    with pytest.raises(MeasureError):
+        read_figures("vref_d8 = failed\n", ["vref_d8"])
+    with pytest.raises(MeasureError):
+        read_figures("idd_total = abc\n", ["idd_total"])
+    with pytest.raises(MeasureError):
+        read_figures("idd_total = nan\n", ["idd_total"])
+
+
+# ---------------------------------------------------------------- decks
+def test_probed_top_gives_every_block_its_own_supply():
+    text = harness.probed_top((ROOT / "spice" / "betsar.spice").read_text())
+    for block in harness.BLOCKS:
+        assert f" vdd_{block} vss " in text
+    header = [line for line in text.split("\n") if line.startswith(".subckt betsar")][0]
+    assert header.endswith(" vdd vss " + " ".join(f"vdd_{block}" for block in harness.BLOCKS))
+
+
+def test_probed_top_refuses_a_missing_block():
+    text = (ROOT / "spice" / "betsar.spice").read_text()
+    without = "\n".join(line for line in text.split("\n") if not line.startswith("xcomp "))
+    with pytest.raises(harness.SimulationError):
+        harness.probed_top(without)
+
+
+def test_input_source_holds_each_input_for_its_conversion():
+    line = harness.input_source("vinp", +1, [0.8, -0.8])
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = list(zip(map(float, words[0::2]), map(float, words[1::2])))
+    assert points[0] == (0.0, pytest.approx(0.85))
+    assert points[-1][1] == pytest.approx(0.05)
+    change = harness.conversion_start(0) + 8 * harness.PERIOD
+    assert points[1][0] == pytest.approx(change)
+    negative = harness.input_source("vinn", -1, [0.8, -0.8])
+    assert negative.endswith(" 0.850000)")
+
+
+def test_decision_times_follow_the_clock():
+    first = harness.conversion_start(0)
+    assert ref_settling.decision_time(8) == pytest.approx(first + 12 * harness.PERIOD - 0.5e-9)
+    assert ref_settling.decision_time(11) - ref_settling.decision_time(8) == pytest.approx(3 * harness.PERIOD)
+
+
+def test_benches_fail_outside_signoff():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    for bench in ("conversion.py", "ref_settling.py"):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], env=environment, capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "SIGNOFF_" in done.stderr

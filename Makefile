@@ -9,9 +9,13 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := bias refbuf bootstrap comparator cdac
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 CONFIG     := signoff/betsar.toml
-CORNERS    := tt slow fast
+CORNERS    := tt,slow,fast
+BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise bootstrap_track cdac_settle top_reset powerup
+# Each whole-converter ngspice run takes about 2.8 GB. Four benches at once keep
+# the conversion and ref_settling runs of three corners within 24 GB.
+SIGNOFF_JOBS := 4
 
-.PHONY: all build netlists logic typ corners test unit lock signoff extract model sweep-fs histogram clean
+.PHONY: all build netlists logic typ corners blocks test unit lock signoff extract model sweep-fs histogram clean
 
 all: build
 
@@ -34,36 +38,39 @@ build/cells/%.spice: cells/%.sch | build/xhome/.xschem
 netlists: $(NETLISTS)
 
 # ---------------------------------------------------------------- logic
-build/logic/sar_ctrl.json: rtl/sar_ctrl.sv flow/synth.tcl
+build/logic/sar_ctrl.json build/logic/sar_ctrl.v &: rtl/sar_ctrl.sv flow/synth.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l build/logic/synth.log
 
 build/logic/sar_ctrl.spice: build/logic/sar_ctrl.json tools/yosys_to_spice.py
 	$(PYTHON) tools/yosys_to_spice.py build/logic/sar_ctrl.json $@
 
-logic: build/logic/sar_ctrl.spice
+logic: build/logic/sar_ctrl.spice build/logic/sar_ctrl.v
 
 # ---------------------------------------------------------------- simulation
 typ: build
-	signoff sim $(CONFIG) conversion --corner tt
+	signoff sim $(CONFIG) conversion --corner tt --out build/typ
 
 corners: build
-	signoff sim $(CONFIG) conversion --corner $(CORNERS)
+	signoff sim $(CONFIG) conversion --corner $(CORNERS) -j 3 --out build/corners
+
+blocks: build
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNERS) -j 4 --out build/blocks
 
 # ---------------------------------------------------------------- tests and sign-off
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-unit:
+unit: logic
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 test: build unit
 	@echo "Open items of the sign-off (signoff/pending):"
 	@grep -v '^#' signoff/pending
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # ---------------------------------------------------------------- not built yet
 extract model sweep-fs histogram:

@@ -30,8 +30,9 @@ vss vss 0 0
 * ---------------------------------------------------------------- integration time
 * T runs from the clock edge to the first latch output reaching a tenth of
 * vdd, where the latch input pair starts to conduct. The same run gives the
-* decision time for a 0.2 mV input, taken when outp reaches 90% of vdd
-* because the output latch may start from its metastable operating point.
+* decision time for a 0.2 mV input, taken when either latch node reaches
+* 90% of vdd. The latch nodes are reset low while clk is low, whereas the
+* output latch holds the last decision and may already sit high.
 vtp tinp 0 'vref + 0.1m'
 vtn tinn 0 'vref - 0.1m'
 xrtp tinp tp vss sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
@@ -66,11 +67,11 @@ hsensen sense sense1 vholdn -1
 set num_threads=1
 
 * integration time
-save v(clk) v(x1.latp) v(t1p)
+save v(clk) v(x1.latp) v(x1.latn)
 tran 0.02n 60n
 let rising  = v(clk) gt $&vhalf_c
 let trig    = v(x1.latp) gt $&vtrig_c
-let done    = (v(t1p) gt $&vout_c)*(time gt 20n)
+let done    = (((v(x1.latp) gt $&vout_c) + (v(x1.latn) gt $&vout_c)) gt 0)*(time gt 20n)
 let tedge   = vecmin(time + (1 - rising)*1)
 let tfire   = vecmin(time + (1 - trig)*1)
 let tdone   = vecmin(time + (1 - done)*1)

@@ -3,14 +3,16 @@
 # conversion.py
 # Whole converter on transistors, DC codes and supply current
 # ----------------------------------------------------------------------------
-"""Run the whole converter at DC inputs and print its worst DC error and supply current.
+"""Run the whole converter on DC inputs and print its worst DC error and supply current.
 
-signoff runs this once for each corner. Each input is one ngspice job that starts
-from an operating point with the logic in reset and converts once; one more job
-converts three times while the input jumps from one end of the range to the other.
+signoff runs this once for each corner. Each job starts from an operating point
+with the logic in reset and converts five times in a row. The input moves to
+the next value during each conversion, after the sampling instant, and jumps
+from one end of the range to the other between the first samples, so that
+every code after the first is taken with the boost and reference state that
+earlier conversions left. Every code is held to the DC rows.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -19,35 +21,39 @@ import harness  # noqa: E402
 from measure import LSB, MeasureError, code_errors, worst  # noqa: E402
 
 # ---------------------------------------------------------------- inputs
-# Both ends, codes 64 and 959, and the inputs near +-0.74 V where the reference
-# residue is largest.
-DC_INPUTS = (-0.8990, -0.7867, -0.7400, -0.4000, 0.0009, 0.4000, 0.7400, 0.7867, 0.8990)
-SEQUENCE = (0.8500, -0.8500, 0.8500)
+# Both ends, codes 64 and 959 (+-0.7867 V), the inputs near +-0.74 V where the
+# reference residue is largest, mid-scale and +-0.4 V.
+JOBS = {
+    "ends":   (+0.8990, -0.8990, +0.7400, -0.7867, +0.0009),
+    "inner":  (-0.7400, +0.7867, -0.4000, +0.4000, -0.8500),
+}
+
+# Codes only need a decision per bit, so the DC jobs run at reltol 1e-3, which
+# gave the same code and supply current as 1e-4 on one input at typical, in a
+# third less analysis time. ref_settling keeps 1e-4.
+RELTOL = 1e-3
 
 
 def main():
     corner = harness.Corner.from_environment()
-    jobs = [harness.Job(f"dc{index}", [vid]) for index, vid in enumerate(DC_INPUTS)]
-    jobs.append(harness.Job("sequence", list(SEQUENCE)))
+    jobs = [harness.Job(name, list(inputs), reltol=RELTOL) for name, inputs in JOBS.items()]
     results = harness.run_all(corner, jobs)
 
     inputs, codes, currents = [], [], {}
     for job, result in zip(jobs, results):
-        print(f"{job.name}: inputs {', '.join(f'{vid:+.4f}' for vid in job.inputs)} V give codes "
-              f"{', '.join(str(code) for code in result.codes)}")
-        inputs.append(job.inputs[-1])
-        codes.append(result.codes[-1])
-        if job.name != "sequence":
-            for block, value in result.currents.items():
-                currents.setdefault(block, []).append(value)
+        inputs += job.inputs
+        codes += result.codes
+        for block, value in result.currents.items():
+            currents.setdefault(block, []).append(value)
 
     errors = code_errors(codes, inputs)
     for vid, code, error in zip(inputs, codes, errors):
         print(f"input {vid:+.4f} V: code {code:4d}, error {error:+.2f} LSB")
-    print(f"figures from the schematic netlists at corner {corner.name}, LSB {LSB * 1e3:.4f} mV")
+    print(f"figures from the schematic netlists at corner {corner.name}, LSB {LSB * 1e3:.4f} mV, "
+          f"supply current averaged over {len(inputs)} whole conversions")
     for block, values in sorted(currents.items()):
         if block != "total":
-            print(f"supply current of {block}: {max(values):.1f} uA, worst of the DC inputs")
+            print(f"supply current of {block}: {max(values):.1f} uA, worst of the jobs")
     print(f"dc_error_lsb = {abs(worst(errors)):.4f}")
     print(f"idd_ua = {max(currents['total']):.2f}")
 

@@ -64,6 +64,7 @@ class Job:
     name: str
     inputs: list
     probes: list = dataclasses.field(default_factory=list)  # (name, expression, seconds)
+    reltol: float = 1e-4
 
 
 @dataclasses.dataclass
@@ -139,7 +140,7 @@ def deck(corner, job, folder):
         "xdut vinp vinn vref_in clk rst_n " + " ".join(f"dout{bit}" for bit in range(10)) + f" dout_valid vdd 0 {blocks} betsar",
         *(f"cout{bit} dout{bit} 0 {OUTPUT_LOAD}" for bit in range(10)),
         "",
-        ".options method=gear reltol=1e-4",
+        f".options method=gear reltol={job.reltol:g}",
         ".save " + " ".join(f"v(dout{bit})" for bit in range(10)) + " i(vsup) "
         + " ".join(f"i(vam_{block})" for block in BLOCKS) + " " + " ".join(expression for _, expression, _ in job.probes),
         f".tran 0.1n {stop:.4e}",
@@ -147,7 +148,7 @@ def deck(corner, job, folder):
     for index in range(count):
         read = conversion_start(index + 1) + READ_DELAY
         lines += [f".meas tran c{index}_b{bit} find v(dout{bit}) at={read:.4e}" for bit in range(10)]
-    start, end = conversion_start(0), conversion_start(1)
+    start, end = conversion_start(0), conversion_start(count)
     lines.append(f".meas tran idd_total avg i(vsup) from={start:.4e} to={end:.4e}")
     lines += [f".meas tran idd_{block} avg i(vam_{block}) from={start:.4e} to={end:.4e}" for block in BLOCKS]
     lines += [f".meas tran {name} find {expression} at={time:.4e}" for name, expression, time in job.probes]
@@ -158,6 +159,8 @@ def run_one(corner, job):
     folder = corner.folder / job.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "betsar_probed.spice").write_text(probed_top(TOP.read_text()))
+    # One thread for each ngspice run: the jobs and corners already share the cores.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     path = folder / "deck.sp"
     path.write_text(deck(corner, job, folder))
     log = folder / "ngspice.log"
@@ -176,13 +179,14 @@ def run_one(corner, job):
     except MeasureError as error:
         raise MeasureError(f"job {job.name}: {error}") from None
     # Supply sources report current into their positive node, so the drawn current is negative.
-    currents = {"total": -figures["idd_total"] * 1e6} | {block: -figures[f"idd_{block}"] * 1e6 for block in BLOCKS}
+    # The ammeters between vdd and each block report the current that flows to the block.
+    currents = {"total": -figures["idd_total"] * 1e6} | {block: figures[f"idd_{block}"] * 1e6 for block in BLOCKS}
     return Result(codes, currents, {name: figures[name] for name, _, _ in job.probes})
 
 
 def run_all(corner, jobs):
-    """Run the jobs side by side, at most BETSAR_JOBS at once (default 3, so that
-    three corners share eight cores)."""
-    width = max(1, int(os.environ.get("BETSAR_JOBS", "3")))
+    """Run the jobs side by side, at most BETSAR_JOBS at once (default 2). Each job
+    takes about 2.8 GB, so three corners of two jobs fit in 24 GB."""
+    width = max(1, int(os.environ.get("BETSAR_JOBS", "2")))
     with concurrent.futures.ThreadPoolExecutor(width) as pool:
         return list(pool.map(lambda job: run_one(corner, job), jobs))

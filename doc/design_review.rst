@@ -71,7 +71,8 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
    * - 7
      - CI time of the typical benches in series is about 38 minutes, and the whole-circuit time is unknown.
      - minor
-     - One whole-circuit conversion is timed first, and jobs run side by side.
+     - One whole-circuit conversion was timed first (about 12 minutes for 1.27 us at typical), and jobs run
+       side by side.
      - CPU time of every bench recorded in the README.
    * - 8
      - At typical, a DC input near code 959 or 1015 can reach 2.2 to 2.56 LSB of error.
@@ -87,9 +88,10 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
    * - 10
      - A whole-circuit conversion of 7 us would take 17 to 34 minutes of CPU.
      - serious
-     - One ngspice job for each DC input, about 1.3 us from an operating point with the logic in reset,
-       several at once.
-     - conversion runs that way; times recorded in the README.
+     - Short jobs from an operating point with the logic in reset, several at once. The setup of the kit's
+       logic cells takes about 3.5 minutes and 2.3 GB in each ngspice run, so the bench runs two jobs of five
+       conversions rather than one job for each input.
+     - conversion runs that way; its CPU time is recorded in the README.
    * - 11
      - The logic draws 40 to 45 uA, and drivers sized for 8 fF units leave 0.93 LSB at 29 ns.
      - minor
@@ -100,14 +102,15 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
        single exponential in the model picks the wrong worst history.
      - serious
      - The model takes the two closed-loop poles from a kick run (model not built yet).
-     - refbuf_kick prints the recovery at every corner.
+     - refbuf_kick prints the recovery at every corner, and the project row tau_ref holds its envelope decay
+       time to 40 ns.
    * - 13
      - At ss, 1.62 V, -40 C the top-plate reset nfet has almost no gate drive, so the top plate is not back at
        vref when sampling starts.
      - serious
      - The reset gate is boosted to vref + VDD by a third copy of the bootstrap cell.
      - top_reset steps the bottom plates at the start of tracking and prints the top-plate residue at the
-       sampling instant. conversion converts +FS, -FS, +FS in one job at every corner.
+       sampling instant. conversion converts five times in a row in each job, from +FS to -FS first, at every corner.
 
 3. Second reading
 =================
@@ -129,7 +132,8 @@ Table 2 lists the cases of the second reading and what became of each.
      - serious
      - rst_n is the ready condition. It must stay low until VDD and vref_in are valid and vref has settled, for
        the time given in the datasheet. The logic has no internal wait.
-     - powerup prints the settling time of vref at every corner.
+     - powerup ramps VDD and vref_in in 0.1 us and in 100 us at every corner, held by the project row
+       vref_powerup (at most 5 us, the stated hold time of rst_n).
    * - 15
      - A bias that never starts reads 0% error when the final current is taken from the end of the same run.
      - serious
@@ -151,15 +155,17 @@ Table 2 lists the cases of the second reading and what became of each.
      - No transistor bench judges a second conversion, so a boost that droops from one conversion to the next
        passes.
      - serious
-     - One job at every corner converts three times while the input jumps from one end of the range to the other.
-       Its last code is held to the DC-error row.
-     - conversion job sequence; bootstrap_track prints the boost droop over three cycles.
+     - Both jobs of the conversion bench convert five times in a row from one operating point, and the input
+       jumps from one end of the range to the other between the first two samples. Every code is held to the
+       DC-error rows.
+     - conversion at every corner (jobs ends and inner). bootstrap_track prints the boost droop over three
+       cycles.
 
 4. Cases that held
 ==================
 
 These cases were worked through and held for the plan: the start kick is common mode at D1, every switching
 event draws its charge from vref, the top plates stay between 0.51 and 1.29 V at full scale, the bootstrap keeps
-gate stress at VDD, an unresolved comparator still leaves a valid decision for a tiny input, a missing MSB unit
+gate stress near VDD (bootstrap_track prints 2.03 V at the fast corner, whose supply is 1.98 V), an unresolved comparator still leaves a valid decision for a tiny input, a missing MSB unit
 costs about 3 dB of SNDR, kT/C is 0.03 LSB, unit mismatch is 0.05 LSB at the major transition, CDAC charge from
 vref is 3.7 uA, and tracking holds for a source resistance up to 2.9 kOhm at the slow corner.

@@ -72,6 +72,12 @@ def port_bit_names(ports):
     return names
 
 
+def check_net_bit(bit, where):
+    # bool is an int in Python, and a JSON true must not become net 1.
+    if not isinstance(bit, int) or isinstance(bit, bool):
+        raise MappingError(f"{where} has net bit {bit!r}, expected an integer")
+
+
 def net_names(module, port_bits):
     names = {}
     used = set(SUPPLY_PORTS)
@@ -79,6 +85,7 @@ def net_names(module, port_bits):
     for name, bit, _ in port_bits:
         if isinstance(bit, str):
             raise MappingError(f"port bit {name} is tied to constant '{bit}'")
+        check_net_bit(bit, f"port bit {name}")
         if bit in names:
             raise MappingError(f"ports {names[bit]} and {name} share one net")
         if name.lower() in used:
@@ -133,6 +140,7 @@ def convert(netlist, cell_ports, top=None):
     def net(bit, where):
         if isinstance(bit, str):
             raise MappingError(f"{where} is tied to constant '{bit}', expected a tie cell")
+        check_net_bit(bit, where)
         if bit not in names:
             names[bit] = fresh(f"n{bit}")
         return names[bit]

@@ -10,16 +10,20 @@ module sar_ctrl_tb;
     localparam real PROBE  = 10.0;    // sample delay after each clk edge
     localparam int  FIRST  = 3;       // rising edge after release that is P0
 
-    // Inputs in code units (mid-scale 512), an ideal converter gives floor(x)
-    localparam int RUNS = 5;
+    // Inputs in code units (mid-scale 512), an ideal converter gives floor(x).
+    // 345.2 and 482.9 split the decision pairs that the other five leave
+    // equal, so a swap of any two weights moves at least one code.
+    localparam int RUNS = 7;
     real inputs [RUNS];
 
     initial begin
         inputs[0] = 700.5;
         inputs[1] = 64.3;
         inputs[2] = 959.7;
-        inputs[3] = 1023.6;
-        inputs[4] = 0.4;
+        inputs[3] = 345.2;
+        inputs[4] = 1023.6;
+        inputs[5] = 0.4;
+        inputs[6] = 482.9;
     end
 
     // Units a side of bottom-plate group k (halves a and b, then the unit)
@@ -169,7 +173,7 @@ module sar_ctrl_tb;
         check(known(), "output unknown in reset");
         check(all_low(), "output high in reset");
 
-        convert(0, 2);
+        convert(0, 3);
 
         // reset in the middle of P7, high half
         #(HALF / 2) rst_n = 1'b0;
@@ -179,7 +183,7 @@ module sar_ctrl_tb;
         #(PROBE);
         check(known() && all_low(), "outputs not low while held in reset");
 
-        convert(3, 4);
+        convert(4, 6);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -28,9 +28,10 @@ JOBS = {
     "inner":  (-0.7400, +0.7867, -0.4000, +0.4000, -0.8500),
 }
 
-# Codes only need a decision per bit, so the DC jobs run at reltol 1e-3, which
-# gave the same code and supply current as 1e-4 on one input at typical, in a
-# third less analysis time. ref_settling keeps 1e-4.
+# Codes only need a decision per bit, so the DC jobs run at reltol 1e-3. On one
+# input at typical this gave the same code and supply current as 1e-4, and with
+# the harness's 0.5 ns step limit five conversions ran without a time-step
+# failure. ref_settling keeps 1e-4.
 RELTOL = 1e-3
 
 

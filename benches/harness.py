@@ -65,6 +65,7 @@ class Job:
     inputs: list
     probes: list = dataclasses.field(default_factory=list)  # (name, expression, seconds)
     reltol: float = 1e-4
+    max_step: float = 0.5e-9
 
 
 @dataclasses.dataclass
@@ -143,7 +144,7 @@ def deck(corner, job, folder):
         f".options method=gear reltol={job.reltol:g}",
         ".save " + " ".join(f"v(dout{bit})" for bit in range(10)) + " i(vsup) "
         + " ".join(f"i(vam_{block})" for block in BLOCKS) + " " + " ".join(expression for _, expression, _ in job.probes),
-        f".tran 0.1n {stop:.4e}",
+        f".tran 0.1n {stop:.4e} 0 {job.max_step:.2e}",
     ]
     for index in range(count):
         read = conversion_start(index + 1) + READ_DELAY

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_datasheet.py
+# Datasheet plots from a sign-off run folder
+# ----------------------------------------------------------------------------
+"""Draw the datasheet's plots from the folder that a signoff run or sim left.
+
+    python3 tools/plot_datasheet.py build/signoff/betsar doc/figures
+
+dc_error.png takes the code error of every DC input from the conversion
+bench's log at each corner. vref_kick.png runs the refbuf_kick deck of each
+corner again in a temporary folder, with a line added that writes vref out.
+"""
+
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+STYLE = {"tt": "k-o", "slow": "b-s", "fast": "r-^"}
+LINE = re.compile(r"^input ([-+]\d+\.\d+) V: code\s+(\d+), error ([-+]\d+\.\d+) LSB$")
+
+
+class PlotError(Exception):
+    """A run folder that lacks what a plot needs."""
+
+
+def find_one(folder, pattern):
+    found = sorted(folder.glob(pattern))
+    if len(found) != 1:
+        raise PlotError(f"{len(found)} files match {pattern} under {folder}, one expected")
+    return found[0]
+
+
+# ---------------------------------------------------------------- DC error
+def dc_errors(log):
+    points = []
+    for line in log.read_text().splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            points.append((float(match[1]), float(match[3])))
+    if not points:
+        raise PlotError(f"{log} has no code lines")
+    return sorted(points)
+
+
+def plot_dc_error(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        points = dc_errors(find_one(run, f"**/conversion/{corner}/command.log"))
+        axes.plot([vid for vid, _ in points], [error for _, error in points], STYLE[corner], label=corner, ms=4)
+    for limit, style in ((2, ":"), (3, "--")):
+        axes.axhline(limit, color="grey", ls=style, lw=0.8)
+        axes.axhline(-limit, color="grey", ls=style, lw=0.8)
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("code error (LSB)")
+    axes.set_title("DC error with offset and gain, schematic netlists")
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "dc_error.png")
+
+
+# ---------------------------------------------------------------- kick recovery
+def kick_waveform(deck):
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        for name in ("run.sp", "cells.spice"):
+            shutil.copy(deck.parent / name, folder / name)
+        text = (folder / "run.sp").read_text()
+        if "\nrun\n" not in text:
+            raise PlotError(f"{deck} has no run line in its control section")
+        text = text.replace("\nrun\n", "\nrun\nwrdata kick.txt v(vout)\n", 1)
+        (folder / "run.sp").write_text(text)
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
+        rows = [line.split() for line in (folder / "kick.txt").read_text().splitlines() if line.strip()]
+    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+
+
+def plot_kick(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        time, vref = kick_waveform(find_one(run, f"**/refbuf_kick/{corner}/run.sp"))
+        start = next(index for index, value in enumerate(time) if value >= 0.99e-6)
+        before = vref[start]
+        axes.plot([(value - 1e-6) * 1e9 for value in time[start:]],
+                  [(value - before) * 1e3 for value in vref[start:]], STYLE[corner][:2], label=corner, lw=1)
+    axes.set_xlim(-10, 250)
+    axes.set_xlabel("time after the kick (ns)")
+    axes.set_ylabel("vref change (mV)")
+    axes.set_title("Reference recovery from a start-pattern kick, schematic")
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "vref_kick.png")
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise PlotError("usage: plot_datasheet.py RUN_FOLDER OUT_FOLDER")
+    run, out = Path(sys.argv[1]), Path(sys.argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    plot_dc_error(run, out)
+    plot_kick(run, out)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PlotError, subprocess.CalledProcessError, OSError) as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -89,7 +89,7 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
      - A whole-circuit conversion of 7 us would take 17 to 34 minutes of CPU.
      - serious
      - Short jobs from an operating point with the logic in reset, several at once. The setup of the kit's
-       logic cells takes about 3.5 minutes and 2.3 GB in each ngspice run, so the bench runs two jobs of five
+       logic cells takes about 2.5 minutes and 2.3 GB in each ngspice run, so the bench runs two jobs of five
        conversions rather than one job for each input.
      - conversion runs that way; its CPU time is recorded in the README.
    * - 11

@@ -103,37 +103,29 @@ module sar_ctrl (
     assign comp_clk = comp_pulse & rst_n;
 
     // ------------------------------------------------------------ bottom plates
-    // Group i (halves a and b of decision i) is clocked only at P0 fall, which
-    // loads the start pattern, and at the fall of P(4+i), which takes D_i.
-    // The four next values are then common to every group.
-    logic        clk_n;
-    logic        start;
-    logic [10:1] group_clk;
-    logic        next_pa, next_pb, next_na, next_nb;
+    // Group i (halves a and b of decision i) loads at P0 fall, which sets the
+    // start pattern, and at the fall of P(4+i), which takes D_i. The four next
+    // values are common to every group. The registers take a plain enable on
+    // the falling edge. With a gated clock for each group they also changed
+    // a few ns after rising edges, when comp_n moves, and took decisions
+    // into the wrong groups at the slow and fast corners.
+    logic start;
+    logic next_pa, next_pb, next_na, next_nb;
 
-    assign clk_n   = ~clk;
     assign start   = (period == 4'd0);
     assign next_pa = start | comp_n;
     assign next_pb = ~start & comp_n;
     assign next_na = start | ~comp_n;
     assign next_nb = ~start & ~comp_n;
 
-    for (genvar i = 1; i <= 10; i++) begin : group
-        sar_ctrl_clock_gate gate (
-            .clk       (clk_n),
-            .enable    (start || (period == 4'(4 + i))),
-            .gated_clk (group_clk[i])
-        );
-    end
-
     for (genvar i = 1; i <= 9; i++) begin : split
-        always_ff @(posedge group_clk[i] or negedge rst_n)
+        always_ff @(negedge clk or negedge rst_n)
             if (!rst_n) begin
                 dp[2*i-2] <= 1'b0;
                 dp[2*i-1] <= 1'b0;
                 dn[2*i-2] <= 1'b0;
                 dn[2*i-1] <= 1'b0;
-            end else begin
+            end else if (start || period == 4'(4 + i)) begin
                 dp[2*i-2] <= next_pa;
                 dp[2*i-1] <= next_pb;
                 dn[2*i-2] <= next_na;
@@ -141,11 +133,11 @@ module sar_ctrl (
             end
     end
 
-    always_ff @(posedge group_clk[10] or negedge rst_n)
+    always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             dp[18] <= 1'b0;
             dn[18] <= 1'b0;
-        end else begin
+        end else if (start || period == 4'd14) begin
             dp[18] <= next_pb;
             dn[18] <= next_nb;
         end
@@ -181,21 +173,13 @@ module sar_ctrl (
     end
 
     // ------------------------------------------------------------ output register
-    // Clocked at P0 rise only. dout_valid reads finished, which moves at
-    // P14 and P0 falls only, because drv_en changes on this same edge.
-    logic out_clk;
-
-    sar_ctrl_clock_gate out_gate (
-        .clk       (clk),
-        .enable    (run && (period == 4'd15)),
-        .gated_clk (out_clk)
-    );
-
-    always_ff @(posedge out_clk or negedge rst_n)
+    // Loaded at P0 rise only. dout_valid reads finished, which moves at P14
+    // and P0 falls only, because drv_en changes on this same edge.
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             dout       <= 10'd0;
             dout_valid <= 1'b0;
-        end else begin
+        end else if (run && period == 4'd15) begin
             dout       <= code;
             dout_valid <= finished;
         end

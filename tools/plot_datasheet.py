@@ -40,6 +40,16 @@ def find_one(folder, pattern):
     return found[0]
 
 
+def finish(figure, axes, labels, title, path):
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 # ---------------------------------------------------------------- DC error
 def dc_errors(log):
     points = []
@@ -60,13 +70,8 @@ def plot_dc_error(run, out):
     for limit, style in ((2, ":"), (3, "--")):
         axes.axhline(limit, color="grey", ls=style, lw=0.8)
         axes.axhline(-limit, color="grey", ls=style, lw=0.8)
-    axes.set_xlabel("differential input (V)")
-    axes.set_ylabel("code error (LSB)")
-    axes.set_title("DC error with offset and gain, schematic netlists")
-    axes.legend(loc="lower right", fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "dc_error.png")
+    finish(figure, axes, ("differential input (V)", "code error (LSB)"),
+           "DC error with offset and gain, schematic netlists", out / "dc_error.png")
 
 
 # ---------------------------------------------------------------- kick recovery
@@ -95,13 +100,8 @@ def plot_kick(run, out):
         axes.plot([(value - 1e-6) * 1e9 for value in time[start:]],
                   [(value - before) * 1e3 for value in vref[start:]], STYLE[corner][:2], label=corner, lw=1)
     axes.set_xlim(-10, 250)
-    axes.set_xlabel("time after the kick (ns)")
-    axes.set_ylabel("vref change (mV)")
-    axes.set_title("Reference recovery from a start-pattern kick, schematic")
-    axes.legend(loc="lower right", fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "vref_kick.png")
+    finish(figure, axes, ("time after the kick (ns)", "vref change (mV)"),
+           "Reference recovery from a start-pattern kick, schematic", out / "vref_kick.png")
 
 
 def main():

@@ -18,7 +18,56 @@ kick with an 11-cycle redundant CDAC. Its main figure is 56 dB SNDR held from
 
 ## 1. Results
 
-RESULTS
+Table 1 gives every row of the specification and the project's own rows. Each
+figure is from the sign-off run `signoff run -j 4 signoff/betsar.toml` on
+commit 99314b5 (2026-12-22), on the schematic netlists of the leaf cells with
+estimated wire loads. No figure is from an extracted layout or from the model,
+which are not built yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| dc_error_typ, DC error with offset and gain | at most 2 LSB | 1.48 | | | met |
+| dc_error, DC error with offset and gain | at most 3 LSB | 1.48 | 7.04 | 12.06 | missed, pending |
+| supply_current | at most 500 uA | 298 | | | met |
+| model_agreement | at most 1 LSB | | | | model not built, pending |
+| ref_settling, before D11, fixed history | at most 0.5 LSB | 0.008 | 0.436 | 0.293 | met on a fixed history |
+| buffer_phase_margin | at least 55 deg | 67.6 | 69.6 | 66.4 | met |
+| bias_startup, error 5 us after 1.62 V | at most 10 % | 1.09 | 0.20 | 2.56 | met |
+| comp_offset_sigma, 30 seeds | at most 8 mV | 2.51 | | | met |
+| sndr | at least 56 dB | | | | model not built, pending |
+| logic_reset, unknown outputs in Icarus | 0 | 0 | | | met |
+| logic_bench, flow rows | | | | | not built, pending |
+| bias_final_low and bias_final_high | 5 to 20 uA | 10.37 | 7.27 | 15.63 | met |
+| tau_ref, envelope decay after a kick | at most 40 ns | 33.5 | 38.0 | 29.6 | met |
+| cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 1.3e-5 | 2.5e-5 | 1.6e-5 | met |
+| top_reset, residue at sampling | at most 0.1 LSB | 3e-7 | 3e-7 | 2.7e-5 | met |
+| vref_powerup, vref settled after the ramps | at most 5 us | 0.67 | 0.88 | 0.53 | met |
+| comp_noise, estimate from .noise | at most 450 uV | 214 | 167 | 295 | met |
+
+The dc_error row fails at slow and fast. In both cases a decision register of
+an earlier group is loaded again at a later decision, so that the array loses
+a weight it had set. doc/notes/ keeps the analysis, and signoff/pending lists
+the row with its figure. The ref_settling row is met on a fixed input history
+of -0.74 V. The worst history will come from the model.
+
+Table 2 gives the CPU time of each bench at the typical corner, with one
+ngspice thread a run. The whole-converter times are from the run above, the
+deck times from running each deck of that run again alone.
+
+| Bench | CPU at tt |
+|---|---|
+| conversion (two jobs of five conversions) | 1208 s + 1230 s |
+| ref_settling (one conversion) | 697 s |
+| comp_offset | 22 s a sample, 30 samples |
+| powerup | 63 s |
+| cdac_settle | 20 s |
+| top_reset | 8 s |
+| bias_startup, refbuf_loop, refbuf_kick, comp_noise | under 2 s each |
+| logic (Icarus, no corners) | under 5 s |
+
+The whole sign-off run took 29.5 minutes on eight cores, of which the spec
+check took 1768 s. Each whole-converter job needs about 2.8 GB of memory, so
+make test gives signoff four cores.
 
 ## 2. Use
 
@@ -28,9 +77,10 @@ source first (xschem for the leaf cells, Yosys for the control logic).
 | Command | Action |
 |---|---|
 | `make typ` | the whole converter on transistors at the typical corner, converting every DC input of the conversion bench |
-| `make test` | the unit tests, then `signoff run signoff/betsar.toml` |
+| `make test` | the unit tests, then `signoff run -j 4 signoff/betsar.toml` |
 
-`make corners` runs the conversion bench at all three corners. The targets
+`make corners` runs the conversion bench at all three corners, and `make
+blocks` runs every block bench at all three corners. The targets
 `extract`, `model`, `sweep-fs` and `histogram` belong to parts that are not
 built yet and stop with an error.
 
@@ -61,4 +111,4 @@ path, and calls `make test`.
 | benches/ | ngspice decks and the command benches with their measurements |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, the logic testbench and test cases |
-| doc/ | datasheet, design review table and design notes |
+| doc/ | datasheet, design review table, design notes and the datasheet plots |

@@ -146,7 +146,10 @@ time at every corner.
 ==============
 
 Table 4 gives the rows of the specification and the project's own rows.
-Every figure is from the sign-off run SIGNOFF_RUN on the schematic netlists.
+Every figure is from the CI run of commit 978c396 (2026-12-22), which ran
+`signoff run` on the schematic netlists, except the slow and fast figures of
+the reference row. Those are from the sign-off run of commit 99314b5, whose
+circuit differs only in the clocking of the decision registers.
 
 .. list-table:: Table 4. Performance, schematic netlists
    :header-rows: 1
@@ -160,22 +163,22 @@ Every figure is from the sign-off run SIGNOFF_RUN on the schematic netlists.
      - Status
    * - DC error with offset and gain (LSB)
      - 2 at tt, 3 at every corner
-     - DCE_TT
-     - DCE_SLOW
-     - DCE_FAST
-     - DCE_STATUS
+     - 1.52
+     - 1.52
+     - 1.48
+     - met, schematic array
    * - Supply current at 1.8 V, 1 MS/s (uA)
      - at most 500
-     - IDD_TT
+     - 302
      -
      -
      - met
    * - vref error before D11, fixed history (LSB)
      - at most 0.5
-     - REF_TT
-     - REF_SLOW
-     - REF_FAST
-     - REF_STATUS
+     - 0.015
+     - 0.436
+     - 0.293
+     - met, fixed history
    * - Reference buffer phase margin (deg)
      - at least 55
      - 67.6
@@ -243,10 +246,30 @@ Every figure is from the sign-off run SIGNOFF_RUN on the schematic netlists.
      -
      - not built
 
-Table 5 splits the supply current at typical over the blocks, averaged over
-the ten conversions of the conversion bench.
+Table 5 splits the supply current at typical over the blocks. Each figure is
+the larger of the two conversion jobs, averaged over their five conversions
+each, so the blocks add up to about the total.
 
-CURRENT_TABLE
+.. list-table:: Table 5. Supply current at typical
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Block
+     - uA
+   * - refbuf
+     - 266.2
+   * - bias
+     - 16.7
+   * - sar_ctrl and clock
+     - 15.6
+   * - comparator
+     - 2.8
+   * - cdac drivers
+     - 0.7
+   * - bootstrap, three copies
+     - 0.3
+   * - Total
+     - 302.2
 
 5. Blocks
 =========
@@ -313,7 +336,8 @@ edge of phi_s.
 ==========
 
 Figure 1 shows the code error of every DC input of the conversion bench at the
-three corners, from the run named in Section 4. Figure 2 shows vref after a
+three corners, from a `signoff sim` run of the conversion bench on the
+netlists of commit 978c396. Figure 2 shows vref after a
 kick of the size of the start pattern, from the refbuf_kick runs of Section 5.
 Both were drawn by tools/plot_datasheet.py.
 

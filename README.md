@@ -19,18 +19,21 @@ kick with an 11-cycle redundant CDAC. Its main figure is 56 dB SNDR held from
 ## 1. Results
 
 Table 1 gives every row of the specification and the project's own rows. Each
-figure is from the sign-off run `signoff run -j 4 signoff/betsar.toml` on
-commit 99314b5 (2026-12-22), on the schematic netlists of the leaf cells with
-estimated wire loads. No figure is from an extracted layout or from the model,
-which are not built yet.
+figure is from the CI run of commit 978c396 (2026-12-22), `.ci/run` on a clean
+clone, which runs `signoff run -j 4 signoff/betsar.toml` on the schematic
+netlists of the leaf cells with estimated wire loads. The slow and fast
+figures of ref_settling and every block row are from the sign-off run of
+commit 99314b5, whose circuit differs only in the clocking of the decision
+registers, which no block bench uses. No figure is from an extracted layout
+or from the model, which are not built yet.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| dc_error_typ, DC error with offset and gain | at most 2 LSB | 1.48 | | | met |
-| dc_error, DC error with offset and gain | at most 3 LSB | 1.48 | 7.04 | 12.06 | missed, pending |
-| supply_current | at most 500 uA | 298 | | | met |
+| dc_error_typ, DC error with offset and gain | at most 2 LSB | 1.52 | | | met |
+| dc_error, DC error with offset and gain | at most 3 LSB | 1.52 | 1.52 | 1.48 | met on the schematic array |
+| supply_current | at most 500 uA | 302 | | | met |
 | model_agreement | at most 1 LSB | | | | model not built, pending |
-| ref_settling, before D11, fixed history | at most 0.5 LSB | 0.008 | 0.436 | 0.293 | met on a fixed history |
+| ref_settling, before D11, fixed history | at most 0.5 LSB | 0.015 | 0.436 | 0.293 | met on a fixed history |
 | buffer_phase_margin | at least 55 deg | 67.6 | 69.6 | 66.4 | met |
 | bias_startup, error 5 us after 1.62 V | at most 10 % | 1.09 | 0.20 | 2.56 | met |
 | comp_offset_sigma, 30 seeds | at most 8 mV | 2.51 | | | met |
@@ -44,15 +47,16 @@ which are not built yet.
 | vref_powerup, vref settled after the ramps | at most 5 us | 0.67 | 0.88 | 0.53 | met |
 | comp_noise, estimate from .noise | at most 450 uV | 214 | 167 | 295 | met |
 
-The dc_error row fails at slow and fast. In both cases a decision register of
-an earlier group is loaded again at a later decision, so that the array loses
-a weight it had set. doc/notes/ keeps the analysis, and signoff/pending lists
-the row with its figure. The ref_settling row is met on a fixed input history
-of -0.74 V. The worst history will come from the model.
+The dc_error row is met on the schematic array. The specification holds it on
+the extracted array, which is not drawn yet (cdac_layout in signoff/pending).
+An earlier run missed it at slow and fast because decision registers were
+loaded at the wrong clock edge (doc/notes/). The ref_settling row is met on a
+fixed input history of -0.74 V. The worst history will come from the model.
 
 Table 2 gives the CPU time of each bench at the typical corner, with one
-ngspice thread a run. The whole-converter times are from the run above, the
-deck times from running each deck of that run again alone.
+ngspice thread a run. The whole-converter times are from the run of commit
+99314b5, with the logic as it was before its last fix, and the deck times from
+running each deck of that run again alone.
 
 | Bench | CPU at tt |
 |---|---|
@@ -65,8 +69,9 @@ deck times from running each deck of that run again alone.
 | bias_startup, refbuf_loop, refbuf_kick, comp_noise | under 2 s each |
 | logic (Icarus, no corners) | under 5 s |
 
-The whole sign-off run took 29.5 minutes on eight cores, of which the spec
-check took 1768 s. Each whole-converter job needs about 2.8 GB of memory, so
+The sign-off run of commit 99314b5 took 29.5 minutes on eight cores, of which
+the spec check took 1768 s. The CI run of commit 978c396 took longer, because
+the logic after its fix draws more CPU time in each whole-converter job. Each whole-converter job needs about 2.8 GB of memory, so
 make test gives signoff four cores.
 
 ## 2. Use

@@ -70,8 +70,9 @@ running each deck of that run again alone.
 | logic (Icarus, no corners) | under 5 s |
 
 The sign-off run of commit 99314b5 took 29.5 minutes on eight cores, of which
-the spec check took 1768 s. The CI run of commit 978c396 took longer, because
-the logic after its fix draws more CPU time in each whole-converter job. Each whole-converter job needs about 2.8 GB of memory, so
+the spec check took 1768 s. The CI run of commit 978c396 was still running
+after 50 minutes when this table was written, so its wall time is not given
+here. Each whole-converter job needs about 2.8 GB of memory, so
 make test gives signoff four cores.
 
 ## 2. Use

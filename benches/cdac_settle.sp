@@ -35,7 +35,7 @@ ren   en_s  drv_en 100
 rdp   dp_s  d1pb 100
 rdn   dn_s  d1na 100
 
-xdut topp topn vinp vinn vgp vgn vgt vref drv_en
+xdut topp topn vinp vinn vgp vgn vgt vref drv_en hi
 + hi d1pb hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 0
 + d1na 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 hi 0 0
 + vdd 0 cdac

@@ -15,7 +15,7 @@ vreff  vreff_s 0 pwl(0 0 1u 0 1.1u {vref})
 rreff  vreff_s vreff_in 1k
 xbiasf ibiasf vddf 0 bias
 xreff  vreff_in vreff vreff ibiasf vddf 0 refbuf
-xdacf  toppf topnf vinp vinn 0 0 0 vreff 0
+xdacf  toppf topnf vinp vinn 0 0 0 vreff 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vddf 0 cdac
@@ -26,7 +26,7 @@ vrefs  vrefs_s 0 pwl(0 0 1u 0 101u {vref})
 rrefs  vrefs_s vrefs_in 1k
 xbiass ibiass vdds 0 bias
 xrefs  vrefs_in vrefs vrefs ibiass vdds 0 refbuf
-xdacs  topps topns vinps vinns 0 0 0 vrefs 0
+xdacs  topps topns vinps vinns 0 0 0 vrefs 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdds 0 cdac

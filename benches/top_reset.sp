@@ -28,7 +28,7 @@ rphi  phi_s phi 100
 xbootp vinp vgp phi vdd 0 bootstrap
 xbootn vinn vgn phi vdd 0 bootstrap
 xboott vref vgt phi vdd 0 bootstrap
-xdac  topp topn vinp vinn vgp vgn vgt vref drv_en
+xdac  topp topn vinp vinn vgp vgn vgt vref drv_en vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd 0 cdac

@@ -20,7 +20,7 @@ xbootn  vinn vgn phi_s vdd vss bootstrap
 xboott  vref vgt phi_top vdd vss bootstrap
 
 * ---------------------------------------------------------------- array and comparator
-xcdac   topp topn vinp vinn vgp vgn vgt vref drv_en
+xcdac   topp topn vinp vinn vgp vgn vgt vref drv_en rst_n
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp17 dp18
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn17 dn18
 + vdd vss cdac

@@ -118,7 +118,7 @@ def draw():
 
     # ---------------------------------------------------------------- ports
     bits = len(groups())
-    names = ["topp", "topn", "vinp", "vinn", "vgp", "vgn", "vgt", "vref", "drv_en"]
+    names = ["topp", "topn", "vinp", "vinn", "vgp", "vgn", "vgt", "vref", "drv_en", "rst_n"]
     names += [f"dp{bit}" for bit in range(bits)] + [f"dn{bit}" for bit in range(bits)] + ["vdd", "vss"]
     for row, name in enumerate(names):
         kind = "iopin" if name in ("topp", "topn", "vinp", "vinn", "vref", "vdd", "vss") else "ipin"
@@ -136,6 +136,10 @@ def draw():
         sheet.mos("nfet", "nfet_01v8", f"MT{side}", -400, y, 2, {"d": f"top{side}", "g": "vgt", "s": "vref", "b": "vss"},
                   "reset to vref, 6 pF in 156 ns")
         sheet.wire_load(f"CWT{side}", -200, y, f"top{side}", TOP_WIRE_FF)
+        # Unboosted, so that no boosted edge meets a top plate left at 0 V.
+        # The LVT device with its well on vdd still reaches vref within 1.6 us at ss, 1.62 V, -40 C.
+        sheet.mos("pfet", "pfet_01v8_lvt", f"MH{side}", -600, y, 1, {"s": "vref", "g": "rst_n", "d": f"top{side}", "b": "vdd"},
+                  "holds the top plate at vref in reset")
 
     # ---------------------------------------------------------------- slices
     for row, side in enumerate("pn"):

@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -430 0 0 {name=l5 lab=phib}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=phi_s}
 C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=vss}
-T {drives three gates only} 40 -520 0 0 0.2 0.2 {}
+T {drives MOFF and CPB only} 40 -520 0 0 0.2 0.2 {}
 
 T {boost capacitor and its charge path} 240 -950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=MCHG L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -42,13 +42,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=CBOOST model=cap_mim_m3_1 W
 C {lab_pin.sym} 300 -630 0 0 {name=l13 lab=ctop}
 C {lab_pin.sym} 300 -570 0 0 {name=l14 lab=cbot}
 T {12x the switch gate, top plate on ctop} 340 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MBOT L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MBOT L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l15 lab=cbot}
 C {lab_pin.sym} 280 -400 0 0 {name=l16 lab=phid}
 C {lab_pin.sym} 320 -370 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 320 -400 0 0 {name=l18 lab=vss}
-T {pulls cbot down ahead of vgate} 340 -340 0 0 0.2 0.2 {}
-T {Note that phid falls about 1 ns after phi_s rises. cbot is held at 0 V\nuntil MTOP has lifted vgate and MIN is on, so it never dips below vss.} 240 -280 0 0 0.2 0.2 {}
+T {pulls cbot down ahead of vgate, and holds it\nwithin 30 mV of vss while MTOP turns on} 340 -340 0 0 0.2 0.2 {}
+T {Note that phid falls about 1 ns after phi_s rises. cbot is held near 0 V\nuntil MTOP has lifted vgate and MIN is on.} 240 -280 0 0 0.2 0.2 {}
 
 T {input and top switches} 640 -950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MIN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -104,13 +104,33 @@ C {lab_pin.sym} -20 -100 0 0 {name=l48 lab=phi_s}
 C {lab_pin.sym} 20 -70 0 0 {name=l49 lab=phid}
 C {lab_pin.sym} 20 -100 0 0 {name=l50 lab=vdd}
 T {fast rise at the end of tracking} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MDLYN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MDLYN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l51 lab=phid}
 C {lab_pin.sym} -20 100 0 0 {name=l52 lab=phi_s}
-C {lab_pin.sym} 20 130 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 20 130 0 0 {name=l53 lab=starve}
 C {lab_pin.sym} 20 100 0 0 {name=l54 lab=vss}
-T {weak, slow fall} 40 150 0 0 0.2 0.2 {}
+T {smallest gate, so phi_s barely couples into phid} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSTV L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l70 lab=starve}
+C {lab_pin.sym} -20 300 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 20 330 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l73 lab=vss}
+T {weak, slow fall, gate on vdd} 40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=CST model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 270 0 0 {name=l74 lab=starve}
+C {lab_pin.sym} 200 330 0 0 {name=l75 lab=vss}
+T {keeps starve above vss as phi_s falls} 240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CDLY model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 70 0 0 {name=l55 lab=phid}
 C {lab_pin.sym} 200 130 0 0 {name=l56 lab=vss}
-T {with MDLYN sets about 1 ns} 240 100 0 0 0.2 0.2 {}
+T {with MSTV sets about 1 ns} 240 100 0 0 0.2 0.2 {}
+T {A long pull-down gated by phi_s threw phid 0.3 V past both rails through its
+gate capacitance. The delay now comes from MSTV, whose gate is still.} -60 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=CGP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -630 0 0 {name=l76 lab=gatep}
+C {lab_pin.sym} 1300 -570 0 0 {name=l77 lab=vss}
+T {slows MTOP on, less cbot dip; damps phi_s kick} 1340 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=CPB model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -430 0 0 {name=l78 lab=phib}
+C {lab_pin.sym} 200 -370 0 0 {name=l79 lab=vss}
+T {damps the Miller kick on phib} 100 -350 0 0 0.2 0.2 {}

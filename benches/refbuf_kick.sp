@@ -1,4 +1,4 @@
-refbuf_kick: reference buffer recovery from a CDAC start-pattern kick
+refbuf_kick: reference buffer recovery from the start-pattern kick of the array
 * ----------------------------------------------------------------------------
 * refbuf_kick.sp
 * Reference buffer kick recovery, schematic
@@ -17,35 +17,51 @@ rin           vin_source          vin  1k
 xbias  ibias  bias_supply  0  bias
 xbuf   vin  vout  vout  ibias  buf_supply  0  refbuf
 
-* ---------------------------------------------------------------- CDAC stand-in
-* Six 1 pF MIM units stand in for the CDAC's load on vref until the cdac
-* cell is wired into this bench.
-xcdac1  vout  0  sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-xcdac2  vout  0  sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-xcdac3  vout  0  sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-xcdac4  vout  0  sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-xcdac5  vout  0  sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
-xcdac6  vout  0  sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 m=1
+* ---------------------------------------------------------------- phases
+* One sampling phase of the converter with T = 62.5 ns, after reset:
+* rst_n rises at 100 ns, P0 falls at 531.25 ns (phi_s and phi_top high),
+* P3 rises at 687.5 ns (phi_top low), P3 falls at 718.75 ns (phi_s low) and
+* P4 rises at 750 ns, where drv_en switches the start pattern onto the
+* bottom plates that have just tracked the input.
+vlogic_supply  logic_supply_source  0  {vdd}
+rlogic_supply  logic_supply_source  vdd  1
+vss  vss  0  0
+vrst_source  rst_source  0  pwl(0 0 100n 0 100.5n {vdd})
+vphs_source  phs_source  0  pwl(0 0 531.25n 0 531.75n {vdd} 718.75n {vdd} 719.25n 0)
+vpht_source  pht_source  0  pwl(0 0 531.25n 0 531.75n {vdd} 687.5n {vdd} 688n 0)
+ven_source   en_source   0  pwl(0 0 750n 0 750.5n {vdd})
+rrst  rst_source  rst_n   100
+rphs  phs_source  phi_s   100
+rpht  pht_source  phi_top 100
+ren   en_source   drv_en  100
 
-* ---------------------------------------------------------------- kick
-* A discharged 2.5 pF MIM cap is switched onto vout, which takes about the
-* charge of the CDAC start pattern. The LVT switch completes the charge
-* sharing within a few ns even at 1.62 V and -40 C, where a regular nfet
-* spreads it over the recovery and reads a smaller kick. The 10 Mohm keeps
-* the cap at 0 V before.
-vgate_source  gate_source  0  pulse(0 {vdd} 1u 1n 1n 10u 20u)
-rgate         gate_source  gate  1k
-xswitch  vout  gate  kick  0  sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xkick    kick  0  sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 MF=1 m=1
-rdischarge  kick  0  10meg
+* ---------------------------------------------------------------- inputs
+vin_common  vin_common_source  0  0.45
+rinp        vin_common_source  vinp  500
+rinn        vin_common_source  vinn  500
 
-.save v(vout) v(gate)
-.tran 0.1n 1.6u 0 0.2n
+* ---------------------------------------------------------------- array
+* The cdac cell holds the start pattern on its controls (a halves high,
+* b halves and the unit low) and loads the top plates with the comparator,
+* whose clock stays low until P5.
+xbootp  vinp  vgp  phi_s    vdd  vss  bootstrap
+xbootn  vinn  vgn  phi_s    vdd  vss  bootstrap
+xboott  vout  vgt  phi_top  vdd  vss  bootstrap
+xdac  topp topn vinp vinn vgp vgn vgt vout drv_en rst_n
++ vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss
++ vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss
++ vdd vss cdac
+xcomp  topp topn vss compp compn vdd vss comparator
+xloadp compp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+
+.options method=gear
+.save v(vout) v(drv_en) v(topp) v(topn)
 
 .control
 set num_threads=1
-run
-meas tran t_kick_s when v(gate)=$&supply/2 rise=1
+tran 0.1n 1.3u 0 0.2n
+meas tran t_kick_s when v(drv_en)=$&supply/2 rise=1
 let t_start = t_kick_s - 5n
 let t_end = t_kick_s + 500n
 meas tran v_before_v find v(vout) at=$&t_start
@@ -77,6 +93,8 @@ echo "error_31ns_lsb = $&error_31ns_lsb"
 echo "overshoot_mv = $&overshoot_mv"
 echo "zeta = $&zeta"
 echo "natural_mhz = $&natural_mhz"
+let slack = 40 - decay_ns
 echo "decay_ns = $&decay_ns"
+echo "tau_ref_slack_ns = $&slack"
 .endc
 .end

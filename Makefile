@@ -15,7 +15,7 @@ BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise boo
 # the conversion and ref_settling runs of three corners within 24 GB.
 SIGNOFF_JOBS := 4
 
-.PHONY: all build netlists logic typ corners blocks test unit lock signoff extract model sweep-fs histogram clean
+.PHONY: all build netlists logic typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram clean
 
 all: build
 
@@ -56,6 +56,14 @@ corners: build
 
 blocks: build
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNERS) -j 4 --out build/blocks
+
+# Block benches at the four crossing corners, and the buffer offset spread for
+# the datasheet. Both run by hand only, never in CI.
+crossings: build
+	signoff sim benches/crossings.toml $(BLOCK_BENCHES) -j 2 --out build/crossings
+
+refbuf-offset: build
+	signoff sim benches/refbuf_offset.toml refbuf_offset --samples 30 -j 2 --out build/refbuf_offset
 
 # ---------------------------------------------------------------- tests and sign-off
 lock:

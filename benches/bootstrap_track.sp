@@ -57,7 +57,7 @@ xcsn heldn vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 .control
 set num_threads=1
 save v(src) v(vin) v(held) v(vgate) v(phi_s) v(vdd) v(vss)
-+ v(x1.phib) v(x1.phid) v(x1.starve) v(x1.ctop) v(x1.cbot) v(x1.gatep) v(x1.mid)
++ v(x1.phib) v(x1.phid) v(x1.starve) v(x1.pre) v(x1.ctop) v(x1.cbot) v(x1.gatep) v(x1.mid)
 tran 0.01n 3.4u 0 0.01n
 
 * ---------------------------------------------------------------- boost and tracking
@@ -102,7 +102,7 @@ echo "track_error_mv = $&emv"
 * The n-wells of MCHG and MTOP sit on ctop, so their well-to-substrate
 * junction reaches vin + vdd by design and is left out, as are the deep
 * n-wells, which the schematic does not draw.
-set devices = ( minvp x1.phib phi_s vdd vdd minvn x1.phib phi_s vss vss cpb x1.phib vss vss vss mchg vdd vgate x1.ctop x1.ctop cboost x1.ctop x1.cbot x1.cbot x1.cbot mbot x1.cbot x1.phid vss vss min vin vgate x1.cbot x1.cbot mtop vgate x1.gatep x1.ctop x1.ctop mgoff x1.gatep phi_s vdd vdd mgon x1.gatep phi_s x1.cbot x1.cbot mgfol x1.gatep vgate x1.cbot x1.cbot cgp x1.gatep vss vss vss mprot vgate vdd x1.mid x1.mid moff x1.mid x1.phib vss vss mdlyp x1.phid phi_s vdd vdd mdlyn x1.phid phi_s x1.starve vss mstv x1.starve vdd vss vss cst x1.starve vss vss vss cdly x1.phid vss vss vss )
+set devices = ( minvp x1.phib phi_s vdd vdd minvn x1.phib phi_s vss vss cpb x1.phib vss vss vss mchg vdd vgate x1.ctop x1.ctop cboost x1.ctop x1.cbot x1.cbot x1.cbot mbot x1.cbot x1.phid vss vss min vin vgate x1.cbot x1.cbot cbt x1.cbot vss vss vss mpre vdd vin x1.pre vss men x1.pre phi_s x1.cbot x1.cbot cpre x1.pre vss vss vss mtop vgate x1.gatep x1.ctop x1.ctop mgoff x1.gatep phi_s vdd vdd mgon x1.gatep phi_s x1.cbot x1.cbot mgfol x1.gatep vgate x1.cbot x1.cbot cgp x1.gatep vss vss vss mprot vgate vdd x1.mid x1.mid moff x1.mid x1.phib vss vss mdlyp x1.phid phi_s vdd vdd mdlyn x1.phid phi_s x1.starve vss mstv x1.starve vdd vss vss cst x1.starve vss vss vss cdly x1.phid vss vss vss )
 let worst = 0
 let count = 0
 let slot = 0
@@ -142,12 +142,12 @@ end
 * A list cut short judges fewer devices, so it prints no figure.
 let headroom = $&supply - worst
 echo "devices judged: $&count"
-if count eq 19
+if count eq 23
   echo "largest stress on $worstdev"
   echo "stress_max_v = $&worst"
   echo "stress_headroom_v = $&headroom"
 else
-  echo "stress list broken: 19 devices expected"
+  echo "stress list broken: 23 devices expected"
 end
 .endc
 

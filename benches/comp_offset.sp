@@ -1,34 +1,32 @@
-comp_offset: comparator offset from a slow differential ramp
+comp_offset: comparator offset by bisection on short transients
 * ----------------------------------------------------------------------------
 * comp_offset.sp
-* Comparator offset from a slow input ramp
+* Comparator offset by bisection of a DC input
 * ----------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- timing
+* ---------------------------------------------------------------- search
+* Each transient holds a DC differential input vd and clocks two decisions.
+* The second decision is read from outp, which is high when the comparator
+* takes inp above inn. The search first checks that the ends of the range
+* give opposite decisions, then halves the range a fixed number of times.
+.param vd      = 0
 .param tclk    = 62.5n
 .param thigh   = 31n
 .param tfirst  = 10n
-.param vspan   = 30m
-.param nramp   = 240
-.param tstart  = 'tfirst + 1.5*tclk'
-.param tend    = 'tstart + nramp*tclk'
-.param tstop   = 'tend + tclk'
-.csparam tclk_c   = 'tclk'
-.csparam tfirst_c = 'tfirst'
-.csparam vspan_c  = 'vspan'
-.csparam nramp_c  = 'nramp'
 .csparam vhalf_c  = 'vdd/2'
-.csparam tstop_c  = 'tstop'
+.csparam tread_c  = 'tfirst + tclk + 25n'
+.csparam tstop_c  = 'tfirst + tclk + 30n'
+.csparam span_c   = 40m
+.csparam steps_c  = 10
 
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ---------------------------------------------------------------- input ramp
-* Each side moves by half the span, so the common mode stays at vref. The
-* ramp climbs 0.25 mV a decision.
-vsrcp srcp 0 pwl(0 'vref - vspan/2' tstart 'vref - vspan/2' tend 'vref + vspan/2')
-vsrcn srcn 0 pwl(0 'vref + vspan/2' tstart 'vref + vspan/2' tend 'vref - vspan/2')
+* ---------------------------------------------------------------- input
+* Each side moves by half of vd, so the common mode stays at vref.
+vsrcp srcp 0 'vref + vd/2'
+vsrcn srcn 0 'vref - vd/2'
 
 * ---------------------------------------------------------------- source impedance
 * About 1 kOhm of poly and 3.2 pF of MIM stand in for the source and a
@@ -53,30 +51,72 @@ x1 inp inn clk outp outn vdd vss comparator
 xlp outp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xln outn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
-* ---------------------------------------------------------------- offset
-* The first decision with outp high after the ramp has started marks the
-* flip. The offset is taken half a ramp step below the input of that
-* decision, and no figure is printed when the output never flips.
 .control
 set num_threads=1
-save v(outp)
-tran 0.1n $&tstop_c
+save v(outp) v(outn)
 
-let tick    = $&tclk_c
-let start   = $&tfirst_c + 2*tick
-let high    = v(outp) gt $&vhalf_c
-let armed   = time gt start
-let flipped = high*armed
-let tcand   = time + (1 - flipped)*1
-let tflip   = vecmin(tcand)
-if tflip lt time[length(time)-1]
-  let edge   = floor((tflip - $&tfirst_c)/tick)
-  let step   = 2*$&vspan_c/$&nramp_c
-  let vdiff  = -$&vspan_c + step*(edge - 1.5) - step/2
-  let offset = floor(vdiff*1e6 + 0.5)/1e3
-  echo "offset_mv = $&offset"
+* ---------------------------------------------------------------- search
+* The search state is kept in control variables, because each transient
+* makes a new current plot and vectors of an older plot drop out of reach.
+* A decision counts only when outp and outn sit on opposite rails.
+let spanv = $&span_c
+set lo = "-$&spanv"
+set hi = "$&spanv"
+set valid = 1
+let k = 0
+while k < $&steps_c + 2
+  if k eq 0
+    let vtry = $lo
+  end
+  if k eq 1
+    let vtry = $hi
+  end
+  if k gt 1
+    let vtry = ($lo + $hi)/2
+  end
+  set vtry_s = "$&vtry"
+  let kk = k
+  set k_s = "$&kk"
+  alterparam vd = $vtry_s
+  reset
+  tran 0.1n $&tstop_c
+  meas tran outp_v find v(outp) at=$&tread_c
+  meas tran outn_v find v(outn) at=$&tread_c
+  let up = outp_v gt $&vhalf_c
+  let down = outn_v gt $&vhalf_c
+  if up eq down
+    set valid = 0
+  end
+  set up_s = "$&up"
+  if $k_s eq 0
+    set up_lo = $up_s
+  end
+  if $k_s eq 1
+    set up_hi = $up_s
+    if $up_lo eq $up_hi
+      set valid = 0
+    end
+  end
+  if $k_s gt 1
+    if $up_s eq $up_hi
+      set hi = $vtry_s
+    else
+      set lo = $vtry_s
+    end
+  end
+  let k = $k_s + 1
+end
+
+* ---------------------------------------------------------------- offset
+* The offset is the input at which the decision flips, with its sign: a
+* positive offset needs inp above inn to give outp high.
+if $valid eq 1
+  let offset_mv = 1e3*($lo + $hi)/2
+  let step_uv = 1e6*($hi - $lo)
+  echo "offset_mv = $&offset_mv"
+  echo "search step $&step_uv uV"
 else
-  echo "no decision flip inside the ramp"
+  echo "no clean decision, or the decision did not flip inside the search range"
 end
 .endc
 

@@ -1,13 +1,19 @@
-* powerup: reference settling after the supply ramps
+* powerup: reference settling and top-plate hold after the supply ramps
 * ----------------------------------------------------------------------------
 * powerup.sp
-* Reference settling after power-up, logic in reset
+* Power-up, reset release and the first boosted reset edge
 * ----------------------------------------------------------------------------
-* rst_n holds the logic in reset, so phi_s, phi_top and drv_en are low: the
-* sampling gates are at ground and the drivers three-stated. The inputs sit at
-* 0.9 V from the start, the worst case for the driver junctions into the vref
-* well. VDD and vref_in ramp together, in 0.1 us on one copy and 100 us on the
-* other.
+* VDD and vref_in ramp together, in 0.1 us on one copy and 100 us on the
+* other. rst_n is held low for 5 us after both have reached their final
+* values, as the datasheet asks, so phi_s, phi_top and drv_en are low, the
+* drivers are three-stated and the hold switches keep the top plates at
+* vref. The inputs sit at 0.9 V from the start, the worst case for the driver
+* junctions into the vref well. After rst_n rises the first conversion starts
+* tracking at the P0 fall of the third clock period (T = 62.5 ns), which gives
+* the first boosted edge on the top-plate reset switches.
+
+.csparam supply = 'vdd'
+.csparam band   = 0.000879
 
 * ---------------------------------------------------------------- fast ramp
 vsupf  vddf 0 pwl(0 0 1u 0 1.1u {vdd})
@@ -15,10 +21,22 @@ vreff  vreff_s 0 pwl(0 0 1u 0 1.1u {vref})
 rreff  vreff_s vreff_in 1k
 xbiasf ibiasf vddf 0 bias
 xreff  vreff_in vreff vreff ibiasf vddf 0 refbuf
-xdacf  toppf topnf vinp vinn 0 0 0 vreff 0 0
+vrstf  rstf_s 0 pwl(0 0 6.1u 0 6.1005u {vdd})
+vphsf  phsf_s 0 pwl(0 0 6.31875u 0 6.31925u {vdd} 6.50625u {vdd} 6.50675u 0)
+vphtf  phtf_s 0 pwl(0 0 6.31875u 0 6.31925u {vdd} 6.475u {vdd} 6.4755u 0)
+rrstf  rstf_s rstf 100
+rphsf  phsf_s phsf 100
+rphtf  phtf_s phtf 100
+xbpf   vinp vgpf phsf vddf 0 bootstrap
+xbnf   vinn vgnf phsf vddf 0 bootstrap
+xbtf   vreff vgtf phtf vddf 0 bootstrap
+xdacf  toppf topnf vinp vinn vgpf vgnf vgtf vreff 0 rstf
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vddf 0 cdac
+xcmpf  toppf topnf 0 cpf cnf vddf 0 comparator
+xlpf   cpf 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlnf   cnf 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * ---------------------------------------------------------------- slow ramp
 vsups  vdds 0 pwl(0 0 1u 0 101u {vdd})
@@ -26,10 +44,22 @@ vrefs  vrefs_s 0 pwl(0 0 1u 0 101u {vref})
 rrefs  vrefs_s vrefs_in 1k
 xbiass ibiass vdds 0 bias
 xrefs  vrefs_in vrefs vrefs ibiass vdds 0 refbuf
-xdacs  topps topns vinps vinns 0 0 0 vrefs 0 0
+vrsts  rsts_s 0 pwl(0 0 106u 0 106.0005u {vdd})
+vphss  phss_s 0 pwl(0 0 106.21875u 0 106.21925u {vdd} 106.40625u {vdd} 106.40675u 0)
+vphts  phts_s 0 pwl(0 0 106.21875u 0 106.21925u {vdd} 106.375u {vdd} 106.3755u 0)
+rrsts  rsts_s rsts 100
+rphss  phss_s phss 100
+rphts  phts_s phts 100
+xbps   vinps vgps phss vdds 0 bootstrap
+xbns   vinns vgns phss vdds 0 bootstrap
+xbts   vrefs vgts phts vdds 0 bootstrap
+xdacs  topps topns vinps vinns vgps vgns vgts vrefs 0 rsts
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdds 0 cdac
+xcmps  topps topns 0 cps cns vdds 0 comparator
+xlps   cps 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlns   cns 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * ---------------------------------------------------------------- inputs
 vin    vin_s 0 {vref}
@@ -39,24 +69,69 @@ rinps  vin_s vinps 500
 rinns  vin_s vinns 500
 
 .options method=gear
-.save v(vreff) v(vrefs)
-.tran 10n 121u
+.save v(vreff) v(vrefs) v(toppf) v(topnf) v(topps) v(topns) v(vgtf) v(vgts)
 
-* The band is set by the final value, which a netlist .meas cannot reuse, so
-* the measurement runs in the control section.
 .control
-run
-meas tran vreff_end find v(vreff) at=120u
-meas tran vrefs_end find v(vrefs) at=120u
-let vreff_error = abs(v(vreff) - vreff_end)
-let vrefs_error = abs(v(vrefs) - vrefs_end)
-meas tran vreff_in_band when vreff_error=0.000879 cross=last
-meas tran vrefs_in_band when vrefs_error=0.000879 cross=last
-let settle_fast_us = (vreff_in_band - 1.1u) * 1e6
-let settle_slow_us = (vrefs_in_band - 101u) * 1e6
+set num_threads=1
+tran 10n 106.6u 0 10n
+
+* ---------------------------------------------------------------- vref settling
+* The final value is the one just before rst_n rises, and the settling time
+* is the last moment before then at which vref is outside 0.5 LSB of it.
+meas tran vreff_end find v(vreff) at=6.09u
+meas tran vrefs_end find v(vrefs) at=105.99u
+let outf = (abs(v(vreff) - vreff_end) gt $&band)*(time lt 6.09u)
+let outs = (abs(v(vrefs) - vrefs_end) gt $&band)*(time lt 105.99u)
+let settle_fast_us = (vecmax(time*outf) - 1.1u)*1e6
+let settle_slow_us = (vecmax(time*outs) - 101u)*1e6
 let vref_settle_us = max(settle_fast_us, settle_slow_us)
+let settle_slack = 5 - vref_settle_us
 echo "settle_fast_us = $&settle_fast_us"
 echo "settle_slow_us = $&settle_slow_us"
 echo "vref_settle_us = $&vref_settle_us"
+echo "vref_powerup_slack_us = $&settle_slack"
+
+* ---------------------------------------------------------------- top plates at the release
+meas tran tpf find v(toppf) at=6.09u
+meas tran tnf find v(topnf) at=6.09u
+meas tran tps find v(topps) at=105.99u
+meas tran tns find v(topns) at=105.99u
+let hold = vector(4)
+let hold[0] = abs(tpf - vreff_end)
+let hold[1] = abs(tnf - vreff_end)
+let hold[2] = abs(tps - vrefs_end)
+let hold[3] = abs(tns - vrefs_end)
+let top_hold_error_mv = 1e3*vecmax(hold)
+echo "top_hold_error_mv = $&top_hold_error_mv"
+
+* ---------------------------------------------------------------- reset switch stress
+* XMTp and XMTn of both copies: drain on a top plate, gate vgt, source vref,
+* body vss. Gate-body is left out: it exceeds vdd only while the channel is on.
+let pairs = vector(16)
+let pairs[0]  = vecmax(abs(v(vgtf) - v(vreff)))
+let pairs[1]  = vecmax(abs(v(vgtf) - v(toppf)))
+let pairs[2]  = vecmax(abs(v(vgtf) - v(topnf)))
+let pairs[3]  = vecmax(abs(v(toppf) - v(vreff)))
+let pairs[4]  = vecmax(abs(v(topnf) - v(vreff)))
+let pairs[5]  = vecmax(abs(v(toppf)))
+let pairs[6]  = vecmax(abs(v(topnf)))
+let pairs[7]  = vecmax(abs(v(vreff)))
+let pairs[8]  = vecmax(abs(v(vgts) - v(vrefs)))
+let pairs[9]  = vecmax(abs(v(vgts) - v(topps)))
+let pairs[10] = vecmax(abs(v(vgts) - v(topns)))
+let pairs[11] = vecmax(abs(v(topps) - v(vrefs)))
+let pairs[12] = vecmax(abs(v(topns) - v(vrefs)))
+let pairs[13] = vecmax(abs(v(topps)))
+let pairs[14] = vecmax(abs(v(topns)))
+let pairs[15] = vecmax(abs(v(vrefs)))
+let gs = max(pairs[0], pairs[8])
+let gd = max(max(pairs[1], pairs[2]), max(pairs[9], pairs[10]))
+let ds = max(max(pairs[3], pairs[4]), max(pairs[11], pairs[12]))
+let jn = max(max(pairs[5], pairs[6]), max(pairs[13], pairs[14]))
+echo "gate-source $&gs V, gate-drain $&gd V, drain-source $&ds V, drain-body $&jn V"
+let reset_stress = vecmax(pairs)
+let headroom = $&supply - reset_stress
+echo "reset_switch_stress_v = $&reset_stress"
+echo "reset_switch_headroom_v = $&headroom"
 .endc
 .end

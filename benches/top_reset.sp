@@ -1,46 +1,101 @@
-* top_reset: top-plate reset at the start of tracking
+* top_reset: top-plate reset at the first tracking phase after reset
 * ----------------------------------------------------------------------------
 * top_reset.sp
-* Top-plate residue at the sampling instant
+* Top-plate residue and reset switch stress
 * ----------------------------------------------------------------------------
-* The bottom plates leave the previous conversion at ground and jump to an
-* input of 0.82 V when tracking starts, so the top plates are kicked up and
-* must be back at vref when phi_top falls 156 ns later. vref is held by a
-* 40 pF kit decap behind 1 ohm, standing in for the reference buffer.
+* The last conversion ended at +full scale, so the P bottom plates are all on
+* vref and the N bottom plates all on ground, and the next input is -full
+* scale (vinp 0 V, vinn 0.9 V). When tracking starts the P bottom plates fall
+* by 0.9 V and the N bottom plates rise by 0.9 V, which throws the top plates
+* down and up while the boosted reset switches turn on. rst_n is low in the
+* operating point, so the hold switches start the top plates at vref, and it
+* rises before the first boosted edge.
+
+.csparam supply = 'vdd'
+.csparam vhalf  = 'vdd/2'
 
 * ---------------------------------------------------------------- supplies
-vsup  vdd 0 {vdd}
-vrefs vref_s 0 {vref}
-rref  vref_s vref 1
-xdecap1 vref 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
-xdecap2 vref 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
-vin   vin_s 0 0.82
-rinp  vin_s vinp 500
-rinn  vin_s vinn 500
+vsup  vdd_source 0 {vdd}
+rsup  vdd_source vdd 1
+vss   vss 0 0
+vvin  vref_in_source 0 {vref}
+rvin  vref_in_source vref_in 1k
+xbias ibias vdd vss bias
+xref  vref_in vref vref ibias vdd vss refbuf
+
+* ---------------------------------------------------------------- inputs
+vinp  vinp_source 0 0
+vinn  vinn_source 0 0.9
+rinp  vinp_source vinp 500
+rinn  vinn_source vinn 500
 
 * ---------------------------------------------------------------- phases
-* P0 rise at 0: drivers off. P0 fall at 31.25 ns: tracking. P3 rise at 187.5 ns: sampling.
-ven   en_s 0 pwl(0 {vdd} 1n 0)
-vphi  phi_s 0 pwl(0 0 31.25n 0 32.25n {vdd} 187.5n {vdd} 188.5n 0)
-ren   en_s drv_en 100
-rphi  phi_s phi 100
+* T = 62.5 ns. rst_n rises at 10 ns, P0 rises at 62.5 ns (drv_en low), P0
+* falls at 93.75 ns (phi_s and phi_top high), P3 rises at 250 ns (phi_top
+* low, the sampling instant) and P3 falls at 281.25 ns (phi_s low).
+vrst  rst_source  0 pwl(0 0 10n 0 10.5n {vdd})
+ven   en_source   0 pwl(0 {vdd} 62.5n {vdd} 63n 0)
+vphs  phs_source  0 pwl(0 0 93.75n 0 94.25n {vdd} 281.25n {vdd} 281.75n 0)
+vpht  pht_source  0 pwl(0 0 93.75n 0 94.25n {vdd} 250n {vdd} 250.5n 0)
+rrst  rst_source  rst_n   100
+ren   en_source   drv_en  100
+rphs  phs_source  phi_s   100
+rpht  pht_source  phi_top 100
 
-xbootp vinp vgp phi vdd 0 bootstrap
-xbootn vinn vgn phi vdd 0 bootstrap
-xboott vref vgt phi vdd 0 bootstrap
-xdac  topp topn vinp vinn vgp vgn vgt vref drv_en vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd 0 cdac
-xcompp topp 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xcompn topn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+* ---------------------------------------------------------------- array
+xbootp vinp vgp phi_s   vdd vss bootstrap
+xbootn vinn vgn phi_s   vdd vss bootstrap
+xboott vref vgt phi_top vdd vss bootstrap
+xdac  topp topn vinp vinn vgp vgn vgt vref drv_en rst_n
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vdd vss cdac
+xcomp  topp topn vss compp compn vdd vss comparator
+xloadp compp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 .options method=gear reltol=1e-4
-.save v(topp) v(topn) v(vref)
-.tran 0.1n 200n
-.meas tran top_peak_v max v(topp) from=32n to=60n
-.meas tran top_at_sample find v(topp) at=187n
-.meas tran vref_at_sample find v(vref) at=187n
-* input-referred through the top-plate attenuation of 0.91 seen in cdac_settle
-.meas tran top_residue_lsb param='abs(top_at_sample-vref_at_sample)/(0.91*1.7578e-3)'
+.save v(topp) v(topn) v(vref) v(vgt) v(rst_n)
+
+.control
+set num_threads=1
+tran 0.02n 300n 0 0.05n
+
+* ---------------------------------------------------------------- residue
+* Input-referred through the top-plate attenuation of 0.91 seen in
+* cdac_settle.
+meas tran top_low_v min v(topp) from=93n to=250n
+meas tran top_high_v max v(topn) from=93n to=250n
+meas tran topp_at_sample find v(topp) at=249.5n
+meas tran topn_at_sample find v(topn) at=249.5n
+meas tran vref_at_sample find v(vref) at=249.5n
+let residue_p = abs(topp_at_sample - vref_at_sample)
+let residue_n = abs(topn_at_sample - vref_at_sample)
+let top_residue_lsb = max(residue_p, residue_n)/(0.91*1.7578e-3)
+let residue_slack = 0.1 - top_residue_lsb
+echo "top_residue_lsb = $&top_residue_lsb"
+echo "top_reset_slack_lsb = $&residue_slack"
+
+* ---------------------------------------------------------------- reset switch stress
+* XMTp and XMTn: drain on the top plate, gate vgt, source vref, body vss.
+* Gate-body is left out: it exceeds vdd only while the channel is on.
+let pairs = vector(8)
+let pairs[0] = vecmax(abs(v(vgt) - v(vref)))
+let pairs[1] = vecmax(abs(v(vgt) - v(topp)))
+let pairs[2] = vecmax(abs(v(vgt) - v(topn)))
+let pairs[3] = vecmax(abs(v(topp) - v(vref)))
+let pairs[4] = vecmax(abs(v(topn) - v(vref)))
+let pairs[5] = vecmax(abs(v(topp)))
+let pairs[6] = vecmax(abs(v(topn)))
+let pairs[7] = vecmax(abs(v(vref)))
+let reset_stress = vecmax(pairs)
+let headroom = $&supply - reset_stress
+let gs = pairs[0]
+let gd = max(pairs[1], pairs[2])
+let ds = max(pairs[3], pairs[4])
+let jn = max(pairs[5], pairs[6])
+echo "gate-source $&gs V, gate-drain $&gd V, drain-source $&ds V, drain-body $&jn V"
+echo "reset_switch_stress_v = $&reset_stress"
+echo "reset_switch_headroom_v = $&headroom"
+.endc
 .end

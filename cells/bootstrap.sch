@@ -42,21 +42,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=CBOOST model=cap_mim_m3_1 W
 C {lab_pin.sym} 300 -630 0 0 {name=l13 lab=ctop}
 C {lab_pin.sym} 300 -570 0 0 {name=l14 lab=cbot}
 T {12x the switch gate, top plate on ctop} 340 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MBOT L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MBOT L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l15 lab=cbot}
 C {lab_pin.sym} 280 -400 0 0 {name=l16 lab=phid}
 C {lab_pin.sym} 320 -370 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 320 -400 0 0 {name=l18 lab=vss}
-T {pulls cbot down ahead of vgate, and holds it\nwithin 30 mV of vss while MTOP turns on} 340 -340 0 0 0.2 0.2 {}
+T {pulls cbot down ahead of vgate, wide so that\ncbot dips little while MTOP turns on} 340 -340 0 0 0.2 0.2 {}
 T {Note that phid falls about 1 ns after phi_s rises. cbot is held near 0 V\nuntil MTOP has lifted vgate and MIN is on.} 240 -280 0 0 0.2 0.2 {}
 
 T {input and top switches} 640 -950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MIN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 0 {name=l19 lab=vin}
 C {lab_pin.sym} 680 -400 0 0 {name=l20 lab=vgate}
 C {lab_pin.sym} 720 -370 0 0 {name=l21 lab=cbot}
 C {lab_pin.sym} 720 -400 0 0 {name=l22 lab=cbot}
-T {lifts cbot to vin, body on cbot} 740 -340 0 0 0.2 0.2 {}
+T {weak, so cbot reaches vin in about 20 ns and\nvgate rises by vin no faster than the top plates recover} 740 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MTOP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 0 {name=l23 lab=ctop}
 C {lab_pin.sym} 680 -800 0 0 {name=l24 lab=gatep}
@@ -134,3 +134,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=CPB model=cap_mim_m3_1 W=2 
 C {lab_pin.sym} 200 -430 0 0 {name=l78 lab=phib}
 C {lab_pin.sym} 200 -370 0 0 {name=l79 lab=vss}
 T {damps the Miller kick on phib} 100 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=MPRE L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 880 -200 0 0 {name=l83 lab=vin}
+C {lab_pin.sym} 920 -170 0 0 {name=l84 lab=pre}
+C {lab_pin.sym} 920 -200 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MEN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l86 lab=pre}
+C {lab_pin.sym} 880 0 0 0 {name=l87 lab=phi_s}
+C {lab_pin.sym} 920 30 0 0 {name=l88 lab=cbot}
+C {lab_pin.sym} 920 0 0 0 {name=l89 lab=cbot}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CPRE model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l90 lab=pre}
+C {lab_pin.sym} 1100 30 0 0 {name=l91 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CBT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -430 0 0 {name=l80 lab=cbot}
+C {lab_pin.sym} 900 -370 0 0 {name=l81 lab=vss}
+T {cbot load, sets the boost ramp apart from the load} 940 -400 0 0 0.2 0.2 {}
+T {source follower, precharges pre to vin - Vt} 940 -200 0 0 0.2 0.2 {}
+T {lifts cbot to vin - Vt at once} 940 0 0 0 0.2 0.2 {}
+T {holds pre against the edges of phi_s and vin} 1140 0 0 0 0.2 0.2 {}
+T {Ramped boost for the top-plate reset. The same cell drives the reset switches
+with vin at vref. Bottom plates that fall by up to 0.9 V when tracking starts
+pull a top plate down to about 0.4 V, and a gate already at vref + vdd then put
+2.23 V across the reset switch at fast. So vgate first rises to about vdd, and
+cbot then climbs to vin through the weak MIN while the top plates recover.
+MPRE and MEN lift cbot at once to vin - Vt, which turns the reset switch on
+hard enough to hold the other top plate, thrown up, below vdd at slow.} 640 200 0 0 0.2 0.2 {}

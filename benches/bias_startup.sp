@@ -53,8 +53,14 @@ let error_slow = 100 * abs(i_slow_a - i_final_a) / abs(i_final_a)
 let settle_error_pct = max(error_fast, error_slow)
 let ifinal_ua = 1e6 * i_final_a
 let bias_idd_ua = -1e6 * idd_live_a
+let settle_slack = 10 - settle_error_pct
+let low_slack = ifinal_ua - 5
+let high_slack = 20 - ifinal_ua
 echo "settle_error_pct = $&settle_error_pct"
+echo "bias_startup_slack_pct = $&settle_slack"
 echo "ifinal_ua = $&ifinal_ua"
+echo "bias_final_low_slack_ua = $&low_slack"
+echo "bias_final_high_slack_ua = $&high_slack"
 echo "bias_idd_ua = $&bias_idd_ua"
 .endc
 .end

@@ -52,4 +52,5 @@ xcompn topn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 .meas tran final_p  find v(topp) at=480n
 .meas tran final_n  find v(topn) at=480n
 .meas tran settle_error_lsb param='abs((early_p-early_n)-(final_p-final_n))/(abs((final_p-final_n)-(before_p-before_n))/228)'
+.meas tran cdac_settle_slack_lsb param='0.1 - settle_error_lsb'
 .end

@@ -102,7 +102,9 @@ let mid   = (dens[1,n-1] + dens[0,n-2])/2
 let total = mean(df*mid)*(n-1)
 let vn_uv = sqrt(total)*1e6
 let tint_ns = tint*1e9
+let noise_slack = 450 - vn_uv
 echo "comp_noise_uv = $&vn_uv"
+echo "comp_noise_slack_uv = $&noise_slack"
 echo "comp_input_cap_ff = $cin_text"
 echo "comp_decision_ns = $tdec_text"
 echo "integration time $&tint_ns ns"

@@ -16,4 +16,4 @@ Three things remain. The cell's input, phi_s, is driven in the bench like the ou
 | 2 | ramped boost for the top-plate reset (MIN weak, MIM on cbot, MPRE and MEN) | 2.036 V (cbot dip on MPRE, MEN and MGON) |
 | 3 | MBOT 6 to 10 um | 2.012 V (MCHG and MTOP, MINVN from phi_s) |
 
-With the third attempt the row reads -0.032 V at tt and at fast. The residue is at the level of the overshoot of the driving logic cell, which no change inside the cell can remove, so the row stays listed in the open items with that figure.
+With the third attempt the row reads -0.032 V at tt, -0.036 V at slow and -0.032 V at fast (signoff sim of the block benches at the three corners). The residue is at the level of the overshoot of the driving logic cell, which no change inside the cell can remove, so the row stays listed in the open items with that figure.

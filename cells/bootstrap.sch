@@ -144,16 +144,16 @@ C {lab_pin.sym} 920 -30 0 0 {name=l86 lab=pre}
 C {lab_pin.sym} 880 0 0 0 {name=l87 lab=phi_s}
 C {lab_pin.sym} 920 30 0 0 {name=l88 lab=cbot}
 C {lab_pin.sym} 920 0 0 0 {name=l89 lab=cbot}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CPRE model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l90 lab=pre}
-C {lab_pin.sym} 1100 30 0 0 {name=l91 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CPRE model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l90 lab=pre}
+C {lab_pin.sym} 1200 30 0 0 {name=l91 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=CBT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 0 {name=l80 lab=cbot}
 C {lab_pin.sym} 900 -370 0 0 {name=l81 lab=vss}
 T {cbot load, sets the boost ramp apart from the load} 940 -400 0 0 0.2 0.2 {}
 T {source follower, precharges pre to vin - Vt} 940 -200 0 0 0.2 0.2 {}
 T {lifts cbot to vin - Vt at once} 940 0 0 0 0.2 0.2 {}
-T {holds pre against the edges of phi_s and vin} 1140 0 0 0 0.2 0.2 {}
+T {holds pre against the edges of phi_s and vin} 1240 0 0 0 0.2 0.2 {}
 T {Ramped boost for the top-plate reset. The same cell drives the reset switches
 with vin at vref. Bottom plates that fall by up to 0.9 V when tracking starts
 pull a top plate down to about 0.4 V, and a gate already at vref + vdd then put

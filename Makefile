@@ -26,8 +26,7 @@ build: netlists logic
 build/xhome/.xschem:
 	mkdir -p $@
 
-cells/cdac.sch: tools/gen_cdac.py
-	$(PYTHON) tools/gen_cdac.py $@
+build/cells/cdac.spice: cells/cdac_group.sch cells/cdac_group.sym cells/cdac_term.sch cells/cdac_term.sym
 
 build/cells/%.spice: cells/%.sch | build/xhome/.xschem
 	mkdir -p build/cells

@@ -15,11 +15,11 @@ BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise boo
 # the conversion and ref_settling runs of three corners within 24 GB.
 SIGNOFF_JOBS := 4
 
-.PHONY: all build netlists logic typ corners blocks test unit lock signoff extract model sweep-fs histogram clean
+.PHONY: all build netlists logic layout typ corners blocks test unit lock signoff extract model sweep-fs histogram clean
 
 all: build
 
-build: netlists logic
+build: netlists logic layout
 
 # ---------------------------------------------------------------- netlists
 # xschem needs a ~/.xschem folder, and HOME may be empty in CI.
@@ -46,6 +46,18 @@ build/logic/sar_ctrl.spice: build/logic/sar_ctrl.json tools/yosys_to_spice.py
 
 logic: build/logic/sar_ctrl.spice build/logic/sar_ctrl.v
 
+# ---------------------------------------------------------------- layout
+# Magic draws the array from its script; a Tcl error stops it before the GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELL    ?= cdac
+
+build/layout/cdac.gds: layout/cdac.tcl
+	mkdir -p build/layout
+	CDAC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > build/layout/cdac.log 2>&1
+	grep -q '^cdac: wrote' build/layout/cdac.log || { tail -20 build/layout/cdac.log; rm -f $@; exit 1; }
+
+layout: build/layout/cdac.gds
+
 # ---------------------------------------------------------------- simulation
 typ: build
 	signoff sim $(CONFIG) conversion --corner tt --out build/typ
@@ -71,8 +83,14 @@ test: build unit
 	@grep -v '^#' signoff/pending
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
+# ---------------------------------------------------------------- extraction
+# Draw, check (DRC and LVS) and extract a drawn cell: build/extracted/CELL.spice
+extract: build/layout/$(CELL).gds build/cells/$(CELL).spice
+	signoff run signoff/$(CELL).toml --only drc,lvs
+	signoff extract signoff/$(CELL).toml $(CELL)
+
 # ---------------------------------------------------------------- not built yet
-extract model sweep-fs histogram:
+model sweep-fs histogram:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -1,7 +1,7 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {type=subcircuit
-format="@name @pinlist @symname units=@units"
-template="name=x1 units=1"
+format="@name @pinlist @symname units=@units wire=@wire"
+template="name=x1 units=1 wire=0"
 }
 V {}
 S {}
@@ -30,4 +30,5 @@ T {vdd} -75 65 0 0 0.15 0.15 {}
 T {vss} -75 85 0 0 0.15 0.15 {}
 T {@symname} -40 -30 0 0 0.2 0.2 {}
 T {units=@units} -40 -5 0 0 0.2 0.2 {}
+T {wire=@wire} -40 20 0 0 0.2 0.2 {}
 T {@name} 85 -125 0 0 0.2 0.2 {}

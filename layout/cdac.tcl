@@ -97,21 +97,28 @@ put via2    -0.14 -1.42 0.14 -1.14
 load cdac
 # ---------------------------------------------------------------- unit assignment
 # Columns of the left half of one side, as {net, net of the mirrored unit, units}.
+# The first decision takes every other column and the others share the rest, so
+# that no column needs more than six trunks and no net more trunks than it must.
 # The second net differs only where a half has an odd count: that unit's mirror
 # belongs to the other half of the same decision, so each decision stays
 # symmetric about the centre. The right half is the point mirror.
 set left_columns {
-    {{d1a d1a 7} {d1b d1b 7} {d2a d2a 4} {d2b d2b 3} {d3a d3a 2} {d3b d3b 2} {d4a d4a 5} {d6a d6a 1} {d8a d8a 1}}
-    {{d1a d1a 7} {d1b d1b 6} {d2a d2a 4} {d2b d2b 4} {d3a d3a 2} {d3b d3b 2} {d4b d4b 5} {d6b d6b 1} {d8b d8b 1}}
-    {{d1a d1a 6} {d1b d1b 7} {d2a d2a 4} {d2b d2b 4} {d3a d3a 2} {d3b d3b 2} {d4a d4a 5} {d5a d5b 1} {d7a d7a 1}}
-    {{d1a d1a 7} {d1b d1b 7} {d2a d2a 4} {d2b d2b 3} {d3a d3a 2} {d3b d3b 2} {d4b d4b 5} {d5b d5b 1} {d7b d7b 1}}
-    {{d1a d1a 7} {d1b d1b 7} {d2a d2a 4} {d2b d2b 4} {d3a d3a 2} {d3b d3b 2} {d5a d5a 3} {d6a d6a 2} {d9a d9b 1}}
-    {{d1a d1a 7} {d1b d1b 7} {d2a d2a 4} {d2b d2b 4} {d3a d3a 2} {d3b d3b 2} {d5b d5b 3} {d6b d6b 2} {d10u c0 1}}
-    {{d1a d1a 8} {d1b d1b 8} {d2a d2a 4} {d2b d2b 4} {d3a d3a 2} {d3a d3b 1} {d3b d3b 2} {d5a d5a 2} {d7a d7b 1}}
-    {{d1a d1a 8} {d1b d1b 8} {d2a d2a 3} {d2a d2b 1} {d2b d2b 5} {d3a d3a 3} {d3b d3b 3} {d5b d5b 1}}
+    {{d1a d1a 15} {d1b d1b 14} {d6a d6a 1} {d8a d8a 1} {d9a d9b 1}}
+    {{d2a d2a 16} {d2b d2b 16}}
+    {{d1a d1a 14} {d1b d1b 15} {d6b d6b 1} {d8b d8b 1} {d10u c0 1}}
+    {{d3a d3a 8} {d3a d3b 1} {d3b d3b 9} {d4a d4a 6} {d4b d4b 5} {d5a d5a 2} {d5a d5b 1}}
+    {{d1a d1a 14} {d1b d1b 14} {d6a d6a 2} {d7a d7a 1} {d7a d7b 1}}
+    {{d2a d2a 15} {d2a d2b 1} {d2b d2b 15} {d5b d5b 1}}
+    {{d1a d1a 14} {d1b d1b 14} {d6b d6b 2} {d7b d7b 1} {d5b d5b 1}}
+    {{d3a d3a 9} {d3b d3b 8} {d4a d4a 4} {d4b d4b 5} {d5a d5a 3} {d5b d5b 3}}
 }
 set group_units {d1a 114 d1b 114 d2a 63 d2b 63 d3a 35 d3b 35 d4a 20 d4b 20 d5a 11 d5b 11
                  d6a 6 d6b 6 d7a 3 d7b 3 d8a 2 d8b 2 d9a 1 d9b 1 d10u 1 c0 1}
+
+# Load of each driver in unit capacitors: the group's units and its bottom-plate
+# wiring as extracted from this array (as in the schematic's wire parameter)
+set group_load {d1a 172 d1b 172 d2a 95 d2b 95 d3a 60 d3b 60 d4a 42 d4b 42 d5a 40 d5b 40
+                d6a 25 d6b 25 d7a 17 d7b 17 d8a 13 d8b 13 d9a 8 d9b 8 d10u 7}
 
 # Active columns of each side, left to right
 foreach side {p n} {
@@ -170,9 +177,10 @@ foreach side {p n} {
 }
 
 # ---------------------------------------------------------------- trunk slots
-# Metal1 trunks run down every column under the plane, one for each net that
-# the column holds. The slot under the unit's pad stays free.
-set slots {-0.4 0.4 -0.8 0.8 -1.2 1.2 -1.6 1.6 -2.0 2.0}
+# Metal1 trunks run the full height of every column under the plane, one for
+# each net that the column holds, 0.8 um apart to keep their coupling low. The
+# slot under the unit's pad stays free.
+set slots {-0.4 0.4 -1.2 1.2 -2.0 2.0}
 for {set active 0} {$active < 32} {incr active} {
     set sign [expr {$active < 16 ? 1 : -1}]
     set nets_here {}
@@ -241,6 +249,7 @@ for {set active 0} {$active < 32} {incr active} {
         set y2 [expr {$cy - $sign * 0.38}]
         put li [expr {min($pad, $x) - 0.085}] [expr {min($y1, $y2)}] [expr {max($pad, $x) + 0.085}] [expr {max($y1, $y2)}]
         put mcon [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
+        put m1 [expr {$x - 0.115}] [expr {min($y1, $y2) - 0.06}] [expr {$x + 0.115}] [expr {max($y1, $y2) + 0.06}]
     }
 }
 
@@ -249,7 +258,7 @@ for {set active 0} {$active < 32} {incr active} {
 # horizontal gates; every gate is contacted on the left and every source or
 # drain row runs right in local interconnect to a metal1 column. Horizontal
 # metal2 rails cross all slices. The vertical plan is the same in every slice.
-set strip_top -20.0
+set strip_top -26.0
 
 # x of the slice's columns, from its left edge
 set col(L2) 0.3
@@ -262,28 +271,44 @@ set diff_x  2.0
 set far_pc  1.03
 set near_pc 1.58
 
-# Rows of the plan: rails, tap rows and device tops, from the strip top
-array set plan {
-    vg_rail      0.35
-    tap_top     -0.205
-    ms_top      -0.68
-    mnd_top     -1.67
-    well_b_top  -3.16
-    tap_vref    -3.545
-    mpd_top     -4.02
-    well_b_bot  -10.79
-    hop_gp      -11.1
-    hop_gn      -11.6
-    well_c_top  -12.06
-    tap_vdd     -12.445
-    nandp_top   -12.92
-    norp_top    -14.34
-    well_c_bot  -16.53
-    nandn_top   -16.87
-    norn_top    -18.29
-    tap_bottom  -19.915
-    strip_bottom -20.5
+# Fingers of at most limit um that make up a width, on the 5 nm grid
+proc fingers {width limit} {
+    set count [expr {int(ceil($width / $limit - 1e-9))}]
+    return [list $count [expr {round($width / $count * 200) / 200.0}]]
 }
+
+# Rows of the plan: rails, tap rows and device tops, from the strip top. The
+# pull-up and pull-down regions are as tall as the largest group needs.
+proc stack_height {count l} {
+    return [expr {0.12 + ($count + 1) * 0.17 + $count * ($l + 0.11)}]
+}
+set most(mnd) 1
+set most(mpd) 1
+foreach {group load} $group_load {
+    set most(mnd) [expr {max($most(mnd), [lindex [fingers [expr {max(0.42, 0.02 * $load)}] 1.2] 0])}]
+    set most(mpd) [expr {max($most(mpd), [lindex [fingers [expr {max(0.42, 0.1 * $load)}] 1.2] 0])}]
+}
+set plan(vg_rail)      0.35
+set plan(tap_top)     -0.205
+set plan(ms_top)      -0.68
+set plan(mnd_top)     -1.67
+set plan(well_b_top)   [expr {$plan(mnd_top) - [stack_height [expr {max(2, $most(mnd))}] 0.15] - 0.34}]
+set plan(tap_vref)     [expr {$plan(well_b_top) - 0.385}]
+set plan(mpd_top)      [expr {$plan(tap_vref) - 0.475}]
+set plan(well_b_bot)   [expr {$plan(mpd_top) - [stack_height $most(mpd) 0.35] - 0.18}]
+set plan(hop_gp)       [expr {$plan(well_b_bot) - 0.31}]
+set plan(hop_gn)       [expr {$plan(well_b_bot) - 0.81}]
+set plan(well_c_top)   [expr {$plan(well_b_bot) - 1.27}]
+set plan(tap_vdd)      [expr {$plan(well_c_top) - 0.385}]
+set plan(nandp_top)    [expr {$plan(tap_vdd) - 0.475}]
+set plan(norp_top)     [expr {$plan(nandp_top) - 1.42}]
+set plan(well_c_bot)   [expr {$plan(norp_top) - 2.19}]
+set plan(nandn_top)    [expr {$plan(well_c_bot) - 0.34}]
+set plan(norn_top)     [expr {$plan(nandn_top) - 1.42}]
+set plan(tap_bottom)   [expr {$plan(norn_top) - 1.625}]
+set plan(strip_bottom) [expr {$plan(tap_bottom) - 0.585}]
+set plan(rst_rail)     [expr {$plan(tap_vref) - 4.5}]
+set plan(hop_en_b)     [expr {$plan(tap_vref) - 3.5}]
 
 proc y_of {name} {
     return [expr {$::strip_top + $::plan($name)}]
@@ -403,21 +428,17 @@ proc rows_of {found net} {
     return $hits
 }
 
-proc fingers {width limit} {
-    set count [expr {int(ceil($width / $limit - 1e-9))}]
-    return [list $count [expr {round($width / $count * 200) / 200.0}]]
-}
 
 # ---------------------------------------------------------------- group slice
-# Sizes scale with the group's units as in the schematic: bottom-plate switch
-# 0.01 um, pull-up 0.1 um and pull-down 0.02 um of width a unit, 0.42 um at
-# least; NAND and NOR doubled above 40 units.
-proc group_slice {x0 units} {
+# Sizes as in the schematic: bottom-plate switch 0.01 um of width a unit,
+# pull-up 0.1 um and pull-down 0.02 um a unit of load, 0.42 um at least; NAND
+# and NOR doubled above a load of 40 units.
+proc group_slice {x0 units load} {
     set ws  [expr {max(0.42, 0.01 * $units)}]
-    set wpd [expr {max(0.42, 0.1 * $units)}]
-    set wnd [expr {max(0.42, 0.02 * $units)}]
-    set wg  [expr {$units > 40 ? 0.84 : 0.42}]
-    set wnp [expr {$units > 40 ? 0.84 : 0.42}]
+    set wpd [expr {max(0.42, 0.1 * $load)}]
+    set wnd [expr {max(0.42, 0.02 * $load)}]
+    set wg  [expr {$load > 40 ? 0.84 : 0.42}]
+    set wnp [expr {$load > 40 ? 0.84 : 0.42}]
     set xd  [expr {$x0 + $::diff_x}]
 
     # switch and pull-down
@@ -430,15 +451,18 @@ proc group_slice {x0 units} {
     drop $x0 L1 [y_of vg_rail]
 
     lassign [fingers $wnd 1.2] count width
-    set items {{row bottom} {gate gn} {row vss}}
-    if {$count == 2} {
-        lappend items {gate gn} {row bottom}
+    set items {{row bottom}}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend items {gate gn} [list row [expr {$i % 2 ? "bottom" : "vss"}]]
     }
     set mnd [stack nfet $xd $width [y_of mnd_top] 0.15 $items]
     foreach y [rows_of $mnd bottom] {
         row_to $x0 $y R1
     }
-    row_to $x0 [item_y $mnd row 1] R0
+    foreach y [rows_of $mnd vss] {
+        row_to $x0 $y R0
+    }
+    column $x0 R0 [item_y $mnd row 1] [lindex [rows_of $mnd vss] end]
     drop $x0 R0 [item_y $mnd row 1]
     comb_to $x0 [item_y $mnd gate 0] [item_y $mnd gate end] 0.15 [item_y $mnd gate 0] L1
     column $x0 L1 [y_of hop_gn] [item_y $mnd gate 0]
@@ -617,8 +641,6 @@ proc top_slice {x0 stack_y} {
     put m3 [expr {$x - 0.3}] [expr {$stack_y - 0.3}] [expr {$x + 0.3}] [expr {$stack_y + 0.3}]
     put via3 [expr {$x - 0.16}] [expr {$stack_y - 0.16}] [expr {$x + 0.16}] [expr {$stack_y + 0.16}]
 }
-set plan(rst_rail) -8.0
-set plan(hop_en_b) -7.0
 
 # ================================================================ assembly
 set groups {}
@@ -640,30 +662,47 @@ set bus_left    1.0
 set bus_right   $strip_right
 
 proc bus_y {name} {
-    return [expr {-1.5 - 0.45 * [lsearch $::bus_nets $name]}]
+    return [expr {-1.5 - 0.6 * [lsearch $::bus_nets $name]}]
 }
 
 # ---------------------------------------------------------------- trunks and buses
+# Each bus runs from its first to its last connection.
+set index 0
+foreach side {p n} {
+    foreach group $groups {
+        set reach(b${side}_$group) [list [site_centre $index] [site_centre $index]]
+        incr index
+    }
+}
+for {set active 0} {$active < 32} {incr active} {
+    set cx [site_centre [expr {$active + 1}]]
+    foreach name $trunks($active) {
+        set x [expr {$cx + $track($active,$name)}]
+        lassign $reach($name) low high
+        set reach($name) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
 foreach name $bus_nets {
     set y [bus_y $name]
-    put m2 $bus_left [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
+    lassign $reach($name) low high
+    put m2 [expr {$low - 0.2}] [expr {$y - 0.13}] [expr {$high + 0.2}] [expr {$y + 0.13}]
 }
 for {set active 0} {$active < 32} {incr active} {
     set cx [site_centre [expr {$active + 1}]]
     foreach name $trunks($active) {
         set x [expr {$cx + $track($active,$name)}]
         set y [bus_y $name]
-        put m1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $array_size
+        put m1 [expr {$x - 0.07}] [expr {$y - 0.16}] [expr {$x + 0.07}] $array_size
         put m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
         put via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
 
-# Grounded metal3 over the buses, tied to the plane and to the strip's top vss rail
-put m3 -1.0 [expr {[y_of tap_top] - 0.25}] $bus_right -0.5
-for {set x 0.0} {$x < $array_size} {set x [expr {$x + 4.4}]} {
-    put via2 [expr {$x + 1.0}] -0.92 [expr {$x + 1.28}] -0.64
-}
+# Grounded metal3 between the buses and the top-plate route at the left end,
+# which also ties the plane to the strip's top vss rail
+put m3 -1.0 [expr {[y_of tap_top] - 0.25}] 6.0 -0.5
+put via2 1.0 -0.92 1.28 -0.64
+put via2 4.0 -0.92 4.28 -0.64
 
 # ---------------------------------------------------------------- slices
 set index 0
@@ -673,7 +712,7 @@ foreach side {p n} {
         if {$group eq "c0"} {
             termination_slice $x0
         } else {
-            group_slice $x0 $units
+            group_slice $x0 $units [dict get $group_load $group]
         }
         # bottom-plate drop to the bus
         set y [bus_y b${side}_$group]
@@ -737,7 +776,7 @@ foreach y [list [y_of tap_top] $rail(vss2) [y_of tap_bottom]] {
 put m1 [expr {$x - 0.115}] [y_of tap_bottom] [expr {$x + 0.115}] [y_of tap_top]
 
 # the top vss rail also takes the shield above it
-for {set index 0} {$index < 40} {incr index} {
+for {set index 0} {$index < 2} {incr index} {
     set x [expr {[slice_x $index] + 1.5}]
     put via2 [expr {$x - 0.14}] [expr {[y_of tap_top] - 0.14}] [expr {$x + 0.14}] [expr {[y_of tap_top] + 0.14}]
 }

@@ -10,7 +10,7 @@ The drivers were sized for the units alone (0.1 um of pull-up a unit, 0.42 um at
 
 ## 3. Fix
 
-- The units are shared out so that decision 1 takes every other column and no column holds more than six nets. Trunks are 0.14 um wide at 0.8 um pitch, and each bus spans only its connections. The wiring fell to 3.8 pF a side from about 9.6 pF.
+- The units are shared out so that decision 1 takes every other column and no column holds more than six nets. Trunks are 0.14 um wide at 0.8 um pitch, and each bus spans only its connections. The wiring fell to 3.9 pF a side from 7.8 pF.
 - Each driver is sized by its whole load, units plus extracted wiring in unit capacitors (parameter wire of cdac_group, the same table in layout/cdac.tcl). The pull-up of decision 1 grows from 11.4 to 17.2 um, that of decision 9 from 0.42 to 0.8 um.
 
 cdac_weights then gives 0.074, 0.055 and 0.098 LSB at tt, slow and fast. A run at fast ten times tighter (reltol 1e-5, vntol 1e-7) gave 0.09788 against 0.09795 LSB.

@@ -21,13 +21,18 @@ proc um {value} {
     return [format %.3fum $value]
 }
 
+# Internal units of 5 nm; box values sets the box without printing it
+proc grid {value} {
+    return [expr {int(round($value * 200))}]
+}
+
 proc put {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer
 }
 
 proc cut {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     erase $layer
 }
 

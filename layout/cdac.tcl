@@ -69,10 +69,9 @@ proc side_of_column {active} {
 # Coordinates are about the unit's centre, and the cell is symmetric about its
 # vertical axis, so that every unit couples equally to the straps of the
 # columns on either side. The bottom plate leaves through a tab below the
-# plate: via2 to an island in the grounded metal2 plane, via1
-# to a metal1 pad and a contact to the local-interconnect stub below. The tab
-# covers the whole hole in the plane, so no wire of another bit under the
-# plane sees a top plate.
+# plate: via2 to an island in the grounded metal2 plane, via1 to a metal1 pad
+# and a contact to the local-interconnect stub below. The tab covers the whole
+# hole in the plane, so no wire of another bit under the plane sees a top plate.
 load cdac_unit
 put mimcap  -1.0 -1.0 1.0 1.0
 put m3      -1.14 -1.14 1.14 1.14
@@ -205,7 +204,7 @@ for {set active 0} {$active < 32} {incr active} {
 }
 
 # ---------------------------------------------------------------- floor plan
-# y of the lowest bus; trunks reach their own bus below the array
+# extent of the grounded metal2 plane, which also lies under the top-plate routes
 set plane_bottom -1.0
 set plane_left   -7.5
 set plane_top    [expr {$array_size + 1.0}]

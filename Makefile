@@ -9,25 +9,26 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := bias refbuf bootstrap comparator cdac
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 CONFIG     := signoff/betsar.toml
+# Every sign-off configuration, the drawn array's own first because it is short.
+CONFIGS    := signoff/cdac.toml signoff/betsar.toml
 CORNERS    := tt,slow,fast
 BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise bootstrap_track cdac_settle top_reset powerup
 # Each whole-converter ngspice run takes about 2.8 GB. Four benches at once keep
 # the conversion and ref_settling runs of three corners within 24 GB.
 SIGNOFF_JOBS := 4
 
-.PHONY: all build netlists logic typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram clean
+.PHONY: all build netlists logic layout typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram clean
 
 all: build
 
-build: netlists logic
+build: netlists logic layout
 
 # ---------------------------------------------------------------- netlists
 # xschem needs a ~/.xschem folder, and HOME may be empty in CI.
 build/xhome/.xschem:
 	mkdir -p $@
 
-cells/cdac.sch: tools/gen_cdac.py
-	$(PYTHON) tools/gen_cdac.py $@
+build/cells/cdac.spice: cells/cdac_group.sch cells/cdac_group.sym cells/cdac_term.sch cells/cdac_term.sym
 
 build/cells/%.spice: cells/%.sch | build/xhome/.xschem
 	mkdir -p build/cells
@@ -46,6 +47,18 @@ build/logic/sar_ctrl.spice: build/logic/sar_ctrl.json tools/yosys_to_spice.py
 	$(PYTHON) tools/yosys_to_spice.py build/logic/sar_ctrl.json $@
 
 logic: build/logic/sar_ctrl.spice build/logic/sar_ctrl.v
+
+# ---------------------------------------------------------------- layout
+# Magic draws the array from its script; a Tcl error stops it before the GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELL    ?= cdac
+
+build/layout/cdac.gds: layout/cdac.tcl
+	mkdir -p build/layout
+	CDAC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > build/layout/cdac.log 2>&1
+	grep -q '^cdac: wrote' build/layout/cdac.log || { tail -20 build/layout/cdac.log; rm -f $@; exit 1; }
+
+layout: build/layout/cdac.gds
 
 # ---------------------------------------------------------------- simulation
 typ: build
@@ -78,10 +91,16 @@ signoff: build
 test: build unit
 	@echo "Open items of the sign-off (signoff/pending):"
 	@grep -v '^#' signoff/pending
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+
+# ---------------------------------------------------------------- extraction
+# Draw, check (DRC and LVS) and extract a drawn cell: build/extracted/CELL.spice
+extract: build/layout/$(CELL).gds build/cells/$(CELL).spice
+	signoff run signoff/$(CELL).toml --only drc,lvs
+	signoff extract signoff/$(CELL).toml $(CELL)
 
 # ---------------------------------------------------------------- not built yet
-extract model sweep-fs histogram:
+model sweep-fs histogram:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

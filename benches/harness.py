@@ -4,6 +4,9 @@
 # ----------------------------------------------------------------------------
 import concurrent.futures
 import dataclasses
+import importlib.util
+import json
+import math
 import os
 import re
 import subprocess
@@ -14,7 +17,15 @@ from measure import MeasureError, code_from_levels, read_figures
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "betsar.spice"
 LOGIC = ROOT / "build" / "logic" / "sar_ctrl.spice"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+GATES = ROOT / "build" / "logic" / "sar_ctrl.v"
+GATES_JSON = ROOT / "build" / "logic" / "sar_ctrl.json"
+CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+KIT_CELLS = CELL_LIBRARY / "spice/sky130_fd_sc_hd.spice"
+
+# Loaded by path, so that the folder tests/logic is never taken for the bench.
+_spec = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parent / "logic.py")
+logic_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic_bench)
 
 # ---------------------------------------------------------------- timing
 PERIOD = 62.5e-9
@@ -35,6 +46,27 @@ VREF = 0.9
 
 BLOCKS = ("bias", "refbuf", "bootp", "bootn", "boott", "cdac", "comp", "logic")
 
+# ---------------------------------------------------------------- logic forms
+TRANSISTORS = "transistor"
+COSIMULATED = "co-simulated"
+
+# Bridges of the co-simulated logic. The output bridge steps in 100 ps, and the
+# series resistance of the driving cell sets the real edge into its load.
+BRIDGE_DELAY = 10e-12
+BRIDGE_EDGE = 100e-12
+# Liberty of the kit's cells nearest to each process corner.
+LIBERTY = {
+    "tt": "sky130_fd_sc_hd__tt_025C_1v80.lib",
+    "ss": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "ff": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+}
+
+
+# Log lines of a failed run. d_cosim only warns when Icarus could not load
+# its image, and then runs with the logic outputs stuck.
+FAILURE = re.compile(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted"
+                     r"|Unable to open input file|mismatched XSPICE/co-simulator")
+
 
 class SimulationError(Exception):
     """An ngspice job that failed or left no result."""
@@ -47,14 +79,51 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    process: str = "tt"
 
     @classmethod
     def from_environment(cls):
         try:
             return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
-                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                       os.environ["SIGNOFF_PROCESS"])
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+@dataclasses.dataclass(frozen=True)
+class Tolerance:
+    reltol: float
+    vntol: float
+    abstol: float
+    max_step: float
+    method: str = "gear"
+    trtol: float = 7
+
+    def tighter(self, factor=10):
+        """The same settings with reltol and vntol divided by factor."""
+        return dataclasses.replace(self, reltol=self.reltol / factor, vntol=self.vntol / factor)
+
+    def options(self):
+        return (f".options method={self.method} reltol={self.reltol:g} vntol={self.vntol:g} abstol={self.abstol:g} "
+                f"trtol={self.trtol:g}")
+
+
+# Every whole-converter job runs at this tolerance. The run ten times tighter
+# that supports it is recorded in the design notes (tolerance of the whole
+# converter), and BETSAR_TIGHTER=10 repeats it.
+TOLERANCE = Tolerance(reltol=1e-4, vntol=1e-6, abstol=1e-12, max_step=0.5e-9)
+
+
+def active_tolerance():
+    factor = os.environ.get("BETSAR_TIGHTER", "1")
+    try:
+        factor = float(factor)
+    except ValueError:
+        raise SimulationError(f"BETSAR_TIGHTER is {factor!r}, not a number") from None
+    if not factor >= 1:
+        raise SimulationError(f"BETSAR_TIGHTER is {factor:g}; it can only tighten the tolerance")
+    return TOLERANCE.tighter(factor) if factor > 1 else TOLERANCE
 
 
 @dataclasses.dataclass
@@ -64,8 +133,8 @@ class Job:
     name: str
     inputs: list
     probes: list = dataclasses.field(default_factory=list)  # (name, expression, seconds)
-    reltol: float = 1e-4
-    max_step: float = 0.5e-9
+    logic: str = COSIMULATED
+    tolerance: Tolerance = dataclasses.field(default_factory=active_tolerance)
 
 
 @dataclasses.dataclass
@@ -73,6 +142,8 @@ class Result:
     codes: list
     currents: dict
     probes: dict
+    cpu_seconds: float
+    peak_mb: float
 
 
 def conversion_start(index):
@@ -80,6 +151,7 @@ def conversion_start(index):
     return FIRST_P0 + index * CONVERSION
 
 
+# ---------------------------------------------------------------- top level
 def probed_top(text):
     """The top level with each block's supply brought out as a port of its own,
     so that the bench can put an ammeter in each."""
@@ -99,6 +171,229 @@ def probed_top(text):
     return "\n".join(probed)
 
 
+def subckt_ports(text, name):
+    """Port names of .subckt name in a SPICE text."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined)
+    if not match:
+        raise SimulationError(f"no .subckt {name} found")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+# ---------------------------------------------------------------- gate netlist ports
+def verilog_ports(text, module="sar_ctrl"):
+    """[(name, direction, width)] of a Verilog module, in the order of its header."""
+    header = re.search(rf"\bmodule\s+{module}\s*\(([^)]*)\)\s*;", text)
+    if not header:
+        raise SimulationError(f"no module {module} in the gate netlist")
+    order = [name.strip() for name in header[1].split(",") if name.strip()]
+    declared = {}
+    for direction, msb, lsb, names in re.findall(r"(?m)^\s*(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);", text):
+        if msb and int(lsb) != 0:
+            raise SimulationError(f"vector {names} does not end at bit 0")
+        for name in names.split(","):
+            declared[name.strip()] = (direction, int(msb) + 1 if msb else 1)
+    missing = [name for name in order if name not in declared]
+    if missing:
+        raise SimulationError(f"ports {', '.join(missing)} have no declaration")
+    return [(name, *declared[name]) for name in order]
+
+
+def bit_names(name, width, msb_first=False):
+    """SPICE names of a port's bits: name for a scalar, name0.. for a vector."""
+    if width == 1:
+        return [name]
+    bits = [f"{name}{bit}" for bit in range(width)]
+    return bits[::-1] if msb_first else bits
+
+
+def cosim_ports(ports):
+    """Subcircuit ports (buses from bit 0) and the d_cosim input and output
+    vectors. d_cosim takes the ports in declaration order and a vector from its
+    most significant bit."""
+    subckt = [bit for name, _, width in ports for bit in bit_names(name, width)] + ["vdd", "vss"]
+    inputs = [bit for name, direction, width in ports if direction == "input" for bit in bit_names(name, width, True)]
+    outputs = [bit for name, direction, width in ports if direction == "output" for bit in bit_names(name, width, True)]
+    if any(direction == "inout" for _, direction, _ in ports):
+        raise SimulationError("the logic has inout ports, which the bridges do not serve")
+    return subckt, inputs, outputs
+
+
+# ---------------------------------------------------------------- kit cell data
+def liberty_group(text, kind, name, start=0, end=None):
+    """Text of the Liberty group kind ("name") between start and end."""
+    end = len(text) if end is None else end
+    opening = re.compile(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{').search(text, start, end)
+    if not opening:
+        raise SimulationError(f'no {kind} ("{name}") in the Liberty')
+    depth = 0
+    for index in range(opening.end() - 1, end):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening.start():index + 1]
+    raise SimulationError(f'{kind} ("{name}") is not closed in the Liberty')
+
+
+def liberty_units(text):
+    if '"1ns"' not in re.search(r"time_unit\s*:\s*([^;]+);", text)[1]:
+        raise SimulationError("the Liberty's time unit is not 1 ns")
+    if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)', text):
+        raise SimulationError("the Liberty's load unit is not 1 pF")
+
+
+def numbers(text):
+    return [float(value) for value in re.split(r"[,\s\\]+", text.strip()) if value]
+
+
+def drive_ohms(text, cell, pin):
+    """Series resistance of a cell output: the mean over its arcs and edges of
+    the 50% delay slope against load at the fastest input edge, over ln 2."""
+    group = liberty_group(text, "pin", pin, *cell_span(text, cell))
+    slopes = []
+    for table in re.finditer(r'\bcell_(?:rise|fall)\s*\("[^"]*"\)\s*\{([^}]*)\}', group):
+        body = table[1]
+        loads = numbers(re.search(r'index_2\s*\(\s*"([^"]*)"', body)[1])
+        rows = re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", body, re.S)[1])
+        delays = numbers(rows[0])
+        slopes.append((delays[4] - delays[2]) / (loads[4] - loads[2]))
+    if not slopes:
+        raise SimulationError(f"{cell} pin {pin} has no delay tables")
+    return sum(slopes) / len(slopes) / math.log(2) * 1e3   # ns/pF is kOhm
+
+
+def pin_farads(text, cell, pin):
+    group = liberty_group(text, "pin", pin, *cell_span(text, cell))
+    match = re.search(r"\bcapacitance\s*:\s*([-+.\deE]+)\s*;", group)
+    if not match:
+        raise SimulationError(f"{cell} pin {pin} has no capacitance")
+    return float(match[1]) * 1e-12
+
+
+def cell_span(text, cell):
+    group = liberty_group(text, "cell", cell)
+    start = text.index(group)
+    return start, start + len(group)
+
+
+def bridge_loads(netlist_json, liberty_text):
+    """Per port bit of the logic: the series resistance of the cell that drives
+    an output, and the summed pin capacitance that an input drives."""
+    module = json.loads(Path(netlist_json).read_text())["modules"]["sar_ctrl"]
+    drivers, fanout = {}, {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            for bit in bits:
+                if cell["port_directions"][pin] == "output":
+                    drivers[bit] = (cell["type"], pin)
+                else:
+                    fanout.setdefault(bit, []).append((cell["type"], pin))
+
+    ohms, farads, cache = {}, {}, {}
+    for port, info in module["ports"].items():
+        for index, bit in enumerate(info["bits"]):
+            name = port if len(info["bits"]) == 1 else f"{port}{index}"
+            if info["direction"] == "output":
+                if bit not in drivers:
+                    raise SimulationError(f"output {name} is driven by no cell")
+                key = ("drive", *drivers[bit])
+                if key not in cache:
+                    cache[key] = drive_ohms(liberty_text, *drivers[bit])
+                ohms[name] = cache[key]
+            else:
+                total = 0.0
+                for pins in fanout.get(bit, []):
+                    key = ("load", *pins)
+                    if key not in cache:
+                        cache[key] = pin_farads(liberty_text, *pins)
+                    total += cache[key]
+                farads[name] = total
+    return ohms, farads
+
+
+# ---------------------------------------------------------------- co-simulated logic
+def compile_gates(folder, netlist=GATES):
+    """Compile the gate netlist with the kit's functional cell models into folder."""
+    folder = Path(folder)
+    timescale = folder / "timescale.v"
+    # The Yosys netlist has no timescale, and d_cosim needs one.
+    timescale.write_text("`timescale 1ns / 1ps\n")
+    image = folder / "sar_ctrl"
+    command = ["iverilog", "-g2012", *[f"-D{define}" for define in logic_bench.DEFINES], "-s", "sar_ctrl",
+               "-o", str(image), str(timescale), str(netlist), *map(str, logic_bench.cell_model_files())]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise SimulationError("iverilog is not installed") from None
+    except logic_bench.LogicError as error:
+        raise SimulationError(str(error)) from None
+    (folder / "iverilog.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode or not image.is_file():
+        raise SimulationError(f"iverilog failed on {netlist}:\n{done.stderr.strip()}")
+    return image
+
+
+def cosim_logic(image, ports, vdd, ohms, farads):
+    """sar_ctrl as a subcircuit with the same ports as the kit-cell netlist:
+    threshold bridges at vdd/2 in, the gate netlist in Icarus, edge bridges out
+    through the series resistance of each driving cell."""
+    subckt, inputs, outputs = cosim_ports(ports)
+    missing = [bit for bit in outputs if bit not in ohms] + [bit for bit in inputs if bit not in farads]
+    if missing:
+        raise SimulationError(f"no bridge load for {', '.join(missing)}")
+    lines = [
+        "* sar_ctrl gate netlist co-simulated in Icarus, written by benches/harness.py",
+        ".subckt sar_ctrl " + " ".join(subckt),
+        "",
+        "* inputs at vdd/2, each loaded with the pins that it drives",
+        "athreshold [" + " ".join(inputs) + "] [" + " ".join(f"{bit}_d" for bit in inputs) + "] threshold",
+        *(f"cpin_{bit} {bit} vss {farads[bit]:.4e}" for bit in inputs if farads[bit] > 0),
+        "",
+        "* gate netlist",
+        "agates [" + " ".join(f"{bit}_d" for bit in inputs) + "] [" + " ".join(f"{bit}_d" for bit in outputs) + "] gates",
+        "",
+        "* outputs through the driving cell's resistance",
+        "aedge [" + " ".join(f"{bit}_d" for bit in outputs) + "] [" + " ".join(f"{bit}_e" for bit in outputs) + "] edge",
+        *(f"rdrive_{bit} {bit}_e {bit} {ohms[bit]:.1f}" for bit in outputs),
+        "",
+        f".model threshold adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
+        f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
+        # ngspice lowers the case of the whole deck, quoted paths too, so the
+        # image is named relative to the job's folder, where ngspice runs.
+        f'.model gates d_cosim simulation="ivlng" sim_args=["{Path(image).name}"]',
+        f".model edge dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+        f"t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+        ".ends sar_ctrl",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_cosim_logic(corner, folder):
+    """Compile the gate netlist into folder and write the co-simulated sar_ctrl
+    beside it. Its ports must be those of the kit-cell netlist."""
+    for path in (GATES, GATES_JSON, LOGIC):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing: run make build first")
+    if corner.process not in LIBERTY:
+        raise SimulationError(f"no Liberty of the kit's cells for process {corner.process}")
+    liberty = (CELL_LIBRARY / "lib" / LIBERTY[corner.process]).read_text()
+    liberty_units(liberty)
+
+    ports = verilog_ports(GATES.read_text())
+    transistor_ports = subckt_ports(LOGIC.read_text(), "sar_ctrl")
+    if cosim_ports(ports)[0] != transistor_ports:
+        raise SimulationError("the gate netlist's ports differ from those of build/logic/sar_ctrl.spice")
+    ohms, farads = bridge_loads(GATES_JSON, liberty)
+    image = compile_gates(folder)
+    path = Path(folder) / "sar_ctrl_cosim.spice"
+    path.write_text(cosim_logic(image, ports, corner.vdd, ohms, farads))
+    return path
+
+
+# ---------------------------------------------------------------- deck
 def input_source(name, sign, inputs):
     """A PWL source that holds each input from the conversion phase before its sampling instant."""
     points = [(0.0, COMMON_MODE + sign * inputs[0] / 2)]
@@ -108,17 +403,16 @@ def input_source(name, sign, inputs):
     return f"{name} {name}_s 0 pwl(" + " ".join(f"{time:.4e} {level:.6f}" for time, level in points) + ")"
 
 
-def deck(corner, job, folder):
+def deck(corner, job, folder, logic_files):
     count = len(job.inputs)
     stop = conversion_start(count) + READ_DELAY + 2e-9
     blocks = " ".join(f"vdd_{block}" for block in BLOCKS)
     lines = [
-        f"* betsar whole converter, job {job.name}",
+        f"* betsar whole converter, job {job.name}, {job.logic} logic",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{folder / "betsar_probed.spice"}"',
-        f'.include "{LOGIC}"',
-        f'.include "{KIT_CELLS}"',
+        *(f'.include "{path}"' for path in logic_files),
         "",
         "* supplies, one ammeter for each block",
         "vsup vdd 0 {vdd}",
@@ -141,10 +435,10 @@ def deck(corner, job, folder):
         "xdut vinp vinn vref_in clk rst_n " + " ".join(f"dout{bit}" for bit in range(10)) + f" dout_valid vdd 0 {blocks} betsar",
         *(f"cout{bit} dout{bit} 0 {OUTPUT_LOAD}" for bit in range(10)),
         "",
-        f".options method=gear reltol={job.reltol:g}",
+        job.tolerance.options(),
         ".save " + " ".join(f"v(dout{bit})" for bit in range(10)) + " i(vsup) "
         + " ".join(f"i(vam_{block})" for block in BLOCKS) + " " + " ".join(expression for _, expression, _ in job.probes),
-        f".tran 0.1n {stop:.4e} 0 {job.max_step:.2e}",
+        f".tran 0.1n {stop:.4e} 0 {job.tolerance.max_step:.2e}",
     ]
     for index in range(count):
         read = conversion_start(index + 1) + READ_DELAY
@@ -156,19 +450,36 @@ def deck(corner, job, folder):
     return "\n".join(lines + [".end", ""])
 
 
+# ---------------------------------------------------------------- runs
+def run_ngspice(path, folder, log):
+    """Run ngspice on path and return (exit code, CPU seconds, peak memory in MB)."""
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024
+
+
 def run_one(corner, job):
     folder = corner.folder / job.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "betsar_probed.spice").write_text(probed_top(TOP.read_text()))
+    if job.logic == TRANSISTORS:
+        logic_files = [LOGIC, KIT_CELLS]
+    elif job.logic == COSIMULATED:
+        logic_files = [write_cosim_logic(corner, folder)]
+    else:
+        raise SimulationError(f"job {job.name}: unknown logic form {job.logic}")
     # One thread for each ngspice run: the jobs and corners already share the cores.
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is
+    # set, so both logic forms would run under a different step control.
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset xtrtol={job.tolerance.trtol:g}\n")
     path = folder / "deck.sp"
-    path.write_text(deck(corner, job, folder))
+    path.write_text(deck(corner, job, folder, logic_files))
     log = folder / "ngspice.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    returncode, cpu, peak = run_ngspice(path, folder, log)
     text = log.read_text(errors="replace")
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+    if returncode or FAILURE.search(text):
         raise SimulationError(f"ngspice failed in job {job.name}; see {log}")
 
     count = len(job.inputs)
@@ -181,13 +492,15 @@ def run_one(corner, job):
         raise MeasureError(f"job {job.name}: {error}") from None
     # Supply sources report current into their positive node, so the drawn current is negative.
     # The ammeters between vdd and each block report the current that flows to the block.
+    # Co-simulated logic draws nothing from its supply port, so it has no current.
     currents = {"total": -figures["idd_total"] * 1e6} | {block: figures[f"idd_{block}"] * 1e6 for block in BLOCKS}
-    return Result(codes, currents, {name: figures[name] for name, _, _ in job.probes})
+    if job.logic == COSIMULATED:
+        del currents["logic"]
+    return Result(codes, currents, {name: figures[name] for name, _, _ in job.probes}, cpu, peak)
 
 
 def run_all(corner, jobs):
-    """Run the jobs side by side, at most BETSAR_JOBS at once (default 2). Each job
-    takes about 2.8 GB, so three corners of two jobs fit in 24 GB."""
+    """Run the jobs side by side, at most BETSAR_JOBS at once (default 2)."""
     width = max(1, int(os.environ.get("BETSAR_JOBS", "2")))
     with concurrent.futures.ThreadPoolExecutor(width) as pool:
         return list(pool.map(lambda job: run_one(corner, job), jobs))

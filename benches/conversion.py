@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
 # conversion.py
-# Whole converter on transistors, DC codes and supply current
+# Whole converter on DC inputs, codes and supply current
 # ----------------------------------------------------------------------------
 """Run the whole converter on DC inputs and print its worst DC error and supply current.
 
-signoff runs this once for each corner. Each job starts from an operating point
-with the logic in reset and converts five times in a row. The input moves to
-the next value during each conversion, after the sampling instant, and jumps
-from one end of the range to the other between the first samples, so that
-every code after the first is taken with the boost and reference state that
-earlier conversions left. Every code is held to the DC rows.
+signoff runs this once for each corner. Every job starts from an operating
+point with the logic in reset and the top plates held at vref, so its first
+conversion counts. The input moves to the next value during each conversion,
+after the sampling instant. One job keeps the logic as the kit's transistor
+cells and gives the supply current. The others co-simulate the same gate
+netlist in Icarus, one of them on the transistor job's own inputs, so that the
+two logic forms are compared in every run. Every code is held to the DC rows.
 """
 
 import sys
@@ -21,42 +22,62 @@ import harness  # noqa: E402
 from measure import LSB, MeasureError, code_errors, worst  # noqa: E402
 
 # ---------------------------------------------------------------- inputs
-# Both ends, codes 64 and 959 (+-0.7867 V), the inputs near +-0.74 V where the
-# reference residue is largest, mid-scale and +-0.4 V.
-JOBS = {
-    "ends":   (+0.8990, -0.8990, +0.7400, -0.7867, +0.0009),
-    "inner":  (-0.7400, +0.7867, -0.4000, +0.4000, -0.8500),
+# Both ends, codes 64 and 959 (+-0.7867 V), +-0.74 V where the reference
+# residue is largest, codes 88 and 935 (+-0.7444 V), codes 8 and 1015
+# (+-0.8851 V), mid-scale, +-0.1, +-0.4, +-0.6 and -0.85 V. The sequence in
+# each job jumps across the range between samples, so that each code is taken
+# with the boost and reference state that the conversion before it left.
+TRANSISTOR_JOB = ("transistor", (+0.7867, -0.4000))
+COSIMULATED_JOBS = {
+    "ends":    (+0.8990, -0.8990, +0.7400, -0.7867),
+    "inner":   (-0.7400, +0.0009, +0.4000, -0.8500),
+    "near":    (-0.7444, +0.8851, -0.1000, +0.6000),
+    "far":     (+0.7444, -0.8851, +0.1000, -0.6000),
 }
 
-# Codes only need a decision per bit, so the DC jobs run at reltol 1e-3. On one
-# input at typical this gave the same code and supply current as 1e-4, and with
-# the harness's 0.5 ns step limit five conversions ran without a time-step
-# failure. ref_settling keeps 1e-4.
-RELTOL = 1e-3
+
+def jobs():
+    name, inputs = TRANSISTOR_JOB
+    listed = [harness.Job(name, list(inputs), logic=harness.TRANSISTORS),
+              harness.Job(f"{name}_twin", list(inputs))]
+    return listed + [harness.Job(name, list(inputs)) for name, inputs in COSIMULATED_JOBS.items()]
 
 
 def main():
     corner = harness.Corner.from_environment()
-    jobs = [harness.Job(name, list(inputs), reltol=RELTOL) for name, inputs in JOBS.items()]
-    results = harness.run_all(corner, jobs)
+    listed = jobs()
+    # The transistor job is the longest, so it starts first.
+    results = harness.run_all(corner, listed)
 
-    inputs, codes, currents = [], [], {}
-    for job, result in zip(jobs, results):
+    inputs, codes, sources = [], [], []
+    for job, result in zip(listed, results):
         inputs += job.inputs
         codes += result.codes
-        for block, value in result.currents.items():
-            currents.setdefault(block, []).append(value)
-
+        sources += [f"{job.logic} logic, job {job.name}, conversion {index + 1}" for index in range(len(job.inputs))]
     errors = code_errors(codes, inputs)
-    for vid, code, error in zip(inputs, codes, errors):
-        print(f"input {vid:+.4f} V: code {code:4d}, error {error:+.2f} LSB")
+
+    for vid, code, error, source in zip(inputs, codes, errors, sources):
+        print(f"input {vid:+.4f} V: code {code:4d}, error {error:+.2f} LSB ({source})")
+
+    transistor, twin = results[0], results[1]
+    same = sum(a == b for a, b in zip(transistor.codes, twin.codes))
+    print(f"logic forms on the same inputs: transistor codes {transistor.codes}, co-simulated codes {twin.codes}, "
+          f"{same} of {len(twin.codes)} equal")
+
+    for job, result in zip(listed, results):
+        print(f"job {job.name} ({job.logic} logic, conversions {len(job.inputs)}): "
+              f"CPU {result.cpu_seconds:.0f} s, peak memory {result.peak_mb:.0f} MB")
+
+    tolerance = listed[0].tolerance
     print(f"figures from the schematic netlists at corner {corner.name}, LSB {LSB * 1e3:.4f} mV, "
-          f"supply current averaged over {len(inputs)} whole conversions")
-    for block, values in sorted(currents.items()):
+          f"reltol {tolerance.reltol:g}, vntol {tolerance.vntol:g}, abstol {tolerance.abstol:g}, "
+          f"trtol {tolerance.trtol:g}, step limit {tolerance.max_step:g} s, method {tolerance.method}")
+    print(f"supply current of the transistor job, averaged over {len(transistor.codes)} whole conversions:")
+    for block, value in transistor.currents.items():
         if block != "total":
-            print(f"supply current of {block}: {max(values):.1f} uA, worst of the jobs")
+            print(f"  {block:8s} {value:8.1f} uA")
     print(f"dc_error_lsb = {abs(worst(errors)):.4f}")
-    print(f"idd_ua = {max(currents['total']):.2f}")
+    print(f"idd_ua = {transistor.currents['total']:.2f}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import conversion  # noqa: E402
 import harness  # noqa: E402
 import ref_settling  # noqa: E402
 from measure import LSB, MeasureError, code_errors, code_from_levels, ideal_code, read_figures, worst  # noqa: E402
@@ -129,6 +130,95 @@ def test_decision_times_follow_the_clock():
     first = harness.conversion_start(0)
     assert ref_settling.decision_time(8) == pytest.approx(first + 12 * harness.PERIOD - 0.5e-9)
     assert ref_settling.decision_time(11) - ref_settling.decision_time(8) == pytest.approx(3 * harness.PERIOD)
+    assert ref_settling.decision_time(8, 3) - ref_settling.decision_time(8) == pytest.approx(3 * harness.CONVERSION)
+
+
+def test_reference_dc_value_is_read_in_reset():
+    assert 0 < ref_settling.DC_READ < harness.RESET_RELEASE
+    assert ref_settling.decision_time(1, len(ref_settling.HISTORY) - 1) > harness.conversion_start(3)
+    assert len(ref_settling.HISTORY) >= 4
+
+
+def test_reference_errors_keep_sign_and_scale():
+    errors = ref_settling.reference_errors(0.9, {8: 0.9 - LSB, 11: 0.9 + 0.25 * LSB})
+    assert errors[8] == pytest.approx(-1.0)
+    assert errors[11] == pytest.approx(0.25)
+    # The worst is taken by magnitude, whichever decision comes first.
+    assert worst(list(errors.values())) == pytest.approx(-1.0)
+    assert worst(list(reversed(errors.values()))) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        ref_settling.reference_errors(0.9, {})
+
+
+# ---------------------------------------------------------------- jobs
+def corner(tmp_path):
+    return harness.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt")
+
+
+def test_deck_takes_the_logic_form_of_its_job(tmp_path):
+    transistor = harness.deck(corner(tmp_path), harness.Job("a", [0.1], logic=harness.TRANSISTORS), tmp_path,
+                              [harness.LOGIC, harness.KIT_CELLS])
+    assert f'.include "{harness.KIT_CELLS}"' in transistor
+    cosimulated = harness.deck(corner(tmp_path), harness.Job("b", [0.1, 0.2]), tmp_path, [tmp_path / "cosim.spice"])
+    assert "sky130_fd_sc_hd.spice" not in cosimulated
+    assert f'.include "{tmp_path / "cosim.spice"}"' in cosimulated
+    assert cosimulated.count("find v(dout0)") == 2
+
+
+def test_deck_runs_at_the_job_tolerance(tmp_path):
+    tight = harness.TOLERANCE.tighter()
+    assert tight.reltol == pytest.approx(harness.TOLERANCE.reltol / 10)
+    assert tight.vntol == pytest.approx(harness.TOLERANCE.vntol / 10)
+    assert (tight.abstol, tight.max_step, tight.method) == (harness.TOLERANCE.abstol, harness.TOLERANCE.max_step,
+                                                            harness.TOLERANCE.method)
+    text = harness.deck(corner(tmp_path), harness.Job("a", [0.1], tolerance=tight), tmp_path, [])
+    assert f"reltol={tight.reltol:g} vntol={tight.vntol:g}" in text
+    assert f" 0 {tight.max_step:.2e}\n" in text
+
+
+def test_tighter_runs_only_tighten(monkeypatch):
+    monkeypatch.delenv("BETSAR_TIGHTER", raising=False)
+    assert harness.Job("a", [0.1]).tolerance == harness.TOLERANCE
+    monkeypatch.setenv("BETSAR_TIGHTER", "10")
+    assert harness.Job("a", [0.1]).tolerance.reltol == pytest.approx(harness.TOLERANCE.reltol / 10)
+    for value in ("0.1", "ten", "nan"):
+        monkeypatch.setenv("BETSAR_TIGHTER", value)
+        with pytest.raises(harness.SimulationError):
+            harness.Job("a", [0.1])
+
+
+def test_unknown_logic_form_fails(tmp_path):
+    with pytest.raises(harness.SimulationError, match="unknown logic form"):
+        harness.run_one(corner(tmp_path), harness.Job("a", [0.1], logic="behavioural"))
+
+
+def test_run_ngspice_reads_cpu_and_memory_and_exit_code(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.tran 1n 100n\n.meas tran vb find v(b) at=50n\n.end\n")
+    code, cpu, peak = harness.run_ngspice(good, tmp_path, tmp_path / "good.log")
+    assert code == 0 and cpu >= 0 and 1 < peak < 2000
+    assert "vb" in (tmp_path / "good.log").read_text()
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* broken\nv1 a 0 1\nx1 a b missing\n.tran 1n 100n\n.meas tran vb find v(b) at=50n\n.end\n")
+    code, _, _ = harness.run_ngspice(bad, tmp_path, tmp_path / "bad.log")
+    log = (tmp_path / "bad.log").read_text()
+    assert code != 0 or "rror" in log
+
+
+# ---------------------------------------------------------------- conversion inputs
+def test_conversion_inputs_cover_the_listed_points():
+    jobs = conversion.jobs()
+    transistor = [job for job in jobs if job.logic == harness.TRANSISTORS]
+    assert len(transistor) == 1 and len(transistor[0].inputs) == 2
+    twins = [job for job in jobs if job.logic == harness.COSIMULATED and job.inputs == transistor[0].inputs]
+    assert len(twins) == 1
+    inputs = [vid for job in jobs if job not in twins for vid in job.inputs]
+    assert len(inputs) == len(set(inputs)) >= 16
+    codes = {round(ideal_code(vid)) for vid in inputs}
+    for code in (0, 1023, 64, 959, 88, 935, 8, 1015):
+        assert code in codes, code
+    for vid in (0.0009, 0.1, -0.1, 0.4, -0.4, 0.6, -0.6, 0.74, -0.74):
+        assert any(abs(value - vid) < 1e-6 for value in inputs), vid
 
 
 def test_benches_fail_outside_signoff():

@@ -238,7 +238,8 @@ def liberty_group(text, kind, name, start=0, end=None):
 
 
 def liberty_units(text):
-    if '"1ns"' not in re.search(r"time_unit\s*:\s*([^;]+);", text)[1]:
+    unit = re.search(r"time_unit\s*:\s*([^;]+);", text)
+    if not unit or '"1ns"' not in unit[1]:
         raise SimulationError("the Liberty's time unit is not 1 ns")
     if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"pf"\s*\)', text):
         raise SimulationError("the Liberty's load unit is not 1 pF")
@@ -254,10 +255,13 @@ def drive_ohms(text, cell, pin):
     group = liberty_group(text, "pin", pin, *cell_span(text, cell))
     slopes = []
     for table in re.finditer(r'\bcell_(?:rise|fall)\s*\("[^"]*"\)\s*\{([^}]*)\}', group):
-        body = table[1]
-        loads = numbers(re.search(r'index_2\s*\(\s*"([^"]*)"', body)[1])
-        rows = re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", body, re.S)[1])
-        delays = numbers(rows[0])
+        loads = re.search(r'index_2\s*\(\s*"([^"]*)"', table[1])
+        values = re.search(r"values\s*\((.*?)\)\s*;", table[1], re.S)
+        if not loads or not values:
+            raise SimulationError(f"{cell} pin {pin} has a delay table without loads or values")
+        loads, delays = numbers(loads[1]), numbers(re.findall(r'"([^"]*)"', values[1])[0])
+        if len(loads) < 5 or len(delays) != len(loads):
+            raise SimulationError(f"{cell} pin {pin} has a delay table of {len(loads)} loads")
         slopes.append((delays[4] - delays[2]) / (loads[4] - loads[2]))
     if not slopes:
         raise SimulationError(f"{cell} pin {pin} has no delay tables")
@@ -321,14 +325,16 @@ def compile_gates(folder, netlist=GATES):
     # The Yosys netlist has no timescale, and d_cosim needs one.
     timescale.write_text("`timescale 1ns / 1ps\n")
     image = folder / "sar_ctrl"
+    try:
+        models = [str(path) for path in logic_bench.cell_model_files()]
+    except logic_bench.LogicError as error:
+        raise SimulationError(str(error)) from None
     command = ["iverilog", "-g2012", *[f"-D{define}" for define in logic_bench.DEFINES], "-s", "sar_ctrl",
-               "-o", str(image), str(timescale), str(netlist), *map(str, logic_bench.cell_model_files())]
+               "-o", str(image), str(timescale), str(netlist), *models]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
     except FileNotFoundError:
         raise SimulationError("iverilog is not installed") from None
-    except logic_bench.LogicError as error:
-        raise SimulationError(str(error)) from None
     (folder / "iverilog.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode or not image.is_file():
         raise SimulationError(f"iverilog failed on {netlist}:\n{done.stderr.strip()}")

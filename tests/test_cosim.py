@@ -208,6 +208,40 @@ def test_bridge_loads_come_from_the_liberty():
     assert farads["rst_n"] > 5 * farads["comp_n"] > 0
 
 
+LIBERTY = """library (x) {
+  time_unit : "1ns";
+  capacitive_load_unit (1.0000000000, "pf");
+  cell ("inv") {
+    pin ("A") { capacitance : 0.0020; }
+    pin ("Y") {
+      timing () {
+        cell_rise ("t") { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.002, 0.004, 0.008, 0.016");
+          values ("0.05, 0.06, 0.0777, 0.10, 0.1855", "0.1, 0.2, 0.3, 0.4, 0.5"); }
+        cell_fall ("t") { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.002, 0.004, 0.008, 0.016");
+          values ("0.04, 0.05, 0.0600, 0.07, 0.0877", "0.1, 0.2, 0.3, 0.4, 0.5"); }
+      }
+    }
+  }
+}"""
+
+
+def test_drive_resistance_is_the_delay_slope_over_ln2():
+    harness.liberty_units(LIBERTY)
+    # Slopes of 8.98 and 2.31 ns/pF at the fastest input edge give 8.15 kOhm.
+    rise = (0.1855 - 0.0777) / 0.012
+    fall = (0.0877 - 0.0600) / 0.012
+    assert harness.drive_ohms(LIBERTY, "inv", "Y") == pytest.approx((rise + fall) / 2 / 0.693147 * 1e3, rel=1e-4)
+    assert harness.drive_ohms(LIBERTY, "inv", "Y") == pytest.approx(8145, rel=1e-3)
+    assert harness.pin_farads(LIBERTY, "inv", "A") == pytest.approx(2e-15)
+    for garbled in (LIBERTY.replace('"1ns"', '"1ps"'), LIBERTY.replace("time_unit", "unit"),
+                    LIBERTY.replace('"pf"', '"ff"')):
+        with pytest.raises(harness.SimulationError):
+            harness.liberty_units(garbled)
+    with pytest.raises(harness.SimulationError):
+        harness.drive_ohms(LIBERTY.replace('index_2 ("0.001, 0.002, 0.004, 0.008, 0.016")', 'index_2 ("0.001")'),
+                           "inv", "Y")
+
+
 def test_liberty_reader_refuses_a_missing_cell():
     with pytest.raises(harness.SimulationError):
         harness.drive_ohms('library (x) { cell ("a") { pin ("Y") { } } }', "b", "Y")

@@ -20,7 +20,7 @@ from measure import LSB, MeasureError, worst  # noqa: E402
 # ---------------------------------------------------------------- history
 # Full-scale jumps, then the measured conversion. Histories tried at the slow
 # corner, with the largest vref error before D8 to D11 (design note on the
-# reference history):
+# reference error against a recovering vref):
 #   +0.899 -0.899 +0.899, then -0.740     0.078 LSB
 #   -0.899 +0.899 -0.899, then +0.740     0.078 LSB
 #   +0.899 +0.899 +0.899, then -0.740     0.078 LSB

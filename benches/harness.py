@@ -345,6 +345,9 @@ def cosim_logic(image, ports, vdd, ohms, farads):
     """sar_ctrl as a subcircuit with the same ports as the kit-cell netlist:
     threshold bridges at vdd/2 in, the gate netlist in Icarus, edge bridges out
     through the series resistance of each driving cell."""
+    # d_cosim gives every output 0 at the operating point and runs Icarus only
+    # from the first time step. Every output of sar_ctrl resets to 0, so the
+    # operating point is the reset state; the bridge test checks it.
     subckt, inputs, outputs = cosim_ports(ports)
     missing = [bit for bit in outputs if bit not in ohms] + [bit for bit in inputs if bit not in farads]
     if missing:

@@ -178,8 +178,13 @@ def test_gate_netlist_converts_a_known_decision_pattern(tmp_path):
     read = harness.conversion_start(1) + harness.READ_DELAY
     probes = [(f"q_dout{bit}", f"dout{bit}", read) for bit in range(10)] + [("q_valid", "dout_valid", read)]
     probes += [(f"q_{side}{bit}", f"{side}{bit}", held) for side in ("dp", "dn") for bit in range(19)]
+    # d_cosim holds every output at 0 through the operating point, so the
+    # netlist's reset values must be 0 for the operating point to be its reset.
+    in_reset = harness.RESET_RELEASE - 10e-9
+    probes += [(f"r_{node}", node, in_reset) for node in NUMBERS]
     levels = {name: level(value) for name, value in run_deck(tmp_path, logic_file, sources, probes, read + 2e-9).items()}
 
+    assert [node for node in NUMBERS if levels[f"r_{node}"]] == []
     assert sum(levels[f"q_dout{bit}"] << bit for bit in range(10)) == 550
     assert levels["q_valid"] == 1
     for index, decision in enumerate(DECISIONS[:10], start=1):

@@ -161,11 +161,116 @@ Table 2 lists the cases of the second reading and what became of each.
      - conversion at every corner (jobs ends and inner). bootstrap_track prints the boost droop over three
        cycles.
 
-4. Cases that held
+4. Review of the first cut
+==========================
+
+The landed first cut was run from a clean clone and read as at a design review, with its netlists, its logs
+at every corner and the waveforms of one slow conversion. The revised verification plan was then read once
+more by one reader who had no part in it. Cases 19 to 25 come from the first reading and 26 to 30 from the
+second. Table 3 lists them.
+
+.. list-table:: Table 3. Findings of the review of the first cut
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - At typical the -0.40 V input converts to 283 at reltol 1e-3 and to 284 at reltol 1e-4 (ideal centre
+       283.94), so about one LSB of the printed DC error was the simulator's.
+     - serious
+     - Every whole-converter job runs at reltol 1e-4 and vntol 1e-6 V with a 0.5 ns step limit. One run ten
+       times tighter in reltol and vntol gave the same code for every DC input at tt.
+     - The recorded pair in the design note on the tolerance of the whole converter. BETSAR_TIGHTER=10
+       repeats the tighter run.
+   * - 20
+     - A whole-converter job takes about 4 CPU-minutes a simulated microsecond and 3.1 GB, because 3,142 of
+       its 3,663 transistors are the synthesised logic. CI took 42.8 minutes and 233 CPU-minutes.
+     - serious
+     - At each corner one job keeps the logic as the kit's transistor cells. The other jobs co-simulate the
+       same gate netlist in Icarus through d_cosim. comp_offset finds each offset by a bisection of 12
+       short transients.
+     - conversion prints the CPU time and peak memory of every job. Its co-simulated twin of the transistor
+       job prints both sets of codes in every run. tests/test_cosim.py checks the bridge wiring with a
+       known pattern.
+   * - 21
+     - ref_settling compared vref with its value at P4 - 0.5 ns, still 0.41 LSB low after tracking at the
+       slow corner, and its only conversion started with the top plates at 0 V.
+     - serious
+     - vref's DC value is read in reset after the operating point. Three conversions of full-scale jumps
+       precede the measured one. The error before each of D8 to D11 is printed and the worst is the figure.
+     - ref_settling at every corner, on the extracted array.
+   * - 22
+     - refbuf_loop and refbuf_kick loaded vref with six 1 pF MIM units in place of the array.
+     - minor
+     - Both load vref with the cdac cell in its start pattern and the comparator on the top plates.
+       refbuf_kick takes its kick from the array's own start-pattern switching.
+     - refbuf_loop and refbuf_kick at every corner, on the extracted array.
+   * - 23
+     - bootstrap_track printed 2.03 V across a device at the fast corner, with a 1.98 V supply.
+     - minor
+     - The delay stage that threw phid 0.3 V past both rails is starved from a still gate. The bench judges
+       every pair of terminals of all 23 devices.
+     - Project row bootstrap_stress. It is unmet by 32 to 36 mV after three attempts and stays in
+       signoff/pending (design note on bootstrap device stress).
+   * - 24
+     - The README named a CI run for figures that were read from a partial run and from a separate
+       simulation.
+     - minor
+     - Every figure names the run that made it.
+     - README and datasheet.
+   * - 25
+     - cells/cdac.sch was written by a Python schematic writer, and the array had to be partitioned for
+       LVS.
+     - minor
+     - The cdac is drawn by hand in xschem from a group cell (switch, gate split, driver) placed in
+       instance arrays beside the unit arrays. The generator is gone.
+     - LVS of the drawn cdac in signoff/cdac.toml.
+   * - 26
+     - A drawn-array row with its gain fitted to the weights alone passes eleven weights each 0.5 LSB
+       heavy, while codes 64 and 959 are then about 1.2 LSB off.
+     - serious
+     - cdac_weights divides each decision's step by the step of the whole array, termination unit included,
+       and never fits a gain.
+     - cdac_weights at every corner on the extracted array. tests/test_cdac_weights.py fails eleven weights
+       each 0.5 LSB heavy.
+   * - 27
+     - The tolerance rule covered codes only, while reltol 1e-3 allows about 0.9 mV on vref.
+     - serious
+     - The recorded tighter run must also move every other figure by less than a tenth of its limit.
+     - The same recorded pair: idd_ua and every ref_settling error moved by less than a hundredth of their
+       limits.
+   * - 28
+     - A three-conversion transistor-logic job at reltol 1e-4 takes about 21 CPU-minutes, so the CI budget
+       did not close.
+     - serious
+     - The transistor-logic job holds two conversions and its first counts, because the top plates start at
+       vref.
+     - Wall time, CPU time and peak memory of the clean-clone CI run in the README.
+   * - 29
+     - After reset the top plates floated to 0 V, so the first boosted reset edge put up to 2.88 V across
+       the reset switch and drew 5 pC or more from the decap.
+     - serious
+     - An unboosted pfet_01v8_lvt holds each top plate at vref while rst_n is low. The rebuilt top_reset
+       then showed 2.23 V from gate to drain at the first tracking phase, so the bootstrap now boosts in
+       two steps.
+     - Project rows reset_switch_stress (top_reset) and reset_switch_stress_powerup (powerup) at every
+       corner.
+   * - 30
+     - At slow and fast no gated figure came from the transistor-logic job, so a register-edge fault there
+       would pass with co-simulated logic.
+     - minor
+     - The transistor-logic job's codes count in dc_error at every corner.
+     - conversion at every corner.
+
+5. Cases that held
 ==================
 
 These cases were worked through and held for the plan: the start kick is common mode at D1, every switching
 event draws its charge from vref, the top plates stay between 0.51 and 1.29 V at full scale, the bootstrap keeps
-gate stress near VDD (bootstrap_track prints 2.03 V at the fast corner, whose supply is 1.98 V), an unresolved comparator still leaves a valid decision for a tiny input, a missing MSB unit
+gate stress near VDD (case 23 gives what remains above it), an unresolved comparator still leaves a valid decision for a tiny input, a missing MSB unit
 costs about 3 dB of SNDR, kT/C is 0.03 LSB, unit mismatch is 0.05 LSB at the major transition, CDAC charge from
 vref is 3.7 uA, and tracking holds for a source resistance up to 2.9 kOhm at the slow corner.

@@ -40,27 +40,6 @@ xload_live  load_live  load_live  0  0  sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=
 .control
 set num_threads=1
 run
-meas tran t162_fast_s when v(supply_fast)=$&vcross rise=1
-meas tran t162_slow_s when v(supply_slow)=$&vcross rise=1
-let at_fast = t162_fast_s + 5u
-let at_slow = t162_slow_s + 5u
-meas tran i_fast_a find i(vsense_fast) at=$&at_fast
-meas tran i_slow_a find i(vsense_slow) at=$&at_slow
-meas tran i_final_a find i(vsense_live) at=107u
-meas tran idd_live_a find i(vlive) at=107u
-let error_fast = 100 * abs(i_fast_a - i_final_a) / abs(i_final_a)
-let error_slow = 100 * abs(i_slow_a - i_final_a) / abs(i_final_a)
-let settle_error_pct = max(error_fast, error_slow)
-let ifinal_ua = 1e6 * i_final_a
-let bias_idd_ua = -1e6 * idd_live_a
-let settle_slack = 10 - settle_error_pct
-let low_slack = ifinal_ua - 5
-let high_slack = 20 - ifinal_ua
-echo "settle_error_pct = $&settle_error_pct"
-echo "bias_startup_slack_pct = $&settle_slack"
-echo "ifinal_ua = $&ifinal_ua"
-echo "bias_final_low_slack_ua = $&low_slack"
-echo "bias_final_high_slack_ua = $&high_slack"
-echo "bias_idd_ua = $&bias_idd_ua"
+.include bias_startup.meas
 .endc
 .end

@@ -59,96 +59,7 @@ set num_threads=1
 save v(src) v(vin) v(held) v(vgate) v(phi_s) v(vdd) v(vss)
 + v(x1.phib) v(x1.phid) v(x1.starve) v(x1.pre) v(x1.ctop) v(x1.cbot) v(x1.gatep) v(x1.mid)
 tran 0.01n 3.4u 0 0.01n
-
-* ---------------------------------------------------------------- boost and tracking
-* Each tracking phase is judged from 40 ns after phi_s rises to 2 ns
-* before it falls.
-let boost   = v(vgate) - v(vin)
-let error   = abs(v(held) - v(src))
-let bmin    = 10
-let emax    = 0
-let k = 0
-while k < 4
-  let t0      = $&tfirst_c + k*$&tper_c + 40n
-  let t1      = $&tfirst_c + k*$&tper_c + $&ttrack_c - 2n
-  let inside  = (time gt t0)*(time lt t1)
-  let b       = vecmin(boost + (1 - inside)*10)
-  let ending  = (time gt t1 - 1n)*(time lt t1)
-  let e       = vecmax(error*ending)
-  if k eq 0
-    let bfirst = b
-  end
-  if k eq 2
-    let bthird = b
-  end
-  if b lt bmin
-    let bmin = b
-  end
-  if e gt emax
-    let emax = e
-  end
-  let k = k + 1
-end
-let droop = (bfirst - bthird)/bfirst*100
-let emv   = emax*1e3
-echo "boost_v = $&bmin"
-echo "boost_droop_pct = $&droop"
-echo "track_error_mv = $&emv"
-
-* ---------------------------------------------------------------- device stress
-* Every device of the cell as drain, gate, source and body (a capacitor as
-* its two plates), in the order of the schematic. For each the largest of
-* gate-drain, gate-source, drain-source, drain-body and source-body is kept.
-* The n-wells of MCHG and MTOP sit on ctop, so their well-to-substrate
-* junction reaches vin + vdd by design and is left out, as are the deep
-* n-wells, which the schematic does not draw.
-set devices = ( minvp x1.phib phi_s vdd vdd minvn x1.phib phi_s vss vss cpb x1.phib vss vss vss mchg vdd vgate x1.ctop x1.ctop cboost x1.ctop x1.cbot x1.cbot x1.cbot mbot x1.cbot x1.phid vss vss min vin vgate x1.cbot x1.cbot cbt x1.cbot vss vss vss mpre vdd vin x1.pre vss men x1.pre phi_s x1.cbot x1.cbot cpre x1.pre vss vss vss mtop vgate x1.gatep x1.ctop x1.ctop mgoff x1.gatep phi_s vdd vdd mgon x1.gatep phi_s x1.cbot x1.cbot mgfol x1.gatep vgate x1.cbot x1.cbot cgp x1.gatep vss vss vss mprot vgate vdd x1.mid x1.mid moff x1.mid x1.phib vss vss mdlyp x1.phid phi_s vdd vdd mdlyn x1.phid phi_s x1.starve vss mstv x1.starve vdd vss vss cst x1.starve vss vss vss cdly x1.phid vss vss vss )
-let worst = 0
-let count = 0
-let slot = 0
-set worstdev = none
-foreach word $devices
-  if slot eq 0
-    set dev = $word
-  end
-  if slot eq 1
-    let nd = v($word)
-  end
-  if slot eq 2
-    let ng = v($word)
-  end
-  if slot eq 3
-    let ns = v($word)
-  end
-  if slot eq 4
-    let nb = v($word)
-    let pairs = vector(5)
-    let pairs[0] = vecmax(abs(ng - nd))
-    let pairs[1] = vecmax(abs(ng - ns))
-    let pairs[2] = vecmax(abs(nd - ns))
-    let pairs[3] = vecmax(abs(nd - nb))
-    let pairs[4] = vecmax(abs(ns - nb))
-    let s = vecmax(pairs)
-    echo "stress of $dev: $&s V"
-    let count = count + 1
-    if s gt worst
-      let worst = s
-      set worstdev = $dev
-    end
-    let slot = -1
-  end
-  let slot = slot + 1
-end
-* A list cut short judges fewer devices, so it prints no figure.
-let headroom = $&supply - worst
-echo "devices judged: $&count"
-if count eq 23
-  echo "largest stress on $worstdev"
-  echo "stress_max_v = $&worst"
-  echo "stress_headroom_v = $&headroom"
-else
-  echo "stress list broken: 23 devices expected"
-end
+.include bootstrap_track.meas
 .endc
 
 .end

@@ -45,12 +45,5 @@ xcompn topn 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 .options method=gear reltol=1e-4
 .save v(topp) v(topn)
 .tran 0.05n 500n
-.meas tran before_p find v(topp) at=140n
-.meas tran before_n find v(topn) at=140n
-.meas tran early_p  find v(topp) at=181n
-.meas tran early_n  find v(topn) at=181n
-.meas tran final_p  find v(topp) at=480n
-.meas tran final_n  find v(topn) at=480n
-.meas tran settle_error_lsb param='abs((early_p-early_n)-(final_p-final_n))/(abs((final_p-final_n)-(before_p-before_n))/228)'
-.meas tran cdac_settle_slack_lsb param='0.1 - settle_error_lsb'
+.include cdac_settle.meas
 .end

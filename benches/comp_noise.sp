@@ -65,49 +65,7 @@ hsensen sense sense1 vholdn -1
 
 .control
 set num_threads=1
-
-* integration time
-save v(clk) v(x1.latp) v(x1.latn)
-tran 0.02n 60n
-let rising  = v(clk) gt $&vhalf_c
-let trig    = v(x1.latp) gt $&vtrig_c
-let done    = (((v(x1.latp) gt $&vout_c) + (v(x1.latn) gt $&vout_c)) gt 0)*(time gt 20n)
-let tedge   = vecmin(time + (1 - rising)*1)
-let tfire   = vecmin(time + (1 - trig)*1)
-let tdone   = vecmin(time + (1 - done)*1)
-let tint    = tfire - tedge
-let tdec_ns = (tdone - tedge)*1e9
-set tint_text = "$&tint"
-set tdec_text = "$&tdec_ns"
-
-* input capacitance
-delete all
-save i(vin)
-ac lin 1 1meg 1meg
-let cin_ff = abs(imag(i(vin)))/(2*pi*1e6)*1e15
-set cin_text = "$&cin_ff"
-
-* weighted noise
-delete all
-noise v(sense) vin dec 40 $&flow_c $&fhigh_c
-setplot noise1
-let tint  = $tint_text
-let f     = real(frequency)
-let x     = pi*f*tint
-let w     = (sin(x)/x)^2
-let dens  = real(inoise_spectrum)^2*w
-let n     = length(f)
-let df    = f[1,n-1] - f[0,n-2]
-let mid   = (dens[1,n-1] + dens[0,n-2])/2
-let total = mean(df*mid)*(n-1)
-let vn_uv = sqrt(total)*1e6
-let tint_ns = tint*1e9
-let noise_slack = 450 - vn_uv
-echo "comp_noise_uv = $&vn_uv"
-echo "comp_noise_slack_uv = $&noise_slack"
-echo "comp_input_cap_ff = $cin_text"
-echo "comp_decision_ns = $tdec_text"
-echo "integration time $&tint_ns ns"
+.include comp_noise.meas
 .endc
 
 .end

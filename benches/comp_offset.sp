@@ -53,71 +53,7 @@ xln outn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 .control
 set num_threads=1
-save v(outp) v(outn)
-
-* ---------------------------------------------------------------- search
-* The search state is kept in control variables, because each transient
-* makes a new current plot and vectors of an older plot drop out of reach.
-* A decision counts only when outp and outn sit on opposite rails.
-let spanv = $&span_c
-set lo = "-$&spanv"
-set hi = "$&spanv"
-set valid = 1
-let k = 0
-while k < $&steps_c + 2
-  if k eq 0
-    let vtry = $lo
-  end
-  if k eq 1
-    let vtry = $hi
-  end
-  if k gt 1
-    let vtry = ($lo + $hi)/2
-  end
-  set vtry_s = "$&vtry"
-  let kk = k
-  set k_s = "$&kk"
-  alterparam vd = $vtry_s
-  reset
-  tran 0.1n $&tstop_c
-  meas tran outp_v find v(outp) at=$&tread_c
-  meas tran outn_v find v(outn) at=$&tread_c
-  let up = outp_v gt $&vhalf_c
-  let down = outn_v gt $&vhalf_c
-  if up eq down
-    set valid = 0
-  end
-  set up_s = "$&up"
-  if $k_s eq 0
-    set up_lo = $up_s
-  end
-  if $k_s eq 1
-    set up_hi = $up_s
-    if $up_lo eq $up_hi
-      set valid = 0
-    end
-  end
-  if $k_s gt 1
-    if $up_s eq $up_hi
-      set hi = $vtry_s
-    else
-      set lo = $vtry_s
-    end
-  end
-  let k = $k_s + 1
-end
-
-* ---------------------------------------------------------------- offset
-* The offset is the input at which the decision flips, with its sign: a
-* positive offset needs inp above inn to give outp high.
-if $valid eq 1
-  let offset_mv = 1e3*($lo + $hi)/2
-  let step_uv = 1e6*($hi - $lo)
-  echo "offset_mv = $&offset_mv"
-  echo "search step $&step_uv uV"
-else
-  echo "no clean decision, or the decision did not flip inside the search range"
-end
+.include comp_offset.meas
 .endc
 
 .end

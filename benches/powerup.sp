@@ -74,64 +74,6 @@ rinns  vin_s vinns 500
 .control
 set num_threads=1
 tran 10n 106.6u 0 10n
-
-* ---------------------------------------------------------------- vref settling
-* The final value is the one just before rst_n rises, and the settling time
-* is the last moment before then at which vref is outside 0.5 LSB of it.
-meas tran vreff_end find v(vreff) at=6.09u
-meas tran vrefs_end find v(vrefs) at=105.99u
-let outf = (abs(v(vreff) - vreff_end) gt $&band)*(time lt 6.09u)
-let outs = (abs(v(vrefs) - vrefs_end) gt $&band)*(time lt 105.99u)
-let settle_fast_us = (vecmax(time*outf) - 1.1u)*1e6
-let settle_slow_us = (vecmax(time*outs) - 101u)*1e6
-let vref_settle_us = max(settle_fast_us, settle_slow_us)
-let settle_slack = 5 - vref_settle_us
-echo "settle_fast_us = $&settle_fast_us"
-echo "settle_slow_us = $&settle_slow_us"
-echo "vref_settle_us = $&vref_settle_us"
-echo "vref_powerup_slack_us = $&settle_slack"
-
-* ---------------------------------------------------------------- top plates at the release
-meas tran tpf find v(toppf) at=6.09u
-meas tran tnf find v(topnf) at=6.09u
-meas tran tps find v(topps) at=105.99u
-meas tran tns find v(topns) at=105.99u
-let hold = vector(4)
-let hold[0] = abs(tpf - vreff_end)
-let hold[1] = abs(tnf - vreff_end)
-let hold[2] = abs(tps - vrefs_end)
-let hold[3] = abs(tns - vrefs_end)
-let top_hold_error_mv = 1e3*vecmax(hold)
-echo "top_hold_error_mv = $&top_hold_error_mv"
-
-* ---------------------------------------------------------------- reset switch stress
-* XMTp and XMTn of both copies: drain on a top plate, gate vgt, source vref,
-* body vss. Gate-body is left out: it exceeds vdd only while the channel is on.
-let pairs = vector(16)
-let pairs[0]  = vecmax(abs(v(vgtf) - v(vreff)))
-let pairs[1]  = vecmax(abs(v(vgtf) - v(toppf)))
-let pairs[2]  = vecmax(abs(v(vgtf) - v(topnf)))
-let pairs[3]  = vecmax(abs(v(toppf) - v(vreff)))
-let pairs[4]  = vecmax(abs(v(topnf) - v(vreff)))
-let pairs[5]  = vecmax(abs(v(toppf)))
-let pairs[6]  = vecmax(abs(v(topnf)))
-let pairs[7]  = vecmax(abs(v(vreff)))
-let pairs[8]  = vecmax(abs(v(vgts) - v(vrefs)))
-let pairs[9]  = vecmax(abs(v(vgts) - v(topps)))
-let pairs[10] = vecmax(abs(v(vgts) - v(topns)))
-let pairs[11] = vecmax(abs(v(topps) - v(vrefs)))
-let pairs[12] = vecmax(abs(v(topns) - v(vrefs)))
-let pairs[13] = vecmax(abs(v(topps)))
-let pairs[14] = vecmax(abs(v(topns)))
-let pairs[15] = vecmax(abs(v(vrefs)))
-let gs = max(pairs[0], pairs[8])
-let gd = max(max(pairs[1], pairs[2]), max(pairs[9], pairs[10]))
-let ds = max(max(pairs[3], pairs[4]), max(pairs[11], pairs[12]))
-let jn = max(max(pairs[5], pairs[6]), max(pairs[13], pairs[14]))
-echo "gate-source $&gs V, gate-drain $&gd V, drain-source $&ds V, drain-body $&jn V"
-let reset_stress = vecmax(pairs)
-let headroom = $&supply - reset_stress
-echo "reset_switch_stress_v = $&reset_stress"
-echo "reset_switch_headroom_v = $&headroom"
+.include powerup.meas
 .endc
 .end

@@ -61,40 +61,6 @@ xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 .control
 set num_threads=1
 tran 0.1n 1.3u 0 0.2n
-meas tran t_kick_s when v(drv_en)=$&supply/2 rise=1
-let t_start = t_kick_s - 5n
-let t_end = t_kick_s + 500n
-meas tran v_before_v find v(vout) at=$&t_start
-meas tran v_min_v min v(vout) from=$&t_kick_s to=$&t_end
-let near_min = v_min_v + 1u
-meas tran t_min_s when v(vout)=$&near_min rise=1 td=$&t_kick_s
-let kick = v_before_v - v_min_v
-let level = v_before_v - kick * exp(-1)
-meas tran t_recover_s when v(vout)=$&level rise=1 td=$&t_min_s
-let t_31 = t_kick_s + 31n
-meas tran v_31_v find v(vout) at=$&t_31
-
-* second-order fit, logarithmic decrement
-meas tran v_max_v max v(vout) from=$&t_min_s to=$&t_end
-let near_max = v_max_v - 1u
-meas tran t_max_s when v(vout)=$&near_max fall=1 td=$&t_min_s
-let ratio = max((v_max_v - v_before_v) / kick, 1e-4)
-let zeta = -ln(ratio) / sqrt(pi^2 + ln(ratio)^2)
-let natural_mhz = 1e-6 / (2 * (t_max_s - t_min_s) * sqrt(1 - zeta^2))
-let decay_ns = 1e3 / (2 * pi * zeta * natural_mhz)
-
-let kick_mv = 1e3 * kick
-let tau_ref_ns = 1e9 * (t_recover_s - t_min_s)
-let error_31ns_lsb = abs(v_before_v - v_31_v) / 1.758e-3
-let overshoot_mv = 1e3 * (v_max_v - v_before_v)
-echo "kick_mv = $&kick_mv"
-echo "tau_ref_ns = $&tau_ref_ns"
-echo "error_31ns_lsb = $&error_31ns_lsb"
-echo "overshoot_mv = $&overshoot_mv"
-echo "zeta = $&zeta"
-echo "natural_mhz = $&natural_mhz"
-let slack = 40 - decay_ns
-echo "decay_ns = $&decay_ns"
-echo "tau_ref_slack_ns = $&slack"
+.include refbuf_kick.meas
 .endc
 .end

@@ -60,33 +60,6 @@ let topn_dc = v(topn)
 echo "vout_dc_v = $&vout_dc"
 echo "top plates at $&topp_dc and $&topn_dc V"
 ac dec 40 10 1g
-let loop = -v(vout) / v(vfb)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac a0_db find loop_db at=10
-meas ac ugb_hz when loop_db=0 fall=1
-meas ac loop_phase_at_ugb_deg find loop_phase when loop_db=0 fall=1
-meas ac f_phase135_hz when loop_phase=-135 fall=1
-let phase_margin_deg = 180 + loop_phase_at_ugb_deg
-let ugb_mhz = ugb_hz / 1e6
-
-* ---------------------------------------------------------------- smoothness
-* A loop gain that rises by more than 0.1 dB a point between 1 kHz and
-* twice the UGB is a solver fault, not a response, so the figures are
-* withheld. Below 1 kHz the gain may rise gently at the fast corner.
-let f = real(frequency)
-let n = length(f)
-let inside = (f[1,n-1] gt 1k)*(f[1,n-1] lt 2*ugb_hz)
-let rising = (loop_db[1,n-1] - loop_db[0,n-2]) gt 0.1
-let jumps = mean(inside*rising)*(n-1)
-if jumps gt 0
-  echo "loop gain not smooth: $&jumps rising points"
-else
-  let slack = phase_margin_deg - 55
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "buffer_phase_margin_slack_deg = $&slack"
-  echo "ugb_mhz = $&ugb_mhz"
-  echo "a0_db = $&a0_db"
-end
+.include refbuf_loop.meas
 .endc
 .end

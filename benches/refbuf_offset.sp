@@ -22,9 +22,6 @@ xbuf   vin  vout  vout  ibias  buf_supply  0  refbuf
 .control
 set num_threads=1
 op
-let refbuf_offset_mv = 1e3*(v(vout) - v(vin_source))
-let gain_error_pct = 100*(v(vout) - v(vin_source))/v(vin_source)
-echo "refbuf_offset_mv = $&refbuf_offset_mv"
-echo "gain_error_pct = $&gain_error_pct"
+.include refbuf_offset.meas
 .endc
 .end

@@ -60,42 +60,6 @@ xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 .control
 set num_threads=1
 tran 0.02n 300n 0 0.05n
-
-* ---------------------------------------------------------------- residue
-* Input-referred through the top-plate attenuation of 0.91 seen in
-* cdac_settle.
-meas tran top_low_v min v(topp) from=93n to=250n
-meas tran top_high_v max v(topn) from=93n to=250n
-meas tran topp_at_sample find v(topp) at=249.5n
-meas tran topn_at_sample find v(topn) at=249.5n
-meas tran vref_at_sample find v(vref) at=249.5n
-let residue_p = abs(topp_at_sample - vref_at_sample)
-let residue_n = abs(topn_at_sample - vref_at_sample)
-let top_residue_lsb = max(residue_p, residue_n)/(0.91*1.7578e-3)
-let residue_slack = 0.1 - top_residue_lsb
-echo "top_residue_lsb = $&top_residue_lsb"
-echo "top_reset_slack_lsb = $&residue_slack"
-
-* ---------------------------------------------------------------- reset switch stress
-* XMTp and XMTn: drain on the top plate, gate vgt, source vref, body vss.
-* Gate-body is left out: it exceeds vdd only while the channel is on.
-let pairs = vector(8)
-let pairs[0] = vecmax(abs(v(vgt) - v(vref)))
-let pairs[1] = vecmax(abs(v(vgt) - v(topp)))
-let pairs[2] = vecmax(abs(v(vgt) - v(topn)))
-let pairs[3] = vecmax(abs(v(topp) - v(vref)))
-let pairs[4] = vecmax(abs(v(topn) - v(vref)))
-let pairs[5] = vecmax(abs(v(topp)))
-let pairs[6] = vecmax(abs(v(topn)))
-let pairs[7] = vecmax(abs(v(vref)))
-let reset_stress = vecmax(pairs)
-let headroom = $&supply - reset_stress
-let gs = pairs[0]
-let gd = max(pairs[1], pairs[2])
-let ds = max(pairs[3], pairs[4])
-let jn = max(pairs[5], pairs[6])
-echo "gate-source $&gs V, gate-drain $&gd V, drain-source $&ds V, drain-body $&jn V"
-echo "reset_switch_stress_v = $&reset_stress"
-echo "reset_switch_headroom_v = $&headroom"
+.include top_reset.meas
 .endc
 .end

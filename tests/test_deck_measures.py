@@ -258,13 +258,23 @@ def test_refbuf_kick_decay_of_a_known_ring(tmp_path, decay_ns, ring_mhz):
     assert figure(log, "tau_ref_slack_ns") == pytest.approx(40 - decay_ns, abs=0.01 * decay_ns)
 
 
-def test_refbuf_kick_depth_and_overshoot(tmp_path):
+def test_refbuf_kick_depth_recovery_and_overshoot(tmp_path):
     log = run_kick(tmp_path, decay_ns=30.0, ring_mhz=10.0, kick=0.05)
     sigma, omega = 1e9 / 30.0, 2 * math.pi * 10e6
+
+    def dip(time):
+        return 0.05 * math.exp(-sigma * time) * math.sin(omega * time)
+
     first = math.atan2(omega, sigma) / omega
-    depth = 0.05 * math.exp(-sigma * first) * math.sin(omega * first)
-    assert figure(log, "kick_mv") == pytest.approx(1e3 * depth, rel=1e-3)
-    assert figure(log, "overshoot_mv") == pytest.approx(1e3 * depth * math.exp(-sigma * math.pi / omega), rel=1e-2)
+    low, high = first, math.pi / omega
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if dip(middle) > dip(first) / math.e else (low, middle)
+    assert figure(log, "kick_mv") == pytest.approx(1e3 * dip(first), rel=1e-3)
+    assert figure(log, "tau_ref_ns") == pytest.approx(1e9 * (low - first), abs=0.2)
+    # drv_en crosses half the supply at 750.25 ns, and vout starts at 752 ns
+    assert figure(log, "error_31ns_lsb") == pytest.approx(abs(dip(29.25e-9)) / 1.758e-3, rel=1e-3)
+    assert figure(log, "overshoot_mv") == pytest.approx(1e3 * dip(first) * math.exp(-sigma * math.pi / omega), rel=1e-2)
 
 
 def test_refbuf_kick_refuses_a_falling_drv_en(tmp_path):
@@ -317,7 +327,13 @@ def loop_answers(gain, poles_hz):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
     phase = -sum(math.degrees(math.atan(low / pole)) for pole in poles_hz)
-    return {"ugb_mhz": low / 1e6, "phase_margin_deg": 180 + phase, "a0_db": 20 * math.log10(magnitude(10))}
+    known = {"ugb_mhz": low / 1e6, "phase_margin_deg": 180 + phase, "a0_db": 20 * math.log10(magnitude(10))}
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        lag = sum(math.degrees(math.atan(middle / pole)) for pole in poles_hz)
+        low, high = (middle, high) if lag < 135 else (low, middle)
+    return {**known, "f_phase135_hz": low}
 
 
 def run_loop(folder, *args, **kwargs):
@@ -333,6 +349,7 @@ def test_refbuf_loop_phase_margin_of_a_known_loop(tmp_path, gain, poles_hz):
     assert figure(log, "buffer_phase_margin_slack_deg") == pytest.approx(known["phase_margin_deg"] - 55, abs=0.2)
     assert figure(log, "ugb_mhz") == pytest.approx(known["ugb_mhz"], rel=0.005)
     assert figure(log, "a0_db") == pytest.approx(known["a0_db"], abs=0.01)
+    assert figure(log, "f_phase135_hz") == pytest.approx(known["f_phase135_hz"], rel=0.005)
 
 
 def test_refbuf_loop_margin_below_zero_stays_negative(tmp_path):

@@ -17,11 +17,11 @@ BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise boo
 # the conversion and ref_settling runs of three corners within 24 GB.
 SIGNOFF_JOBS := 4
 
-.PHONY: all build netlists logic layout typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram clean
+.PHONY: all build netlists logic layout extracted typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram clean
 
 all: build
 
-build: netlists logic layout
+build: netlists logic layout extracted
 
 # ---------------------------------------------------------------- netlists
 # xschem needs a ~/.xschem folder, and HOME may be empty in CI.
@@ -59,6 +59,17 @@ build/layout/cdac.gds: layout/cdac.tcl
 	grep -q '^cdac: wrote' build/layout/cdac.log || { tail -20 build/layout/cdac.log; rm -f $@; exit 1; }
 
 layout: build/layout/cdac.gds
+
+# The converter's benches simulate the extracted array with the fingers of each
+# transistor merged, which leaves its devices and capacitance as extracted.
+build/extracted/cdac.spice: build/layout/cdac.gds build/cells/cdac.spice signoff/cdac.toml
+	signoff extract signoff/cdac.toml cdac
+	test -s $@
+
+build/extracted/cdac_merged.spice: build/extracted/cdac.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@
+
+extracted: build/extracted/cdac_merged.spice
 
 # ---------------------------------------------------------------- simulation
 typ: build

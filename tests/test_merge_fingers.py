@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# test_merge_fingers.py
+# Tests of the finger merge of extracted netlists
+# ----------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+_path = Path(__file__).resolve().parent.parent / "tools" / "merge_fingers.py"
+_spec = importlib.util.spec_from_file_location("merge_fingers", _path)
+merge_fingers = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(merge_fingers)
+
+HEAD = ".subckt cell a b g vdd vss\n"
+TAIL = ".ends\n"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def fet(name, drain, gate, source, bulk, model=NFET, w=1.0, l=0.15, junction=0.1):
+    return (f"{name} {drain} {gate} {source} {bulk} {model} ad={junction} pd={2 * junction} "
+            f"as={junction} ps={2 * junction} w={w} l={l}\n")
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def parameters(words):
+    return dict(word.split("=") for word in words[6:])
+
+
+# ---------------------------------------------------------------- known answers
+def test_fingers_with_drain_and_source_swapped_merge_into_one_device():
+    text = HEAD + fet("X0", "a", "g", "b", "vss", w=2) + fet("X1", "b", "g", "a", "vss", w=3) + TAIL
+    merged, fingers, count = merge_fingers.merge(text)
+    (device,) = devices(merged)
+    values = parameters(device)
+    assert (fingers, count) == (2, 1)
+    assert device[:6] == ["X0", "a", "g", "b", "vss", NFET]
+    assert float(values["w"]) == pytest.approx(5.0)
+    assert float(values["ad"]) == pytest.approx(0.2)
+    assert float(values["ps"]) == pytest.approx(0.4)
+    assert values["nf"] == "2" and values["l"] == "0.15"
+
+
+def test_devices_that_differ_in_gate_length_bulk_or_model_stay_apart():
+    text = (HEAD + fet("X0", "a", "g", "b", "vss") + fet("X1", "a", "vdd", "b", "vss")
+            + fet("X2", "a", "g", "b", "vss", l=0.5) + fet("X3", "a", "g", "b", "vdd", model=PFET)
+            + fet("X4", "a", "g", "vss", "vss") + TAIL)
+    merged, fingers, count = merge_fingers.merge(text)
+    assert (fingers, count) == (5, 5)
+    assert [words[0] for words in devices(merged)] == ["X0", "X1", "X2", "X3", "X4"]
+
+
+def test_capacitors_and_mim_units_are_copied_unchanged():
+    lines = ["X5 a b sky130_fd_pr__cap_mim_m3_1 l=2 w=2", "C0 a vss 1.5e-15", "C1 a b 2e-18"]
+    text = HEAD + "\n".join(lines) + "\n" + fet("X0", "a", "g", "b", "vss") + TAIL
+    merged, _, _ = merge_fingers.merge(text)
+    for line in lines:
+        assert line in merged.splitlines()
+
+
+def test_total_width_is_kept_over_many_fingers():
+    widths = [0.42, 1.0, 2.5, 0.8]
+    text = HEAD + "".join(fet(f"X{index}", "a", "g", "b", "vss", w=width)
+                          for index, width in enumerate(widths)) + TAIL
+    merged, _, count = merge_fingers.merge(text)
+    (device,) = devices(merged)
+    assert count == 1
+    assert float(parameters(device)["w"]) == pytest.approx(sum(widths))
+    assert parameters(device)["nf"] == str(len(widths))
+
+
+def test_continuation_lines_are_joined():
+    text = HEAD + "X0 a g b vss " + NFET + " ad=0.1 pd=0.2\n+ as=0.1 ps=0.2 w=1 l=0.15\n" + fet("X1", "b", "g", "a", "vss") + TAIL
+    _, fingers, count = merge_fingers.merge(text)
+    assert (fingers, count) == (2, 1)
+
+
+# ---------------------------------------------------------------- refused inputs
+@pytest.mark.parametrize("text, message", [
+    (fet("X0", "a", "g", "b", "vss") + TAIL, "0 .subckt lines"),
+    (HEAD + fet("X0", "a", "g", "b", "vss"), "no .ends"),
+    (HEAD + "X0 a g b vss " + NFET + " w=1\n" + TAIL, "has no l"),
+    (HEAD + "X0 a g b vss " + NFET + " w=one l=0.15\n" + TAIL, "not a number"),
+    (HEAD + "X0 a g b vss " + NFET + " w=1 l=0.15 stray\n" + TAIL, "no parameter"),
+    (HEAD + "X0 a g b vss " + NFET + " w=1 l=0.15 nf=2\n" + TAIL, "already has fingers"),
+    ("+ w=1\n" + HEAD + TAIL, "continuation"),
+])
+def test_garbled_netlists_are_refused(text, message):
+    with pytest.raises(merge_fingers.NetlistError, match=message):
+        merge_fingers.merge(text)

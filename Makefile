@@ -9,13 +9,11 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := bias refbuf bootstrap comparator cdac
 NETLISTS   := $(CELLS:%=build/cells/%.spice)
 CONFIG     := signoff/betsar.toml
-# Every sign-off configuration, the drawn array's own first because it is short.
-CONFIGS    := signoff/cdac.toml signoff/betsar.toml
 CORNERS    := tt,slow,fast
 BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise bootstrap_track cdac_settle top_reset powerup
-# Each whole-converter ngspice run takes about 2.8 GB. Four benches at once keep
-# the conversion and ref_settling runs of three corners within 24 GB.
-SIGNOFF_JOBS := 4
+# A transistor-logic job takes about 3.3 GB and a co-simulated one 0.7 GB. Five
+# benches at once, with two jobs in each conversion bench, stay within 16 GB.
+SIGNOFF_JOBS := 5
 
 .PHONY: all build netlists logic layout extracted typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram clean
 
@@ -99,10 +97,16 @@ unit: logic
 signoff: build
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
+# The array's own configuration runs while the converter's is under way, and the
+# converter's log follows, so that its verdict is the last line.
 test: build unit
 	@echo "Open items of the sign-off (signoff/pending):"
 	@grep -v '^#' signoff/pending
-	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG) > build/signoff-betsar.log 2>&1 & converter=$$!; \
+	signoff run -j 2 signoff/cdac.toml; array=$$?; \
+	tail -n +1 -f --pid=$$converter build/signoff-betsar.log; \
+	wait $$converter; status=$$?; \
+	test $$array -eq 0 && test $$status -eq 0
 
 # ---------------------------------------------------------------- extraction
 # Draw, check (DRC and LVS) and extract a drawn cell: build/extracted/CELL.spice

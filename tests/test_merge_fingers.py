@@ -33,25 +33,33 @@ def parameters(words):
 
 # ---------------------------------------------------------------- known answers
 def test_fingers_with_drain_and_source_swapped_merge_into_one_device():
-    text = HEAD + fet("X0", "a", "g", "b", "vss", w=2) + fet("X1", "b", "g", "a", "vss", w=3) + TAIL
+    text = (HEAD + fet("X0", "a", "g", "b", "vss", w=2, junction=0.1) + fet("X1", "b", "g", "a", "vss", w=2, junction=0.3)
+            + TAIL)
     merged, fingers, count = merge_fingers.merge(text)
     (device,) = devices(merged)
     values = parameters(device)
     assert (fingers, count) == (2, 1)
     assert device[:6] == ["X0", "a", "g", "b", "vss", NFET]
-    assert float(values["w"]) == pytest.approx(5.0)
+    assert float(values["w"]) == pytest.approx(2.0)
     assert float(values["ad"]) == pytest.approx(0.2)
     assert float(values["ps"]) == pytest.approx(0.4)
-    assert values["nf"] == "2" and values["l"] == "0.15"
+    assert values["m"] == "2" and values["mult"] == "2" and values["l"] == "0.15"
+    assert "nf" not in values
 
 
-def test_devices_that_differ_in_gate_length_bulk_or_model_stay_apart():
+def test_a_lone_device_gets_no_multiplier():
+    merged, _, _ = merge_fingers.merge(HEAD + fet("X0", "a", "g", "b", "vss", w=2) + TAIL)
+    (device,) = devices(merged)
+    assert "m" not in parameters(device) and "mult" not in parameters(device)
+
+
+def test_devices_that_differ_in_gate_width_length_bulk_or_model_stay_apart():
     text = (HEAD + fet("X0", "a", "g", "b", "vss") + fet("X1", "a", "vdd", "b", "vss")
             + fet("X2", "a", "g", "b", "vss", l=0.5) + fet("X3", "a", "g", "b", "vdd", model=PFET)
-            + fet("X4", "a", "g", "vss", "vss") + TAIL)
+            + fet("X4", "a", "g", "vss", "vss") + fet("X5", "a", "g", "b", "vss", w=2) + TAIL)
     merged, fingers, count = merge_fingers.merge(text)
-    assert (fingers, count) == (5, 5)
-    assert [words[0] for words in devices(merged)] == ["X0", "X1", "X2", "X3", "X4"]
+    assert (fingers, count) == (6, 6)
+    assert [words[0] for words in devices(merged)] == ["X0", "X1", "X2", "X3", "X4", "X5"]
 
 
 def test_capacitors_and_mim_units_are_copied_unchanged():
@@ -62,15 +70,17 @@ def test_capacitors_and_mim_units_are_copied_unchanged():
         assert line in merged.splitlines()
 
 
-def test_total_width_is_kept_over_many_fingers():
-    widths = [0.42, 1.0, 2.5, 0.8]
-    text = HEAD + "".join(fet(f"X{index}", "a", "g", "b", "vss", w=width)
-                          for index, width in enumerate(widths)) + TAIL
+def test_junctions_are_kept_in_sum_over_many_fingers():
+    junctions = [0.3, 0.15, 0.15, 0.3]
+    text = HEAD + "".join(fet(f"X{index}", "a", "g", "b", "vss", w=1.145, junction=junction)
+                          for index, junction in enumerate(junctions)) + TAIL
     merged, _, count = merge_fingers.merge(text)
     (device,) = devices(merged)
+    values = parameters(device)
     assert count == 1
-    assert float(parameters(device)["w"]) == pytest.approx(sum(widths))
-    assert parameters(device)["nf"] == str(len(widths))
+    assert float(values["ad"]) * int(values["m"]) == pytest.approx(sum(junctions))
+    assert float(values["pd"]) * int(values["m"]) == pytest.approx(2 * sum(junctions))
+    assert values["m"] == str(len(junctions))
 
 
 def test_continuation_lines_are_joined():
@@ -87,6 +97,7 @@ def test_continuation_lines_are_joined():
     (HEAD + "X0 a g b vss " + NFET + " w=one l=0.15\n" + TAIL, "not a number"),
     (HEAD + "X0 a g b vss " + NFET + " w=1 l=0.15 stray\n" + TAIL, "no parameter"),
     (HEAD + "X0 a g b vss " + NFET + " w=1 l=0.15 nf=2\n" + TAIL, "already has fingers"),
+    (HEAD + "X0 a g b vss " + NFET + " w=1 l=0.15 m=2\n" + TAIL, "already has fingers"),
     ("+ w=1\n" + HEAD + TAIL, "continuation"),
 ])
 def test_garbled_netlists_are_refused(text, message):

@@ -8,10 +8,15 @@
 Magic extracts every gate stripe of a wide device as a transistor of its own.
 Each kit transistor instance carries its own model in ngspice, so the fingers
 cost load and factor time in every whole-converter job while adding nothing
-to the circuit. Fingers with the same gate, bulk, model and length between the
-same two nets become one device with nf fingers, whose width and junction
-areas and perimeters are the sums of theirs. Capacitors and every other line
-are copied unchanged.
+to the circuit. Fingers with the same gate, bulk, model, width and length
+between the same two nets become one instance of one finger with m copies,
+whose junction areas and perimeters are the mean of theirs, so that their sums
+stay as extracted. The kit's mult parameter takes the same count, so that a
+mismatch draw is that of the whole device. Capacitors and every other line are
+copied unchanged.
+
+nf is never used: the kit's models pick their bin by the whole width and then
+evaluate one finger, which gives negative parameters in some bins at ss.
 """
 
 import argparse
@@ -19,7 +24,7 @@ import re
 import sys
 from pathlib import Path
 
-SUMMED = ("w", "ad", "as", "pd", "ps")
+JUNCTION = ("ad", "as", "pd", "ps")
 REQUIRED = ("w", "l")
 
 
@@ -56,7 +61,7 @@ def transistor(words):
     for name in REQUIRED:
         if name not in parameters:
             raise NetlistError(f"{words[0]} has no {name}")
-    if parameters.get("nf", 1) != 1 or parameters.get("m", 1) != 1:
+    if any(parameters.get(name, 1) != 1 for name in ("nf", "m", "mult")):
         raise NetlistError(f"{words[0]} already has fingers or a multiplier")
     return words[1:5], words[5], parameters
 
@@ -82,15 +87,15 @@ def merge(text):
             continue
         (drain, gate, source, bulk), model, parameters = found
         fingers += 1
-        key = (frozenset((drain, source)), gate, bulk, model, parameters["l"])
+        key = (frozenset((drain, source)), gate, bulk, model, parameters["w"], parameters["l"])
         if key in devices:
             merged = devices[key]
-            for name in SUMMED:
+            for name in JUNCTION:
                 merged["parameters"][name] = merged["parameters"].get(name, 0.0) + parameters.get(name, 0.0)
-            merged["nf"] += 1
+            merged["copies"] += 1
         else:
             devices[key] = {"name": words[0], "nodes": (drain, gate, source, bulk), "model": model,
-                            "parameters": dict(parameters), "nf": 1}
+                            "parameters": dict(parameters), "copies": 1}
             body.append(key)
 
     written = []
@@ -99,8 +104,11 @@ def merge(text):
             written.append(item)
             continue
         device = devices[item]
-        parameters = " ".join(f"{name}={value:.6g}" for name, value in device["parameters"].items())
-        written.append(f"{device['name']} {' '.join(device['nodes'])} {device['model']} {parameters} nf={device['nf']}")
+        copies = device["copies"]
+        values = {name: value / copies if name in JUNCTION else value for name, value in device["parameters"].items()}
+        parameters = " ".join(f"{name}={value:.6g}" for name, value in values.items())
+        multiplier = f" m={copies} mult={copies}" if copies > 1 else ""
+        written.append(f"{device['name']} {' '.join(device['nodes'])} {device['model']} {parameters}{multiplier}")
     out = lines[:subckts[0] + 1] + written + lines[ends[0]:]
     return "\n".join(out) + "\n", fingers, len(devices)
 

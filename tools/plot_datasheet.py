@@ -9,7 +9,8 @@
 
 dc_error.png takes the code error of every DC input from the conversion
 bench's log at each corner. vref_kick.png runs the refbuf_kick deck of each
-corner again in a temporary folder, with a line added that writes vref out.
+corner again in a temporary folder, with a line added that writes vref out,
+and puts time zero at the kick instant that the deck's own log gives.
 """
 
 import re
@@ -26,7 +27,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 STYLE = {"tt": "k-o", "slow": "b-s", "fast": "r-^"}
-LINE = re.compile(r"^input ([-+]\d+\.\d+) V: code\s+(\d+), error ([-+]\d+\.\d+) LSB$")
+KICK = re.compile(r"(?m)^t_kick_s\s*=\s*([-+.\deE]+)\s*$")
+LINE = re.compile(r"^input ([-+]\d+\.\d+) V: code\s+(\d+), error ([-+]\d+\.\d+) LSB(?: \(.*\))?$")
 
 
 class PlotError(Exception):
@@ -71,7 +73,7 @@ def plot_dc_error(run, out):
         axes.axhline(limit, color="grey", ls=style, lw=0.8)
         axes.axhline(-limit, color="grey", ls=style, lw=0.8)
     finish(figure, axes, ("differential input (V)", "code error (LSB)"),
-           "DC error with offset and gain, schematic netlists", out / "dc_error.png")
+           "DC error with offset and gain, extracted array", out / "dc_error.png")
 
 
 # ---------------------------------------------------------------- kick recovery
@@ -91,17 +93,26 @@ def kick_waveform(deck):
     return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
 
 
+def kick_instant(deck):
+    found = KICK.findall((deck.parent / "run.log").read_text())
+    if len(found) != 1:
+        raise PlotError(f"{deck.parent / 'run.log'} gives {len(found)} kick instants, one expected")
+    return float(found[0])
+
+
 def plot_kick(run, out):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        time, vref = kick_waveform(find_one(run, f"**/refbuf_kick/{corner}/run.sp"))
-        start = next(index for index, value in enumerate(time) if value >= 0.99e-6)
+        deck = find_one(run, f"**/refbuf_kick/{corner}/run.sp")
+        kick = kick_instant(deck)
+        time, vref = kick_waveform(deck)
+        start = next(index for index, value in enumerate(time) if value >= kick - 10e-9)
         before = vref[start]
-        axes.plot([(value - 1e-6) * 1e9 for value in time[start:]],
+        axes.plot([(value - kick) * 1e9 for value in time[start:]],
                   [(value - before) * 1e3 for value in vref[start:]], STYLE[corner][:2], label=corner, lw=1)
     axes.set_xlim(-10, 250)
     finish(figure, axes, ("time after the kick (ns)", "vref change (mV)"),
-           "Reference recovery from a start-pattern kick, schematic", out / "vref_kick.png")
+           "Reference recovery from the start-pattern kick, extracted array", out / "vref_kick.png")
 
 
 def main():

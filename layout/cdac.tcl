@@ -437,6 +437,26 @@ proc rows_of {found net} {
 # Sizes as in the schematic: bottom-plate switch 0.01 um of width a unit,
 # pull-up 0.1 um and pull-down 0.02 um a unit of load, 0.42 um at least; NAND
 # and NOR doubled above a load of 40 units.
+# Driver device in fingers of at most 1.2 um. Its rows alternate between two
+# nets, each strapped to its own column.
+proc driver_stack {kind x0 total top length gate first second} {
+    lassign $first first_net first_rail
+    lassign $second second_net second_rail
+    lassign [fingers $total 1.2] count width
+    set items [list [list row $first_net]]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend items [list gate $gate] [list row [expr {$i % 2 ? $first_net : $second_net}]]
+    }
+    set device [stack $kind [expr {$x0 + $::diff_x}] $width $top $length $items]
+    foreach y [rows_of $device $first_net] {
+        row_to $x0 $y $first_rail
+    }
+    foreach y [rows_of $device $second_net] {
+        row_to $x0 $y $second_rail
+    }
+    return $device
+}
+
 proc group_slice {x0 units load} {
     set ws  [expr {max(0.42, 0.01 * $units)}]
     set wpd [expr {max(0.42, 0.1 * $load)}]
@@ -454,36 +474,14 @@ proc group_slice {x0 units load} {
     column $x0 L1 [item_y $ms gate 0] [y_of vg_rail]
     drop $x0 L1 [y_of vg_rail]
 
-    lassign [fingers $wnd 1.2] count width
-    set items {{row bottom}}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend items {gate gn} [list row [expr {$i % 2 ? "bottom" : "vss"}]]
-    }
-    set mnd [stack nfet $xd $width [y_of mnd_top] 0.15 $items]
-    foreach y [rows_of $mnd bottom] {
-        row_to $x0 $y R1
-    }
-    foreach y [rows_of $mnd vss] {
-        row_to $x0 $y R0
-    }
+    set mnd [driver_stack nfet $x0 $wnd [y_of mnd_top] 0.15 gn {bottom R1} {vss R0}]
     column $x0 R0 [item_y $mnd row 1] [lindex [rows_of $mnd vss] end]
     drop $x0 R0 [item_y $mnd row 1]
     comb_to $x0 [item_y $mnd gate 0] [item_y $mnd gate end] 0.15 [item_y $mnd gate 0] L1
     column $x0 L1 [y_of hop_gn] [item_y $mnd gate 0]
 
     # pull-up from vref
-    lassign [fingers $wpd 1.2] count width
-    set items {{row vref}}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend items {gate gp} [list row [expr {$i % 2 ? "vref" : "bottom"}]]
-    }
-    set mpd [stack pfetlvt $xd $width [y_of mpd_top] 0.35 $items]
-    foreach y [rows_of $mpd vref] {
-        row_to $x0 $y R0
-    }
-    foreach y [rows_of $mpd bottom] {
-        row_to $x0 $y R1
-    }
+    set mpd [driver_stack pfetlvt $x0 $wpd [y_of mpd_top] 0.35 gp {vref R0} {bottom R1}]
     column $x0 R0 [lindex [rows_of $mpd vref] end] [y_of tap_vref]
     drop $x0 R0 [y_of tap_vref]
     set ::bottom_low [lindex [rows_of $mpd bottom] end]

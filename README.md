@@ -77,44 +77,61 @@ make test gives signoff four cores.
 
 ## 2. Use
 
-Two commands build and check the converter. Both build the netlists from
-source first (xschem for the leaf cells, Yosys for the control logic).
+Two commands build and check the converter. Both build everything from source
+first: xschem netlists the leaf cells, Yosys synthesises the control logic,
+Magic draws the CDAC array from layout/cdac.tcl, and `signoff extract`
+extracts it.
 
 | Command | Action |
 |---|---|
-| `make typ` | the whole converter on transistors at the typical corner, converting every DC input of the conversion bench |
-| `make test` | the unit tests, then `signoff run -j 4 signoff/betsar.toml` |
+| `make typ` | the whole converter at the typical corner, converting every DC input of the conversion bench |
+| `make test` | the unit tests, then `signoff run` on signoff/cdac.toml and signoff/betsar.toml |
 
-`make corners` runs the conversion bench at all three corners, and `make
-blocks` runs every block bench at all three corners. The targets
-`extract`, `model`, `sweep-fs` and `histogram` belong to parts that are not
-built yet and stop with an error.
+Table 3 lists the other targets.
+
+| Target | Action |
+|---|---|
+| `make corners` | the conversion bench at tt, slow and fast |
+| `make blocks` | every block bench at tt, slow and fast |
+| `make extract CELL=cdac` | draw, check (DRC and LVS) and extract the drawn array |
+| `make crossings` | every block bench at the four crossing corners of benches/crossings.toml, never in CI |
+| `make refbuf-offset` | the reference buffer's offset over 30 fixed seeds, never in CI |
+| `make model`, `make sweep-fs`, `make histogram` | not built yet, each stops with an error |
 
 ## 3. Sign-off
 
 `signoff` is the project's sign-off command and a required tool. `make test`
-runs it on the configuration signoff/betsar.toml, which includes the locked
-limits in signoff/betsar.limits.toml. Only a run whose last line is
+runs it on the two configurations in signoff/. signoff/cdac.toml, of kind
+analog, judges the drawn array alone (DRC, LVS, extraction and the
+cdac_weights row) and includes the locked signoff/cdac.limits.toml.
+signoff/betsar.toml judges the whole converter and every block and includes
+the locked signoff/betsar.limits.toml. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While any row or part stays in signoff/pending
-the last line is `SIGNOFF OPEN`, which CI accepts, and no release is made.
+the last line of the converter's run is `SIGNOFF OPEN`, which CI accepts, and
+no release is made.
 
 ## 4. Requirements
 
 The tools are those of the machine image: ngspice 45, xschem, Yosys, Icarus
-Verilog and signoff, with the sky130A kit under `PDK_ROOT` (default /opt/pdk).
-Python 3 with pytest runs the unit tests. `.ci/run` installs pytest, make,
-rsync and patch where they are missing, checks that the other tools are on the
-path, and calls `make test`.
+Verilog, Magic, netgen, KLayout and signoff, with the sky130A kit under
+`PDK_ROOT` (default /opt/pdk). Python 3 with pytest runs the unit tests.
+`.ci/run` installs pytest, make, rsync and patch where they are missing,
+checks that the other tools are on the path, and calls `make test`.
+tools/plot_datasheet.py also needs matplotlib, which CI does not use.
 
 ## 5. Layout of the repository
 
+Table 4 lists the folders.
+
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics (cdac.sch is written by tools/gen_cdac.py) |
+| cells/ | leaf cells as xschem schematics, the cdac drawn from a group cell and unit arrays |
+| layout/ | the Magic script of the drawn CDAC array |
 | spice/ | the SPICE top level |
 | rtl/ | the control logic in SystemVerilog |
 | flow/ | the Yosys script |
-| benches/ | ngspice decks and the command benches with their measurements |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | unit tests, the logic testbench and test cases |
+| benches/ | ngspice decks with their measurement files, the command benches, and the configurations of the crossings and the buffer offset |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| tools/ | the Yosys-to-SPICE writer, the finger merge of the extracted array and the plot scripts |
+| tests/ | unit tests, the logic testbenches, the planted faults and test cases |
 | doc/ | datasheet, design review table, design notes and the datasheet plots |

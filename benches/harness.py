@@ -460,10 +460,30 @@ def deck(corner, job, folder, logic_files):
 
 
 # ---------------------------------------------------------------- runs
-def run_ngspice(path, folder, log):
+COSIM_NICENESS = 5
+FINGERS = re.compile(r"\bnf\s*=\s*'?([^\s']+)", re.IGNORECASE)
+
+
+def check_single_fingers(netlist):
+    """Fail on a device with nf other than 1, which ngspice models by its total width without ngbehavior=hsa."""
+    for number, line in enumerate(Path(netlist).read_text(errors="replace").splitlines(), start=1):
+        if line.lstrip().startswith("*"):
+            continue
+        for value in FINGERS.findall(line):
+            try:
+                fingers = float(value)
+            except ValueError:
+                raise SimulationError(f"{netlist}:{number}: nf={value} is not a number") from None
+            if fingers != 1:
+                raise SimulationError(f"{netlist}:{number}: nf={value}; draw a wide device as mult copies of one finger")
+
+
+def run_ngspice(path, folder, log, niceness=0):
     """Run ngspice on path and return (exit code, CPU seconds, peak memory in MB)."""
     with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        command = ["nice", "-n", str(niceness)] if niceness else []
+        process = subprocess.Popen(command + ["ngspice", "-b", str(path)], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024
@@ -482,11 +502,18 @@ def run_one(corner, job):
     # One thread for each ngspice run: the jobs and corners already share the cores.
     # ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is
     # set, so both logic forms would run under a different step control.
+    # ngspice runs here without the kit's ngbehavior=hsa, as every deck bench
+    # does, and then gives a device with nf above 1 the kit's width terms at
+    # its total width, so a job reads single-finger devices only.
+    for netlist in (corner.netlist, folder / "betsar_probed.spice", *logic_files):
+        check_single_fingers(netlist)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset xtrtol={job.tolerance.trtol:g}\n")
     path = folder / "deck.sp"
     path.write_text(deck(corner, job, folder, logic_files))
     log = folder / "ngspice.log"
-    returncode, cpu, peak = run_ngspice(path, folder, log)
+    # The transistor-logic job is the longest run of a sign-off, so the
+    # co-simulated jobs yield the processor to it when the cores are full.
+    returncode, cpu, peak = run_ngspice(path, folder, log, niceness=0 if job.logic == TRANSISTORS else COSIM_NICENESS)
     text = log.read_text(errors="replace")
     if returncode or FAILURE.search(text):
         raise SimulationError(f"ngspice failed in job {job.name}; see {log}")

@@ -8,6 +8,7 @@ T {# ------------------------------------------------------------------
 # comparator.sch
 # Integrating preamp, StrongARM latch and SR output latch
 # ------------------------------------------------------------------} -400 -1250 0 0 0.3 0.3 {}
+T {A two-finger device is mult copies of one finger with nf=1, so that the model's width terms see the finger's width} -400 -1000 0 0 0.2 0.2 {}
 T {ports} -400 -950 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -860 0 0 {name=p2 lab=inn}
@@ -42,12 +43,12 @@ C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 620 -570 0 0 {name=l15 lab=intn}
 C {lab_pin.sym} 620 -600 0 0 {name=l16 lab=vdd}
 T {precharge to vdd in 5 ns} 340 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MINP L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MINP L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l17 lab=intp}
 C {lab_pin.sym} 280 -400 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 320 -370 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 320 -400 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MINN L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MINN L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l21 lab=intn}
 C {lab_pin.sym} 580 -400 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 620 -370 0 0 {name=l23 lab=tail}

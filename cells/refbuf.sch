@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {refbuf.sch  two-stage Miller reference buffer with decap} -600 -900 0 0 0.4 0.4 {}
+T {A wide device is mult copies of one finger with nf=1, so that the model's width terms see the finger's width} -600 -860 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -800 0 0 {name=p1 lab=vin}
 C {ipin.sym} -600 -770 0 0 {name=p2 lab=vfb}
 C {opin.sym} -600 -740 0 0 {name=p3 lab=vout}
@@ -19,13 +20,13 @@ at the slow corner once C1*CL/Cc (about 10 pF) is added to CL. gm1/Cc then sets 
 UGB at 3.6 MHz there. Rz (about 1.6 kohm) puts the Miller zero in the left half plane
 near 25 MHz and buys the last 5 to 8 degrees of phase margin.} 2000 -860 0 0 0.25 0.25 {}
 T {Input stage} -600 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -500 0 0 {name=M3 L=0.7 W=26.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -500 0 0 {name=M3 L=0.7 W=13.3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -530 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -380 -470 0 0 {name=l2 lab=mirror}
 C {lab_pin.sym} -420 -500 0 0 {name=l3 lab=mirror}
 C {lab_pin.sym} -380 -500 0 0 {name=l4 lab=vdd}
 T {M6 density and L, Vsd4 = Vsd3} -350 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=M4 L=0.7 W=26.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=M4 L=0.7 W=13.3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 420 -470 0 0 {name=l6 lab=first}
 C {lab_pin.sym} 380 -500 0 0 {name=l7 lab=mirror}
@@ -62,13 +63,13 @@ C {lab_pin.sym} 820 -70 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 780 -100 0 0 {name=l27 lab=ibias}
 C {lab_pin.sym} 820 -100 0 0 {name=l28 lab=vss}
 T {Output stage} -600 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 100 0 0 {name=M6 L=0.7 W=560 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 100 0 0 {name=M6 L=0.7 W=10 nf=1 mult=56 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 70 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} -380 130 0 0 {name=l30 lab=drive}
 C {lab_pin.sym} -420 100 0 0 {name=l31 lab=first}
 C {lab_pin.sym} -380 100 0 0 {name=l32 lab=vdd}
 T {gm2 near 2.7 mS at slow, L=0.7 for gain} -350 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 250 0 0 {name=M6c L=0.7 W=560 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 250 0 0 {name=M6c L=0.7 W=10 nf=1 mult=56 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 220 0 0 {name=l33 lab=drive}
 C {lab_pin.sym} -380 280 0 0 {name=l34 lab=vout}
 C {lab_pin.sym} -420 250 0 0 {name=l35 lab=cascode}
@@ -86,7 +87,7 @@ C {lab_pin.sym} 1620 -70 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 1580 -100 0 0 {name=l43 lab=ibias}
 C {lab_pin.sym} 1620 -100 0 0 {name=l44 lab=vss}
 T {half of M0, 5 uA} 1650 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M7 L=2 W=84 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M7 L=2 W=4 nf=1 mult=21 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l45 lab=vout}
 C {lab_pin.sym} 820 130 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 780 100 0 0 {name=l47 lab=ibias}

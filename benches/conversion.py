@@ -69,7 +69,7 @@ def main():
               f"CPU {result.cpu_seconds:.0f} s, peak memory {result.peak_mb:.0f} MB")
 
     tolerance = listed[0].tolerance
-    print(f"figures from the schematic netlists at corner {corner.name}, LSB {LSB * 1e3:.4f} mV, "
+    print(f"figures from the {harness.netlist_origin(corner)} at corner {corner.name}, LSB {LSB * 1e3:.4f} mV, "
           f"reltol {tolerance.reltol:g}, vntol {tolerance.vntol:g}, abstol {tolerance.abstol:g}, "
           f"trtol {tolerance.trtol:g}, step limit {tolerance.max_step:g} s, method {tolerance.method}")
     print(f"supply current of the transistor job, averaged over {len(transistor.codes)} whole conversions:")

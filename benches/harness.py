@@ -459,6 +459,14 @@ def deck(corner, job, folder, logic_files):
     return "\n".join(lines + [".end", ""])
 
 
+def netlist_origin(corner):
+    """Which cells of the netlist that signoff wrote are extracted, as its header lines say."""
+    extracted = re.findall(r"(?m)^\*\s*(\w+), extracted\b", corner.netlist.read_text(errors="replace"))
+    if not extracted:
+        return "schematic netlists"
+    return f"schematic netlists with the extracted {', '.join(extracted)}"
+
+
 # ---------------------------------------------------------------- runs
 COSIM_NICENESS = 5
 FINGERS = re.compile(r"\bnf\s*=\s*'?([^\s']+)", re.IGNORECASE)

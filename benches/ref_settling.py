@@ -68,7 +68,7 @@ def main():
     errors = reference_errors(reference, {decision: result.probes[f"vref_d{decision}"] for decision in DECISIONS})
     tolerance = job.tolerance
     print(f"input history {', '.join(f'{vid:+.4f}' for vid in HISTORY)} V, codes {result.codes}, "
-          f"co-simulated logic, schematic netlists at corner {corner.name}")
+          f"co-simulated logic, {harness.netlist_origin(corner)} at corner {corner.name}")
     print(f"vref DC value {reference:.6f} V in reset at {DC_READ * 1e9:.2f} ns "
           f"(operating point {result.probes['vref_op']:.6f} V)")
     print(f"reltol {tolerance.reltol:g}, vntol {tolerance.vntol:g}, abstol {tolerance.abstol:g}, "

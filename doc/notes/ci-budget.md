@@ -1,0 +1,28 @@
+# CI budget
+
+## 1. Failure
+
+The budget of a clean-clone `.ci/run` on this 8-core machine is 30 minutes of wall time, 150 CPU-minutes and 16 GB at the peak. Two clean-clone runs, each with an empty HOME under /usr/bin/time -v, missed the first two:
+
+| Commit | Wall time | CPU time (user + system) | Largest process | Peak memory in use |
+|---|---|---|---|---|
+| 2429ad9 | 31 min 45 s | 156.0 min | 3.15 GB | not sampled |
+| 3620b6d | 30 min 47 s | 163.7 min | 3.15 GB | 12.96 GB, sampled every 5 s |
+
+Both ended with SIGNOFF PASS for the array and SIGNOFF OPEN for the converter.
+
+## 2. Cause
+
+The three transistor-logic conversion jobs, one for each corner, are the longest runs (1,606 to 1,791 CPU-seconds in the second run), and the slow one sets the wall time. Each spends about 330 s before its first time step: the elapsed time less the analysis time in its ngspice log is 332 s at tt, 323 s at slow and 334 s at fast. A co-simulated job, with about 520 transistors in place of 3,663, spends 4 to 12 s there.
+
+`perf record` on that setup put 94% of the samples in strncmp and one routine of ngspice that calls it. Stopping it three times in gdb showed it comparing device nodes (b, s, g) with the names of subcircuit-local model copies such as `xdut.xlogic.xmux2_1_6.x9:nshort_model.10`. Each instance of the kit's transistors carries its own copies of the model bins, and each device is looked up against all of them, so the setup grows with the square of the number of transistors. The analysis itself is about 133 ms a time point, against 9 ms for a co-simulated job.
+
+## 3. Attempts
+
+1. `set ngbehavior=hs` in the jobs' .spiceinit. ngspice then shares the models, and a transistor-logic deck cut to 5 ns took 20 to 44 s in all in place of 317 to 336 s, with 2.3 GB in place of 3.15 GB. The transient was slower: 600 ns of the same deck took 474 s of analysis against 299 s, with the same number of time points, so the whole job would be longer. Rejected. It also showed that a device with nf above 1 is modelled otherwise in that mode (design note on the finger width of multi-finger devices).
+2. `.options klu` in the transistor-logic deck. The run stopped at 1 ps with "Timestep too small" at node xdut.xcomp.regp. Rejected; the jobs keep Sparse 1.3.
+3. The co-simulated jobs run at niceness 5 and the array's configuration under `nice -n 5`, so that the transistor-logic jobs keep a core each. The wall time went from 31 min 45 s to 30 min 47 s, and the CPU time rose from 156.0 to 163.7 minutes, because the co-simulated jobs took 10 to 20% more CPU time each while they shared cores.
+
+## 4. State
+
+The budget is missed by about a minute of wall time and by 6 to 14 CPU-minutes, and stays as the project row ci:budget in signoff/pending. Nothing was cut from what the benches cover. The lever that remains is the number of transistor instances in the transistor-logic job, which is the synthesised logic's (262 cells, 59 of them flip-flops), or a simulator that indexes its models.

@@ -166,8 +166,8 @@ Table 2 lists the cases of the second reading and what became of each.
 
 The landed first cut was run from a clean clone and read as at a design review, with its netlists, its logs
 at every corner and the waveforms of one slow conversion. The revised verification plan was then read once
-more by one reader who had no part in it. Cases 19 to 25 come from the first reading and 26 to 30 from the
-second. Table 3 lists them.
+more. Cases 19 to 25 come from the first reading and 26 to 30 from the second, and case 31 was found while
+the cost of the CI run was being cut. Table 3 lists them.
 
 .. list-table:: Table 3. Findings of the review of the first cut
    :header-rows: 1
@@ -183,7 +183,8 @@ second. Table 3 lists them.
        283.94), so about one LSB of the printed DC error was the simulator's.
      - serious
      - Every whole-converter job runs at reltol 1e-4 and vntol 1e-6 V with a 0.5 ns step limit. One run ten
-       times tighter in reltol and vntol gave the same code for every DC input at tt.
+       times tighter in reltol and vntol gave the same code for every DC input at tt, on the schematic array
+       and again on the extracted one.
      - The recorded pair in the design note on the tolerance of the whole converter. BETSAR_TIGHTER=10
        repeats the tighter run.
    * - 20
@@ -249,7 +250,9 @@ second. Table 3 lists them.
      - serious
      - The transistor-logic job holds two conversions and its first counts, because the top plates start at
        vref.
-     - Wall time, CPU time and peak memory of the clean-clone CI run in the README.
+     - Wall time, CPU time and peak memory of the clean-clone CI run in the README. The run misses 30
+       minutes and 150 CPU-minutes by a small margin, and the project row ci:budget in signoff/pending
+       holds the miss with three recorded attempts (design note on the CI budget).
    * - 29
      - After reset the top plates floated to 0 V, so the first boosted reset edge put up to 2.88 V across
        the reset switch and drew 5 pC or more from the decap.
@@ -265,6 +268,16 @@ second. Table 3 lists them.
      - minor
      - The transistor-logic job's codes count in dc_error at every corner.
      - conversion at every corner.
+
+   * - 31
+     - Seven devices of the buffer and the comparator had nf above 1.
+       Without the kit's ngbehavior=hsa, which no bench sets, ngspice takes the kit's width terms at the
+       total width, so 56 fingers of 1 um drew 15% more current than 56 single fingers.
+     - minor
+     - Every wide device is mult copies of one finger with nf=1. The whole-converter harness refuses a
+       netlist with nf other than 1.
+     - tests/test_single_fingers.py checks the built cells and the two modes. The operating point of the
+       whole converter is the same in both modes.
 
 5. Cases that held
 ==================

@@ -68,10 +68,12 @@ def main():
         print(f"job {job.name} ({job.logic} logic, conversions {len(job.inputs)}): "
               f"CPU {result.cpu_seconds:.0f} s, peak memory {result.peak_mb:.0f} MB")
 
-    tolerance = listed[0].tolerance
-    print(f"figures from the {harness.netlist_origin(corner)} at corner {corner.name}, LSB {LSB * 1e3:.4f} mV, "
-          f"reltol {tolerance.reltol:g}, vntol {tolerance.vntol:g}, abstol {tolerance.abstol:g}, "
-          f"trtol {tolerance.trtol:g}, step limit {tolerance.max_step:g} s, method {tolerance.method}")
+    print(f"figures from the {harness.netlist_origin(corner)} at corner {corner.name}, LSB {LSB * 1e3:.4f} mV")
+    for logic in (harness.TRANSISTORS, harness.COSIMULATED):
+        tolerance = next(job.tolerance for job in listed if job.logic == logic)
+        print(f"{logic} logic jobs: reltol {tolerance.reltol:g}, vntol {tolerance.vntol:g}, "
+              f"abstol {tolerance.abstol:g}, trtol {tolerance.trtol:g}, step limit {tolerance.max_step:g} s, "
+              f"method {tolerance.method}")
     print(f"supply current of the transistor job, averaged over {len(transistor.codes)} whole conversions:")
     for block, value in transistor.currents.items():
         if block != "total":

@@ -109,13 +109,22 @@ class Tolerance:
                 f"trtol={self.trtol:g}")
 
 
-# Every whole-converter job runs at this tolerance. The run ten times tighter
-# that supports it is recorded in the design notes (tolerance of the whole
-# converter), and BETSAR_TIGHTER=10 repeats it.
-TOLERANCE = Tolerance(reltol=1e-4, vntol=1e-6, abstol=1e-12, max_step=0.5e-9)
+# Every whole-converter job runs at the tolerance of its logic form, each
+# supported by a recorded run ten times tighter (design note on the tolerance
+# of the whole converter), which BETSAR_TIGHTER=10 repeats. On the extracted
+# array the +0.74 V input, 0.02 LSB from a code transition, took a lower code
+# at reltol 1e-4 than at 1e-5 and 1e-6, so the co-simulated jobs run at 1e-5.
+# The transistor-logic job gave the same codes at 1e-4 and 1e-5, and costs
+# twice as much at 1e-5.
+TOLERANCES = {
+    TRANSISTORS: Tolerance(reltol=1e-4, vntol=1e-6, abstol=1e-12, max_step=0.5e-9),
+    COSIMULATED: Tolerance(reltol=1e-5, vntol=1e-7, abstol=1e-12, max_step=0.5e-9),
+}
 
 
-def active_tolerance():
+def active_tolerance(logic=COSIMULATED):
+    if logic not in TOLERANCES:
+        raise SimulationError(f"unknown logic form {logic!r}")
     factor = os.environ.get("BETSAR_TIGHTER", "1")
     try:
         factor = float(factor)
@@ -123,7 +132,7 @@ def active_tolerance():
         raise SimulationError(f"BETSAR_TIGHTER is {factor!r}, not a number") from None
     if not factor >= 1:
         raise SimulationError(f"BETSAR_TIGHTER is {factor:g}; it can only tighten the tolerance")
-    return TOLERANCE.tighter(factor) if factor > 1 else TOLERANCE
+    return TOLERANCES[logic].tighter(factor) if factor > 1 else TOLERANCES[logic]
 
 
 @dataclasses.dataclass
@@ -134,7 +143,11 @@ class Job:
     inputs: list
     probes: list = dataclasses.field(default_factory=list)  # (name, expression, seconds)
     logic: str = COSIMULATED
-    tolerance: Tolerance = dataclasses.field(default_factory=active_tolerance)
+    tolerance: Tolerance = None
+
+    def __post_init__(self):
+        if self.tolerance is None:
+            self.tolerance = active_tolerance(self.logic)
 
 
 @dataclasses.dataclass

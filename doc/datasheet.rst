@@ -21,9 +21,12 @@ each decision leaves on the decap is absorbed by redundant weights in the
 first seven decisions, so the buffer only has to recover fully before the
 last four.
 
-Every figure in this datasheet is from transistor-level simulation of the
-schematic netlists in ngspice with the kit's models. None is from silicon, from
-a drawn layout or from the behavioural model, which is not built yet.
+The CDAC array is drawn in Magic as a common-centroid array of both sides with
+its dummies, shields, drivers and bottom-plate switches, and every
+whole-converter figure below is simulated on its extracted netlist. The other
+blocks are schematic netlists. Every figure is from transistor-level
+simulation in ngspice with the kit's models. None is from silicon or from the
+behavioural model, which is not built yet.
 
 2. Pins
 =======
@@ -133,9 +136,11 @@ an LSB of 2 x 0.9 V / 1024 = 1.758 mV. Code 0 is -0.9 V and code 1023 is
 rst_n is the ready condition of the converter. The logic has no internal
 wait, so rst_n must be held low for at least 5 us after vdd has passed
 1.62 V and vref_in is at its final value. While rst_n is low phi_s is low,
-the drivers are three-stated and dout_valid is low. The first conversion
-starts at the third rising edge of clk after rst_n rises, and its code is
-valid at the P0 rise that follows it.
+the drivers are three-stated, dout_valid is low and both top plates are held
+at vref through an unboosted pfet_01v8_lvt switch. The first tracking phase
+therefore starts from the same top-plate voltage as every later one. The
+first conversion starts at the third rising edge of clk after rst_n rises,
+and its code is valid at the P0 rise that follows it.
 
 The powerup bench ramps vdd and vref_in together in 0.1 us and in 100 us
 with both inputs at 0.9 V, and measures when vref last enters 0.5 LSB of its
@@ -145,15 +150,22 @@ time at every corner.
 4. Performance
 ==============
 
-Table 4 gives the rows of the specification and the project's own rows.
-Every figure is from the CI run of commit 978c396 (2026-12-22), which ran
-`signoff run` on the schematic netlists, except the slow and fast figures of
-the reference row. Those are from the sign-off run of commit 99314b5, whose
-circuit differs only in the clocking of the decision registers.
+4.1 Rows of the specification
+-----------------------------
 
-.. list-table:: Table 4. Performance, schematic netlists
+Table 4 gives every row of the specification and the project's own rows at
+the three corners of the sign-off (tt at 1.8 V and 27 C, slow at ss, 1.62 V
+and -40 C, fast at ff, 1.98 V and 125 C). Every figure is from the CI run of
+commit 9411932, `.ci/run` on a clean clone, which ran `signoff run` on
+signoff/betsar.toml. The whole-converter rows (DC error, supply current and
+reference settling) and the block rows marked "extracted array" ran with the
+extracted CDAC and the schematic netlists of the other blocks. An empty cell
+is a corner that the row does not name. In that run the co-simulated jobs still ran at
+reltol 1e-4, and they have run at 1e-5 since (Section 8).
+
+.. list-table:: Table 4. Performance
    :header-rows: 1
-   :widths: 34 16 10 10 10 20
+   :widths: 36 16 9 9 9 21
 
    * - Row
      - Limit
@@ -161,29 +173,29 @@ circuit differs only in the clocking of the decision registers.
      - slow
      - fast
      - Status
-   * - DC error with offset and gain (LSB)
+   * - DC error with offset and gain, extracted array (LSB)
      - 2 at tt, 3 at every corner
-     - 1.52
-     - 1.52
-     - 1.48
-     - met, schematic array
+     - 0.52
+     - 0.52
+     - 0.83
+     - met
    * - Supply current at 1.8 V, 1 MS/s (uA)
      - at most 500
-     - 302
+     - 289.5
      -
      -
      - met
-   * - vref error before D11, fixed history (LSB)
+   * - vref error before D8 to D11, fixed history, extracted array (LSB)
      - at most 0.5
-     - 0.015
-     - 0.436
-     - 0.293
-     - met, fixed history
-   * - Reference buffer phase margin (deg)
+     - 0.312
+     - 0.365
+     - 0.267
+     - met on a fixed history
+   * - Reference buffer phase margin with the extracted array (deg)
      - at least 55
-     - 67.6
-     - 69.6
-     - 66.4
+     - 67.3
+     - 69.3
+     - 66.1
      - met
    * - Bias current error 5 us after 1.62 V (%)
      - at most 10
@@ -197,41 +209,11 @@ circuit differs only in the clocking of the decision registers.
      - 7.27
      - 15.63
      - met
-   * - Comparator offset sigma, 30 seeds (mV)
+   * - Comparator offset sigma, 30 fixed seeds (mV)
      - at most 8
-     - 2.51
+     - 2.64
      -
      -
-     - met
-   * - Comparator input noise, estimate (uV rms)
-     - at most 450
-     - 214
-     - 167
-     - 295
-     - met
-   * - Reference envelope decay after a kick (ns)
-     - at most 40
-     - 33.5
-     - 38.0
-     - 29.6
-     - met
-   * - Array settling 31 ns after the largest step (LSB)
-     - at most 0.1
-     - 1.3e-5
-     - 2.5e-5
-     - 1.6e-5
-     - met
-   * - Top-plate residue at sampling (LSB)
-     - at most 0.1
-     - 3e-7
-     - 3e-7
-     - 2.7e-5
-     - met
-   * - vref settled after the supply ramps (us)
-     - at most 5
-     - 0.67
-     - 0.88
-     - 0.53
      - met
    * - Unknown logic outputs after reset (Icarus)
      - 0
@@ -239,122 +221,403 @@ circuit differs only in the clocking of the decision registers.
      -
      -
      - met
+   * - Reference envelope decay after a kick, extracted array (ns)
+     - at most 40
+     - 30.7
+     - 36.4
+     - 26.6
+     - met
+   * - Array settling 31 ns after the largest step, extracted array (LSB)
+     - at most 0.1
+     - 3.9e-5
+     - 3.4e-5
+     - 3.6e-5
+     - met
+   * - Top-plate residue at sampling, extracted array (LSB)
+     - at most 0.1
+     - 0.0061
+     - 0.0249
+     - 0.0019
+     - met
+   * - vref settled after the supply ramps (us)
+     - at most 5
+     - 0.68
+     - 0.89
+     - 0.56
+     - met
+   * - Comparator input noise, estimate from .noise (uV rms)
+     - at most 450
+     - 211
+     - 164
+     - 292
+     - met
+   * - Supply less the largest voltage across a reset switch, first tracking phase (V)
+     - at least 0
+     - 0.034
+     - 0.025
+     - 0.049
+     - met
+   * - Supply less the largest voltage across a reset switch, power-up (V)
+     - at least 0
+     - 0.023
+     - 0.020
+     - 0.036
+     - met
+   * - Supply less the largest voltage across a bootstrap device (V)
+     - at least 0
+     - -0.032
+     - -0.036
+     - -0.032
+     - missed, Section 8
    * - SNDR at 1 MS/s near Nyquist (dB)
      - at least 56
      -
      -
      -
+     - model not built
+   * - Model codes against transistor codes (LSB)
+     - at most 1
+     -
+     -
+     -
+     - model not built
+   * - Logic bench and the five flow rows
+     -
+     -
+     -
+     -
      - not built
 
-Table 5 splits the supply current at typical over the blocks. Each figure is
-the larger of the two conversion jobs, averaged over their five conversions
-each, so the blocks add up to about the total.
+The vref error is the worst of the four errors before D8, D9, D10 and D11,
+taken against vref's value in reset after the operating point. Three
+conversions of full-scale jumps (+0.899, -0.899 and +0.899 V) precede the
+measured conversion of -0.400 V. This fixed history stands in for the worst
+history, which the model will search. Table 5 gives the four errors.
 
-.. list-table:: Table 5. Supply current at typical
+.. list-table:: Table 5. vref error before each of the last four decisions (LSB)
    :header-rows: 1
-   :widths: 40 20
+
+   * - Corner
+     - D8
+     - D9
+     - D10
+     - D11
+   * - tt
+     - 0.312
+     - 0.118
+     - 0.153
+     - 0.061
+   * - slow
+     - 0.365
+     - 0.056
+     - 0.167
+     - 0.046
+   * - fast
+     - 0.267
+     - 0.203
+     - 0.133
+     - 0.091
+
+4.2 DC conversion
+-----------------
+
+The conversion bench converts 20 inputs at each corner. One job keeps the
+control logic as the kit's transistor cells and converts two of them (+0.7867
+and -0.4000 V). Five jobs co-simulate the same gate netlist in Icarus and
+convert those two again and 16 more, from both ends of the range to the
+centre. The transistor-logic and co-simulated jobs gave the same two codes
+at every corner. Figure 1 shows the error of every code after the offset and
+gain fit. The largest error at fast is the +0.6000 V input, which gave 852
+where 853 is ideal.
+
+.. figure:: figures/dc_error.png
+
+   Figure 1. DC error of every input at the three corners, extracted array
+
+4.3 Supply current
+------------------
+
+Table 6 splits the supply current over the blocks. Each figure is the
+average over the two conversions of the transistor-logic job.
+
+.. list-table:: Table 6. Supply current (uA)
+   :header-rows: 1
 
    * - Block
-     - uA
+     - tt
+     - slow
+     - fast
    * - refbuf
-     - 266.2
+     - 253.1
+     - 180.9
+     - 373.2
    * - bias
      - 16.7
+     - 11.6
+     - 25.1
    * - sar_ctrl and clock
-     - 15.6
+     - 15.0
+     - 12.0
+     - 28.9
    * - comparator
-     - 2.8
+     - 2.2
+     - 2.0
+     - 2.9
    * - cdac drivers
-     - 0.7
+     - 1.4
+     - 1.2
+     - 6.5
    * - bootstrap, three copies
-     - 0.3
+     - 1.2
+     - 0.9
+     - 2.6
    * - Total
-     - 302.2
+     - 289.5
+     - 208.6
+     - 439.1
 
-5. Blocks
-=========
+5. Mismatch
+===========
 
-Table 6 gives the figures of each block that the rows do not hold. They were
-printed by `signoff sim` runs of refbuf_loop, refbuf_kick, comp_noise and
-bootstrap_track at each corner on 2026-12-22, on the same leaf-cell netlists
-as the sign-off run (the cells did not change between them).
+There is no trim, so every offset is untrimmed. The comparator's offset sigma
+over 30 fixed seeds is 2.64 mV at tt (Table 4) and 2.62 to 2.73 mV at the
+four crossings of Section 6.
 
-.. list-table:: Table 6. Block figures, schematic netlists
+The reference buffer's offset moves vref and so sets the gain error. Over 30
+fixed seeds at tt (`make refbuf-offset`, run once on the cells of commit
+3620b6d), the offset has a mean of -1.01 mV and a sigma of 2.42 mV, from
+-6.69 to +3.92 mV. The resulting gain error has a mean of -0.112% and a
+sigma of 0.269%, about 0.11% for each mV. Without mismatch the offset is
+-0.41 mV (vout_dc at tt in Table 8). The run's own stretch row, which holds
+the sigma against the 0.6 mV of vref error that the DC budget allows for
+systematic errors, is missed, because the DC rows run at nominal matching
+and random offsets are outside that budget.
+
+6. Crossings
+============
+
+Each block's shortest bench ran once outside CI at the four crossings of
+benches/crossings.toml, with `make crossings` on the cells of commit 3620b6d.
+Table 7 gives the results. The four corners are ss at 1.98 V and -40 C, ff
+at 1.62 V and 125 C, ss at 1.62 V and -40 C with resistors and capacitors
+low, and ff at 1.98 V and 125 C with resistors and capacitors high. Every row
+is met except the bootstrap's device stress, which misses by 35 to 36 mV as
+at the sign-off corners.
+
+.. list-table:: Table 7. Block rows at the crossings
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 12 13 13 13 13
+
+   * - Row
+     - Limit
+     - ss, 1.98 V, -40 C
+     - ff, 1.62 V, 125 C
+     - ss, 1.62 V, -40 C, RC low
+     - ff, 1.98 V, 125 C, RC high
+   * - Buffer phase margin (deg)
+     - at least 55
+     - 69.3
+     - 67.1
+     - 67.7
+     - 68.6
+   * - Bias current error 5 us after 1.62 V (%)
+     - at most 10
+     - 3.71
+     - 0.06
+     - 0.20
+     - 2.41
+   * - Bias current of the live state (uA)
+     - 5 to 20
+     - 9.12
+     - 12.09
+     - 10.78
+     - 10.56
+   * - Comparator offset sigma, 30 seeds (mV)
+     - at most 8
+     - 2.62
+     - 2.72
+     - 2.62
+     - 2.73
+   * - Reference envelope decay after a kick (ns)
+     - at most 40
+     - 27.5
+     - 33.2
+     - 23.4
+     - 39.2
+   * - Array settling 31 ns after the largest step (LSB)
+     - at most 0.1
+     - 3.9e-5
+     - 6.4e-5
+     - 4.7e-5
+     - 2.5e-5
+   * - Top-plate residue at sampling (LSB)
+     - at most 0.1
+     - 0.0019
+     - 0.0128
+     - 0.0071
+     - 0.0156
+   * - Reset switch headroom, first tracking phase (V)
+     - at least 0
+     - 0.036
+     - 0.037
+     - 0.032
+     - 0.040
+   * - Reset switch headroom, power-up (V)
+     - at least 0
+     - 0.023
+     - 0.027
+     - 0.024
+     - 0.030
+   * - Bootstrap device headroom (V)
+     - at least 0
+     - -0.035
+     - -0.036
+     - -0.036
+     - -0.036
+   * - vref settled after the supply ramps (us)
+     - at most 5
+     - 0.75
+     - 0.62
+     - 0.65
+     - 0.77
+   * - Comparator input noise, estimate (uV rms)
+     - at most 450
+     - 174
+     - 281
+     - 175
+     - 274
+
+The envelope decay at ff, 1.98 V, 125 C with high resistors and capacitors
+is the closest to its limit, 0.8 ns inside it.
+
+7. Blocks and the drawn array
+=============================
+
+7.1 Block figures
+-----------------
+
+Table 8 gives the figures of each block that the rows do not hold. They were
+printed by the refbuf_loop, refbuf_kick, comp_noise and bootstrap_track
+benches of the CI run of commit 9411932.
+
+.. list-table:: Table 8. Block figures
+   :header-rows: 1
+   :widths: 46 18 18 18
 
    * - Figure
      - tt
      - slow
      - fast
    * - Reference buffer current (uA)
-     - 244
-     - 173
-     - 366
+     - 244.4
+     - 171.2
+     - 367.9
    * - Reference buffer DC gain (dB)
      - 71.6
-     - 71.1
+     - 71.0
      - 67.8
    * - Reference buffer unity-gain frequency (MHz)
-     - 4.48
-     - 3.60
-     - 5.50
-   * - vref at DC (V)
-     - 0.8996
-     - 0.8993
-     - 0.9000
-   * - Kick of the start-pattern size (mV)
-     - 44.4
-     - 42.4
-     - 39.8
+     - 4.47
+     - 3.58
+     - 5.48
+   * - vref at DC with 0.9 V in (V)
+     - 0.89959
+     - 0.89926
+     - 0.90004
+   * - Start-pattern kick on vref, extracted array (mV)
+     - 82.7
+     - 72.5
+     - 89.1
    * - Kick overshoot (mV)
-     - 9.2
-     - 8.1
-     - 8.9
+     - 17.4
+     - 15.0
+     - 20.0
    * - Comparator input capacitance (fF)
      - 15.9
      - 16.5
      - 15.4
    * - Comparator decision time, 0.2 mV input (ns)
-     - 7.0
-     - 9.4
-     - 5.7
+     - 7.3
+     - 10.2
+     - 5.9
    * - Bootstrap boost voltage (V)
-     - 1.70
-     - 1.54
-     - 1.85
-   * - Largest device voltage in the bootstrap (V)
-     - 1.86
-     - 1.74
-     - 2.03
+     - 1.69
+     - 1.53
+     - 1.84
+   * - Bootstrap boost droop over three cycles (%)
+     - 0.44
+     - 0.42
+     - 0.52
+   * - Largest voltage across a bootstrap device (V)
+     - 1.83
+     - 1.66
+     - 2.01
 
-The largest device voltage in the bootstrap exceeds the supply by 0.05 V at
-the fast corner, during a short undershoot of an inner gate node at the rising
-edge of phi_s.
-
-6. Figures
-==========
-
-Figure 1 shows the code error of every DC input of the conversion bench at the
-three corners, from a `signoff sim` run of the conversion bench on the
-netlists of commit 978c396. Figure 2 shows vref after a
-kick of the size of the start pattern, from the refbuf_kick runs of Section 5.
-Both were drawn by tools/plot_datasheet.py.
-
-.. figure:: figures/dc_error.png
-
-   Figure 1. DC error with offset and gain, schematic netlists
+Figure 2 shows vref after the start-pattern kick at the three corners, from
+the refbuf_kick decks of the same run, drawn again by
+tools/plot_datasheet.py.
 
 .. figure:: figures/vref_kick.png
 
-   Figure 2. Reference recovery from a start-pattern kick, schematic
+   Figure 2. Reference recovery from the start-pattern kick, extracted array
 
-7. Limitations
-==============
+7.2 Drawn array
+---------------
 
-The behavioural model, the drawn CDAC and the logic's place-and-route flow
-are not built yet. Until they are, the SNDR, the model agreement and the
-timing slack are not known, the DC and reference rows run on the schematic
-array with estimated wire loads, and the reference error is taken on a fixed
-input history rather than the worst one. signoff/pending lists each open
-item with its reason.
+layout/cdac.tcl draws both sides of the CDAC as one 32 x 32 common-centroid
+array of cap_mim_m3_1 units with a ring of dummies, a grounded metal-2 shield
+under the top-plate wiring, and the drivers and bottom-plate switches in a
+strip along one edge. Figure 3 shows the layout. It covers 39,965 um2. In the
+CI run of commit 9411932, signoff/cdac.toml found no DRC error and an LVS
+match, and the cdac_weights row on the extracted array gave 0.074 LSB at tt,
+0.055 LSB at slow and 0.098 LSB at fast (at most 0.5 LSB). Each decision's
+top-plate step is divided there by the step of the whole array, termination
+unit included, so an error that every decision shares is not fitted away.
+The extracted wiring adds about 3.9 pF to each side's bottom plates, which
+is why the start-pattern kick is larger on the extracted array than on the
+schematic (49 mV at tt).
+
+.. figure:: figures/cdac_layout.png
+
+   Figure 3. Layout of the CDAC array, drawn by layout/cdac.tcl
+
+8. Simulator tolerance
+======================
+
+The whole-converter benches run at abstol 1e-12 A, trtol 7, a step limit of
+0.5 ns and the gear method. The transistor-logic job runs at reltol 1e-4 and
+vntol 1e-6 V, and the co-simulated jobs at reltol 1e-5 and vntol 1e-7 V. Each
+was run again at tt on the extracted array with reltol and vntol ten times
+tighter, and every code stayed the same, the supply current moved by 0.02 uA
+and each reference error by at most 0.003 LSB. At reltol 1e-4 the co-simulated
+job had converted +0.74 V, which lies 0.02 LSB from a code transition, one
+code lower than at 1e-5 and 1e-6, which is why those jobs run tighter. The
+design note on the tolerance of the whole converter gives the runs. The
+cdac_weights row at fast moved from 0.09795 to 0.09788 LSB at a ten times
+tighter tolerance.
+
+9. Run cost
+===========
+
+The CI run of commit 9411932 took 21.6 minutes of wall time and 114
+CPU-minutes on the 8 cores of this machine, read by /usr/bin/time around
+`.ci/run`, with at most 12.95 GB in use (sampled every 5 s) and 3.15 GB in the
+largest process. That meets the budget of 30 minutes, 150 CPU-minutes and
+16 GB. The transistor-logic job of each corner took 1,122 to 1,250
+CPU-seconds and each co-simulated job 67 to 128 CPU-seconds. An earlier run of
+the same circuit on this machine took 30.8 minutes and 164 CPU-minutes, with
+1,605 to 1,791 CPU-seconds for each transistor-logic job, so the margin
+depends on the machine's state.
+
+10. Limitations
+===============
+
+The behavioural model, the logic's self-checking bench and its
+place-and-route flow are not built yet. Until they are, the SNDR, the model
+agreement and the timing slack are not known, and the reference error is
+taken on a fixed input history rather than the worst one. Only the CDAC is
+drawn; the decap and the other blocks are schematic netlists. The largest
+voltage across a bootstrap device exceeds the supply by 32 to 36 mV at every
+corner, because phi_s from a flip-flop-sized driver itself overshoots the
+supply by about 30 mV. Three attempts to remove it are recorded in the design
+notes, and the row stays unmet. signoff/pending lists each open item with its reason.

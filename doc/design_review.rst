@@ -182,9 +182,10 @@ the cost of the CI run was being cut. Table 3 lists them.
      - At typical the -0.40 V input converts to 283 at reltol 1e-3 and to 284 at reltol 1e-4 (ideal centre
        283.94), so about one LSB of the printed DC error was the simulator's.
      - serious
-     - Every whole-converter job runs at reltol 1e-4 and vntol 1e-6 V with a 0.5 ns step limit. One run ten
-       times tighter in reltol and vntol gave the same code for every DC input at tt, on the schematic array
-       and again on the extracted one.
+     - The transistor-logic job runs at reltol 1e-4 and vntol 1e-6 V, the co-simulated jobs at 1e-5 and
+       1e-7 V, with a 0.5 ns step limit. At 1e-4 the +0.74 V input, 0.02 LSB from a transition, changed
+       code against 1e-5 on the extracted array, so the co-simulated jobs moved to 1e-5. Each job's run
+       ten times tighter gave the same code for every DC input at tt on the extracted array.
      - The recorded pair in the design note on the tolerance of the whole converter. BETSAR_TIGHTER=10
        repeats the tighter run.
    * - 20
@@ -242,17 +243,17 @@ the cost of the CI run was being cut. Table 3 lists them.
      - The tolerance rule covered codes only, while reltol 1e-3 allows about 0.9 mV on vref.
      - serious
      - The recorded tighter run must also move every other figure by less than a tenth of its limit.
-     - The same recorded pair: idd_ua and every ref_settling error moved by less than a hundredth of their
-       limits.
+     - The same recorded pairs: on the schematic array idd_ua and every ref_settling error moved by less
+       than a hundredth of their limits, and on the extracted array by less than a tenth.
    * - 28
      - A three-conversion transistor-logic job at reltol 1e-4 takes about 21 CPU-minutes, so the CI budget
        did not close.
      - serious
      - The transistor-logic job holds two conversions and its first counts, because the top plates start at
        vref.
-     - Wall time, CPU time and peak memory of the clean-clone CI run in the README. The run misses 30
-       minutes and 150 CPU-minutes by a small margin, and the project row ci:budget in signoff/pending
-       holds the miss with three recorded attempts (design note on the CI budget).
+     - Wall time, CPU time and peak memory of the clean-clone CI run in the README. The run of 9411932
+       took 21.6 minutes and 114 CPU-minutes. Two earlier runs of the same circuit missed 30 minutes and
+       150 CPU-minutes by a small margin, with three recorded attempts (design note on the CI budget).
    * - 29
      - After reset the top plates floated to 0 V, so the first boosted reset edge put up to 2.88 V across
        the reset switch and drew 5 pC or more from the decap.

@@ -166,21 +166,32 @@ def test_deck_takes_the_logic_form_of_its_job(tmp_path):
 
 
 def test_deck_runs_at_the_job_tolerance(tmp_path):
-    tight = harness.TOLERANCE.tighter()
-    assert tight.reltol == pytest.approx(harness.TOLERANCE.reltol / 10)
-    assert tight.vntol == pytest.approx(harness.TOLERANCE.vntol / 10)
-    assert (tight.abstol, tight.max_step, tight.method) == (harness.TOLERANCE.abstol, harness.TOLERANCE.max_step,
-                                                            harness.TOLERANCE.method)
+    base = harness.TOLERANCES[harness.COSIMULATED]
+    tight = base.tighter()
+    assert tight.reltol == pytest.approx(base.reltol / 10)
+    assert tight.vntol == pytest.approx(base.vntol / 10)
+    assert (tight.abstol, tight.max_step, tight.method) == (base.abstol, base.max_step, base.method)
     text = harness.deck(corner(tmp_path), harness.Job("a", [0.1], tolerance=tight), tmp_path, [])
     assert f"reltol={tight.reltol:g} vntol={tight.vntol:g}" in text
     assert f" 0 {tight.max_step:.2e}\n" in text
 
 
+def test_each_logic_form_runs_at_its_own_tolerance(monkeypatch):
+    monkeypatch.delenv("BETSAR_TIGHTER", raising=False)
+    transistor = harness.Job("a", [0.1], logic=harness.TRANSISTORS).tolerance
+    cosimulated = harness.Job("b", [0.1]).tolerance
+    assert transistor.reltol == pytest.approx(1e-4) and transistor.vntol == pytest.approx(1e-6)
+    assert cosimulated.reltol == pytest.approx(1e-5) and cosimulated.vntol == pytest.approx(1e-7)
+
+
 def test_tighter_runs_only_tighten(monkeypatch):
     monkeypatch.delenv("BETSAR_TIGHTER", raising=False)
-    assert harness.Job("a", [0.1]).tolerance == harness.TOLERANCE
+    for logic in (harness.TRANSISTORS, harness.COSIMULATED):
+        assert harness.Job("a", [0.1], logic=logic).tolerance == harness.TOLERANCES[logic]
     monkeypatch.setenv("BETSAR_TIGHTER", "10")
-    assert harness.Job("a", [0.1]).tolerance.reltol == pytest.approx(harness.TOLERANCE.reltol / 10)
+    for logic in (harness.TRANSISTORS, harness.COSIMULATED):
+        assert harness.Job("a", [0.1], logic=logic).tolerance.reltol == pytest.approx(
+            harness.TOLERANCES[logic].reltol / 10)
     for value in ("0.1", "ten", "nan"):
         monkeypatch.setenv("BETSAR_TIGHTER", value)
         with pytest.raises(harness.SimulationError):

@@ -19,61 +19,67 @@ kick with an 11-cycle redundant CDAC. Its main figure is 56 dB SNDR held from
 ## 1. Results
 
 Table 1 gives every row of the specification and the project's own rows. Each
-figure is from the CI run of commit 978c396 (2026-12-22), `.ci/run` on a clean
-clone, which runs `signoff run -j 4 signoff/betsar.toml` on the schematic
-netlists of the leaf cells with estimated wire loads. The slow and fast
-figures of ref_settling and every block row are from the sign-off run of
-commit 99314b5, whose circuit differs only in the clocking of the decision
-registers, which no block bench uses. No figure is from an extracted layout
-or from the model, which are not built yet.
+figure is from the CI run of commit 9411932, `.ci/run` on a clean clone with
+an empty HOME, which ran `signoff run` on signoff/cdac.toml and
+signoff/betsar.toml. The whole-converter rows and the rows marked "extracted"
+ran with the extracted CDAC array and the schematic netlists of the other
+blocks. None is from the model, which is not built yet. In that run the
+co-simulated jobs still ran at reltol 1e-4. They run at 1e-5 since the
+commit after it, which moved the +0.74 V code from 932 to 933 at tt and left
+the DC error at 0.52 LSB (datasheet, Section 8).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| dc_error_typ, DC error with offset and gain | at most 2 LSB | 1.52 | | | met |
-| dc_error, DC error with offset and gain | at most 3 LSB | 1.52 | 1.52 | 1.48 | met on the schematic array |
-| supply_current | at most 500 uA | 302 | | | met |
-| model_agreement | at most 1 LSB | | | | model not built, pending |
-| ref_settling, before D11, fixed history | at most 0.5 LSB | 0.015 | 0.436 | 0.293 | met on a fixed history |
-| buffer_phase_margin | at least 55 deg | 67.6 | 69.6 | 66.4 | met |
+| dc_error_typ, DC error with offset and gain | at most 2 LSB | 0.52 | | | met, extracted |
+| dc_error, DC error with offset and gain | at most 3 LSB | 0.52 | 0.52 | 0.83 | met, extracted |
+| supply_current | at most 500 uA | 289.5 | | | met, extracted |
+| ref_settling, before D8 to D11, fixed history | at most 0.5 LSB | 0.312 | 0.365 | 0.267 | met on a fixed history, extracted |
+| buffer_phase_margin | at least 55 deg | 67.3 | 69.3 | 66.1 | met, extracted |
 | bias_startup, error 5 us after 1.62 V | at most 10 % | 1.09 | 0.20 | 2.56 | met |
-| comp_offset_sigma, 30 seeds | at most 8 mV | 2.51 | | | met |
-| sndr | at least 56 dB | | | | model not built, pending |
+| comp_offset_sigma, 30 seeds | at most 8 mV | 2.64 | | | met |
 | logic_reset, unknown outputs in Icarus | 0 | 0 | | | met |
-| logic_bench, flow rows | | | | | not built, pending |
+| cdac_weights (signoff/cdac.toml) | at most 0.5 LSB | 0.074 | 0.055 | 0.098 | met, extracted; DRC and LVS clean |
+| model_agreement | at most 1 LSB | | | | model not built, pending |
+| sndr | at least 56 dB | | | | model not built, pending |
+| logic_bench and the five flow rows | | | | | not built, pending |
 | bias_final_low and bias_final_high | 5 to 20 uA | 10.37 | 7.27 | 15.63 | met |
-| tau_ref, envelope decay after a kick | at most 40 ns | 33.5 | 38.0 | 29.6 | met |
-| cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 1.3e-5 | 2.5e-5 | 1.6e-5 | met |
-| top_reset, residue at sampling | at most 0.1 LSB | 3e-7 | 3e-7 | 2.7e-5 | met |
-| vref_powerup, vref settled after the ramps | at most 5 us | 0.67 | 0.88 | 0.53 | met |
-| comp_noise, estimate from .noise | at most 450 uV | 214 | 167 | 295 | met |
+| tau_ref, envelope decay after a kick | at most 40 ns | 30.7 | 36.4 | 26.6 | met, extracted |
+| cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 3.9e-5 | 3.4e-5 | 3.6e-5 | met, extracted |
+| top_reset, residue at sampling | at most 0.1 LSB | 0.0061 | 0.0249 | 0.0019 | met, extracted |
+| vref_powerup, vref settled after the ramps | at most 5 us | 0.68 | 0.89 | 0.56 | met |
+| comp_noise, estimate from .noise | at most 450 uV | 211 | 164 | 292 | met |
+| reset_switch_stress, headroom at the first tracking phase | at least 0 V | 0.034 | 0.025 | 0.049 | met, extracted |
+| reset_switch_stress_powerup, headroom at power-up | at least 0 V | 0.023 | 0.020 | 0.036 | met |
+| bootstrap_stress, headroom of every bootstrap device | at least 0 V | -0.032 | -0.036 | -0.032 | missed after three attempts, pending |
 
-The dc_error row is met on the schematic array. The specification holds it on
-the extracted array, which is not drawn yet (cdac_layout in signoff/pending).
-An earlier run missed it at slow and fast because decision registers were
-loaded at the wrong clock edge (doc/notes/). The ref_settling row is met on a
-fixed input history of -0.74 V. The worst history will come from the model.
+The ref_settling figure is the worst vref error before D8 to D11 against
+vref's value in reset, on a fixed history of three full-scale jumps (+0.899,
+-0.899 and +0.899 V) before the measured -0.400 V conversion. The row asks for
+the worst history, which the model will search, so the row stays met only on
+this fixed history. The datasheet gives the crossings, the mismatch figures,
+the block figures and the layout.
 
-Table 2 gives the CPU time of each bench at the typical corner, with one
-ngspice thread a run. The whole-converter times are from the run of commit
-99314b5, with the logic as it was before its last fix, and the deck times from
-running each deck of that run again alone.
+The CI run took 21.6 minutes of wall time and 114 CPU-minutes on 8 cores
+(read by /usr/bin/time around `.ci/run`), with at most 12.95 GB in use
+(`free -m` sampled every 5 s) and 3.15 GB in the largest process. That meets
+the budget of 30 minutes, 150 CPU-minutes and 16 GB. The same circuit took
+30.8 minutes and 164 CPU-minutes in an earlier run on this machine (the design
+note on the CI budget gives both), so the margin depends on the machine's
+state. Table 2 gives the time of the benches at tt in the run of 9411932. The
+command benches print their own CPU time. For the deck benches it is the wall
+time of each run, from the file times of its run folder, with one ngspice
+thread a run.
 
-| Bench | CPU at tt |
-|---|---|
-| conversion (two jobs of five conversions) | 1208 s + 1230 s |
-| ref_settling (one conversion) | 697 s |
-| comp_offset | 22 s a sample, 30 samples |
-| powerup | 63 s |
-| cdac_settle | 20 s |
-| top_reset | 8 s |
-| bias_startup, refbuf_loop, refbuf_kick, comp_noise | under 2 s each |
-| logic (Icarus, no corners) | under 5 s |
-
-The sign-off run of commit 99314b5 took 29.5 minutes on eight cores, of which
-the spec check took 1768 s. The CI run of commit 978c396 was still running
-after 50 minutes when this table was written, so its wall time is not given
-here. Each whole-converter job needs about 2.8 GB of memory, so
-make test gives signoff four cores.
+| Bench | Time at tt | Read from |
+|---|---|---|
+| conversion, transistor-logic job (two conversions) | 1189 s | CPU, printed |
+| conversion, five co-simulated jobs (18 conversions) | 558 s | CPU, printed |
+| ref_settling (four conversions, co-simulated) | 125 s | CPU, printed |
+| powerup | 151 s | wall, run folder |
+| comp_offset | about 2 s a sample, 30 samples | wall, run folder |
+| refbuf_kick, cdac_settle, top_reset, bootstrap_track | 35 to 46 s each | wall, run folder |
+| bias_startup, refbuf_loop, comp_noise | under 3 s each | wall, run folder |
+| signoff/cdac.toml (DRC, LVS, extraction, cdac_weights at three corners) | 162 s | wall, report.json |
 
 ## 2. Use
 

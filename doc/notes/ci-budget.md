@@ -2,14 +2,15 @@
 
 ## 1. Failure
 
-The budget of a clean-clone `.ci/run` on this 8-core machine is 30 minutes of wall time, 150 CPU-minutes and 16 GB at the peak. Two clean-clone runs, each with an empty HOME under /usr/bin/time -v, missed the first two:
+The budget of a clean-clone `.ci/run` on this 8-core machine is 30 minutes of wall time, 150 CPU-minutes and 16 GB at the peak. Two clean-clone runs, each with an empty HOME under /usr/bin/time -v, missed the first two, and a third on an unchanged circuit met all three:
 
 | Commit | Wall time | CPU time (user + system) | Largest process | Peak memory in use |
 |---|---|---|---|---|
 | 2429ad9 | 31 min 45 s | 156.0 min | 3.15 GB | not sampled |
 | 3620b6d | 30 min 47 s | 163.7 min | 3.15 GB | 12.96 GB, sampled every 5 s |
+| 9411932 | 21 min 36 s | 113.9 min | 3.15 GB | 12.95 GB, sampled every 5 s |
 
-Both ended with SIGNOFF PASS for the array and SIGNOFF OPEN for the converter.
+All three ended with SIGNOFF PASS for the array and SIGNOFF OPEN for the converter. Commits 3620b6d and 9411932 simulate the same circuit with the same decks (the commit between them labels the netlist in the log and adds tests), and gave the same codes, currents and reference errors.
 
 ## 2. Cause
 
@@ -19,10 +20,10 @@ The three transistor-logic conversion jobs, one for each corner, are the longest
 
 ## 3. Attempts
 
-1. `set ngbehavior=hs` in the jobs' .spiceinit. ngspice then shares the models, and a transistor-logic deck cut to 5 ns took 20 to 44 s in all in place of 317 to 336 s, with 2.3 GB in place of 3.15 GB. The transient was slower: 600 ns of the same deck took 474 s of analysis against 299 s, with the same number of time points, so the whole job would be longer. Rejected. It also showed that a device with nf above 1 is modelled otherwise in that mode (design note on the finger width of multi-finger devices).
+1. `set ngbehavior=hs` in the jobs' .spiceinit. ngspice then shares the models, and a transistor-logic deck cut to 5 ns took 33 to 44 s in all in place of 317 to 341 s, with 2.3 GB in place of 3.15 GB. The transient was slower: 600 ns of the same deck took 474 s of analysis against 299 s, with the same number of time points, so the whole job would be longer. Rejected. It also showed that a device with nf above 1 is modelled otherwise in that mode (design note on the finger width of multi-finger devices).
 2. `.options klu` in the transistor-logic deck. The run stopped at 1 ps with "Timestep too small" at node xdut.xcomp.regp. Rejected; the jobs keep Sparse 1.3.
 3. The co-simulated jobs run at niceness 5 and the array's configuration under `nice -n 5`, so that the transistor-logic jobs keep a core each. The wall time went from 31 min 45 s to 30 min 47 s, and the CPU time rose from 156.0 to 163.7 minutes, because the co-simulated jobs took 10 to 20% more CPU time each while they shared cores.
 
 ## 4. State
 
-The budget is missed by about a minute of wall time and by 6 to 14 CPU-minutes, and stays as the project row ci:budget in signoff/pending. Nothing was cut from what the benches cover. The lever that remains is the number of transistor instances in the transistor-logic job, which is the synthesised logic's (262 cells, 59 of them flip-flops), or a simulator that indexes its models.
+The run of 9411932 met the budget. Its transistor-logic jobs took 1,122 to 1,250 CPU-seconds, against 1,605 to 1,791 in the run of 3620b6d, on the same decks. That run started on a freshly booted machine with nothing else running. Whether anything ran beside the two earlier runs was not recorded, and the cause of the difference was not found. The margin is therefore small and depends on the machine's state, so the next runs record their CPU time again. The lever that remains is the number of transistor instances in the transistor-logic job, which is the synthesised logic's (262 cells, 59 of them flip-flops), or a simulator that indexes its models.

@@ -10,7 +10,7 @@ The converter's code is a chain of comparator decisions on residues of a fractio
 
 ## 3. Fix
 
-Every whole-converter job now runs at reltol 1e-4, vntol 1e-6 V, abstol 1e-12 A, trtol 7, a step limit of 0.5 ns and the gear method. The run ten times tighter in reltol and vntol (1e-5 and 1e-7 V, all else equal) gave the same code for every DC input at tt and moved every other figure by less than a hundredth of its limit.
+Every whole-converter job then ran at reltol 1e-4, vntol 1e-6 V, abstol 1e-12 A, trtol 7, a step limit of 0.5 ns and the gear method. The co-simulated jobs later moved to reltol 1e-5 and vntol 1e-7 (Section 4). The run ten times tighter in reltol and vntol (1e-5 and 1e-7 V, all else equal) gave the same code for every DC input at tt and moved every other figure by less than a hundredth of its limit.
 
 The two runs were made on the schematic netlists at tt, with these commands:
 
@@ -72,3 +72,53 @@ Table 3 gives the CPU time of each ngspice job, read from the rusage of the proc
 | ref_settling (co-simulated) | 4 | 79 | 124 |
 
 The ±0.74 V inputs sit 0.02 LSB from an ideal code transition and still gave the same codes at both tolerances.
+
+## 4. Extracted array
+
+The pair was repeated at tt once the extracted array had replaced the schematic one. Commits 3620b6d to 9411932 simulate the same circuit. The figures at reltol 1e-4 are from the clean-clone CI run of commit 9411932, and the runs ten and a hundred times tighter were made on a clean clone of that commit with these commands:
+
+```
+BETSAR_JOBS=2 BETSAR_TIGHTER=10 signoff sim signoff/betsar.toml conversion --corner tt --out build/tol/tight
+BETSAR_TIGHTER=10 signoff sim signoff/betsar.toml ref_settling --corner tt --out build/tol/ref_tight
+BETSAR_TIGHTER=100 signoff sim signoff/betsar.toml ref_settling --corner tt --out build/tol/ref_1e6
+```
+
+The co-simulated jobs at reltol 1e-6 and vntol 1e-8 are the decks of build/tol/tight with their .options line edited and run by hand with ngspice. Table 4 gives every code.
+
+| Input (V) | Job | Code, reltol 1e-4 | Code, reltol 1e-5 | Code, reltol 1e-6 |
+|---|---|---|---|---|
+| +0.7867 | T transistor | 959 | 959 | not run |
+| -0.4000 | T transistor | 284 | 284 | not run |
+| +0.7867 | C transistor_twin | 959 | 959 | 959 |
+| -0.4000 | C transistor_twin | 284 | 284 | 284 |
+| +0.8990 | C ends | 1023 | 1023 | 1023 |
+| -0.8990 | C ends | 0 | 0 | 0 |
+| +0.7400 | C ends | 932 | 933 | 933 |
+| -0.7867 | C ends | 64 | 64 | 64 |
+| -0.7400 | C inner | 90 | 90 | 90 |
+| +0.0009 | C inner | 512 | 512 | 512 |
+| +0.4000 | C inner | 739 | 739 | 739 |
+| -0.8500 | C inner | 28 | 28 | 28 |
+| -0.7444 | C near | 88 | 88 | 88 |
+| +0.8851 | C near | 1015 | 1015 | 1015 |
+| -0.1000 | C near | 455 | 455 | 455 |
+| +0.6000 | C near | 853 | 853 | 853 |
+| +0.7444 | C far | 935 | 935 | 935 |
+| -0.8851 | C far | 8 | 8 | 8 |
+| +0.1000 | C far | 568 | 568 | 568 |
+| -0.6000 | C far | 170 | 170 | 170 |
+
+The +0.74 V input converted to 932 at reltol 1e-4 and to 933 at 1e-5 and 1e-6. Its ideal code centre is 932.48, so it lies 0.02 LSB (35 uV) from a transition, and at reltol 1e-4 the co-simulated job no longer met the rule. The DC error did not move, because the -0.74 V input sets it at -0.52 LSB at every tolerance. The co-simulated jobs, in the conversion and the ref_settling benches, now run at reltol 1e-5 and vntol 1e-7, where the run ten times tighter gave the same codes. The transistor-logic job stays at reltol 1e-4, where its run ten times tighter gave the same codes and supply current, because at 1e-5 it took 2,183 CPU-seconds against 1,189.
+
+Table 5 gives the other figures, each against the run ten times tighter at its job's tolerance.
+
+| Figure | Job's tolerance | Ten times tighter | Change | Limit |
+|---|---|---|---|---|
+| idd_ua (transistor logic, reltol 1e-4) | 289.47 | 289.45 | 0.02 | 500 |
+| ref_error_d8_lsb (reltol 1e-5) | +0.3062 | +0.3088 | 0.0026 | 0.5 |
+| ref_error_d9_lsb (reltol 1e-5) | +0.1157 | +0.1174 | 0.0017 | 0.5 |
+| ref_error_d10_lsb (reltol 1e-5) | +0.1513 | +0.1537 | 0.0024 | 0.5 |
+| ref_error_d11_lsb (reltol 1e-5) | +0.0642 | +0.0653 | 0.0011 | 0.5 |
+| vref DC value (V) | 0.899591 | 0.899591 | | |
+
+Every change is below a tenth of its limit (50 uA for idd_ua, 0.05 LSB for each reference error). At reltol 1e-4 the ref_settling errors were +0.3116, +0.1178, +0.1525 and +0.0613 LSB (CI run of 9411932), within 0.006 LSB of those at 1e-5. The ref_settling job took 125 CPU-seconds at reltol 1e-4 in the CI run of 9411932, and 406 s at 1e-6. The CPU times of the tighter runs were read while other simulations shared the machine, so they only bound the cost. The conversion bench at reltol 1e-5 (build/tol/tight) took 51.4 CPU-minutes in all, 2,183 s of them in the transistor-logic job, and the co-simulated jobs at 1e-6 took 192 to 439 s each.

@@ -115,10 +115,22 @@ extract: build/layout/$(CELL).gds build/cells/$(CELL).spice
 	signoff run signoff/$(CELL).toml --only drc,lvs
 	signoff extract signoff/$(CELL).toml $(CELL)
 
-# ---------------------------------------------------------------- not built yet
-model sweep-fs histogram:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# ---------------------------------------------------------------- model
+# Each target is one command bench of benches/model.toml at one corner, so
+# that signoff writes the header and netlist of the model's block runs. The
+# records and plots stay in the run folder under build/model/.
+MODEL_CONFIG := benches/model.toml
+CORNER       ?= tt
+
+model: build
+	@test -n "$(FS)" && test -n "$(FIN)" || { echo "make model: give the rate and input, FS=<S/s> FIN=<Hz>" >&2; exit 1; }
+	BETSAR_FS='$(FS)' BETSAR_FIN='$(FIN)' signoff sim $(MODEL_CONFIG) model_spectrum --corner $(CORNER) --out build/model/spectrum
+
+sweep-fs: build
+	signoff sim $(MODEL_CONFIG) model_sweep_fs --corner $(CORNER) --out build/model/sweep_fs
+
+histogram: build
+	signoff sim $(MODEL_CONFIG) model_histogram --corner $(CORNER) --out build/model/histogram
 
 clean:
 	rm -rf build

@@ -12,14 +12,23 @@ after the sampling instant. One job keeps the logic as the kit's transistor
 cells and gives the supply current. The others co-simulate the same gate
 netlist in Icarus, one of them on the transistor job's own inputs, so that the
 two logic forms are compared in every run. Every code is held to the DC rows.
+
+The behavioural model converts the same inputs in the same order for each
+job, from its own reset state, with nominal matching and no noise. Its block
+runs go while the transistor jobs run, one ngspice run at a time.
 """
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 from measure import LSB, MeasureError, code_errors, worst  # noqa: E402
+from model.converter import Converter  # noqa: E402
+from model.errors import ModelError  # noqa: E402
+from model.parameters import measure  # noqa: E402
 
 # ---------------------------------------------------------------- inputs
 # Both ends, codes 64 and 959 (+-0.7867 V), +-0.74 V where the reference
@@ -43,11 +52,32 @@ def jobs():
     return listed + [harness.Job(name, list(inputs)) for name, inputs in COSIMULATED_JOBS.items()]
 
 
+def model_codes(corner, listed):
+    """Model codes of every job, each job from the model's reset state."""
+    parameters = measure(corner, width=1)
+    return [list(Converter(parameters, seed=None, noise=False).convert(job.inputs)) for job in listed]
+
+
+def model_code_error(model, transistor):
+    """Largest absolute difference between model and transistor codes."""
+    if not transistor or len(model) != len(transistor):
+        raise MeasureError(f"{len(model)} model codes for {len(transistor)} transistor codes")
+    return max(abs(int(a) - int(b)) for a, b in zip(model, transistor))
+
+
 def main():
     corner = harness.Corner.from_environment()
     listed = jobs()
-    # The transistor job is the longest, so it starts first.
-    results = harness.run_all(corner, listed)
+    # The transistor job is the longest, so it starts first. The model's
+    # block runs take one more ngspice run at a time beside the jobs.
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        modelled = pool.submit(model_codes, corner, listed)
+        results = harness.run_all(corner, listed)
+        try:
+            model = [code for codes in modelled.result() for code in codes]
+            model_failure = None
+        except ModelError as error:
+            model, model_failure = None, str(error)
 
     inputs, codes, sources = [], [], []
     for job, result in zip(listed, results):
@@ -56,8 +86,10 @@ def main():
         sources += [f"{job.logic} logic, job {job.name}, conversion {index + 1}" for index in range(len(job.inputs))]
     errors = code_errors(codes, inputs)
 
-    for vid, code, error, source in zip(inputs, codes, errors, sources):
-        print(f"input {vid:+.4f} V: code {code:4d}, error {error:+.2f} LSB ({source})")
+    shown = model if model is not None else [None] * len(codes)
+    for vid, code, error, source, modelled_code in zip(inputs, codes, errors, sources, shown):
+        beside = f", model {modelled_code:4d}" if modelled_code is not None else ""
+        print(f"input {vid:+.4f} V: code {code:4d}{beside}, error {error:+.2f} LSB ({source})")
 
     transistor, twin = results[0], results[1]
     same = sum(a == b for a, b in zip(transistor.codes, twin.codes))
@@ -80,11 +112,15 @@ def main():
             print(f"  {block:8s} {value:8.1f} uA")
     print(f"dc_error_lsb = {abs(worst(errors)):.4f}")
     print(f"idd_ua = {transistor.currents['total']:.2f}")
+    if model_failure:
+        raise ModelError(f"the model gave no codes: {model_failure}")
+    print(f"model codes from block runs at corner {corner.name} on the extracted cdac, nominal matching, no noise")
+    print(f"model_code_error_lsb = {model_code_error(model, codes)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, harness.SimulationError) as error:
+    except (MeasureError, ModelError, harness.SimulationError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,41 +3,34 @@
 # ref_settling.py
 # Reference error before the unredundant decisions
 # ----------------------------------------------------------------------------
-"""Convert a fixed input history on the whole converter, logic co-simulated,
-and print how far vref is from its DC value just before decisions 8 to 11 of
-the last conversion, in LSB.
+"""Find the model's worst input history at the corner, convert it on the whole
+converter, logic co-simulated, and print how far vref is from its DC value
+just before decisions 8 to 11 of the last conversion, in LSB, beside the
+model's own figures for the same history.
 
-The DC value is vref with the logic in reset, read while rst_n is still low.
+The model takes its parameters from block runs made anew at the corner
+(model/parameters.py) and searches its grid of histories at nominal matching
+with its noise off (model/history.py). The DC value is vref with the logic in
+reset, read while rst_n is still low.
 """
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 from measure import LSB, MeasureError, worst  # noqa: E402
+from model.converter import Converter  # noqa: E402
+from model.errors import ModelError  # noqa: E402
+from model.history import errors_from_reset, search  # noqa: E402
+from model.parameters import measure  # noqa: E402
 
 # ---------------------------------------------------------------- history
-# Full-scale jumps, then the measured conversion. Histories tried at the slow
-# corner, with the largest vref error before D8 to D11 (design note on the
-# reference error against a recovering vref):
-#   +0.899 -0.899 +0.899, then -0.740     0.078 LSB
-#   -0.899 +0.899 -0.899, then +0.740     0.078 LSB
-#   +0.899 +0.899 +0.899, then -0.740     0.078 LSB
-#   +0.899 -0.899 +0.899, then -0.7444    0.078 LSB
-#   -0.899 +0.899 -0.899, then +0.7444    0.078 LSB
-#   0 0 0, then -0.740                    0.078 LSB
-#   +0.899 -0.899 +0.899, then -0.400     0.142 LSB (kept)
-#   -0.899 +0.899 -0.899, then -0.400     0.142 LSB
-#   +0.899 -0.899 +0.899, then +0.400     0.142 LSB
-#   +0.899 -0.899 +0.899, then -0.500     0.137 LSB
-#   +0.899 -0.899 +0.899, then -0.200     0.072 LSB
-#   +0.899 -0.899 +0.899, then +0.0009    0.097 LSB
-#   +0.899 -0.899 +0.899, then -0.7867    0.101 LSB
-#   -0.899 +0.899 -0.899, then -0.8851    0.046 LSB
-# The measured input sets the error, and the history before it moved the
-# error by less than 0.001 LSB. The model's worst history replaces this one
-# once the model is built.
+# The full-scale history that the bench applied before the model's search
+# (design note on the reference error against a recovering vref). Only the
+# model's figure for it is printed, since a second whole-converter job
+# would double the bench.
 HISTORY = (+0.8990, -0.8990, +0.8990, -0.4000)
 DECISIONS = (8, 9, 10, 11)
 BEFORE = 0.5e-9   # ahead of the comparator clock edge
@@ -56,26 +49,45 @@ def reference_errors(dc_value, before):
     return {decision: (value - dc_value) / LSB for decision, value in before.items()}
 
 
+def model_history(corner):
+    """The search result and the converter that it ran on."""
+    converter = Converter(measure(corner), noise=False)
+    return search(converter), converter
+
+
 def main():
     corner = harness.Corner.from_environment()
-    last = len(HISTORY) - 1
+    found, converter = model_history(corner)
+    chosen = found.worst
+    history = chosen.inputs
+    fixed = errors_from_reset(converter, HISTORY)[-1]
+
+    last = len(history) - 1
     probes = [("vref_op", "v(xdut.vref)", 0.0), ("vref_dc", "v(xdut.vref)", DC_READ)]
     probes += [(f"vref_d{decision}", "v(xdut.vref)", decision_time(decision, last)) for decision in DECISIONS]
-    job = harness.Job("history", list(HISTORY), probes)
+    job = harness.Job("history", list(history), probes)
     result, = harness.run_all(corner, [job])
 
     reference = result.probes["vref_dc"]
     errors = reference_errors(reference, {decision: result.probes[f"vref_d{decision}"] for decision in DECISIONS})
     tolerance = job.tolerance
-    print(f"input history {', '.join(f'{vid:+.4f}' for vid in HISTORY)} V, codes {result.codes}, "
-          f"co-simulated logic, {harness.netlist_origin(corner)} at corner {corner.name}")
+    print(f"model search: {found.conversions} conversions, {found.candidates} candidate inputs, histories "
+          f"moved an error by up to {found.history_spread_lsb:.4f} LSB")
+    for decision, entry in found.by_decision.items():
+        print(f"model worst before D{decision}: {entry.error_lsb:+.4f} LSB after "
+              f"{', '.join(f'{vid:+.5f}' for vid in entry.inputs)} V")
+    print(f"model, full-scale history {', '.join(f'{vid:+.4f}' for vid in HISTORY)} V: "
+          + ", ".join(f"D{decision} {error:+.4f}" for decision, error in zip(DECISIONS, fixed)) + " LSB")
+    print(f"input history {', '.join(f'{vid:+.5f}' for vid in history)} V (model's worst, before "
+          f"D{chosen.decision}), codes {result.codes}, co-simulated logic, {harness.netlist_origin(corner)} "
+          f"at corner {corner.name}")
     print(f"vref DC value {reference:.6f} V in reset at {DC_READ * 1e9:.2f} ns "
           f"(operating point {result.probes['vref_op']:.6f} V)")
     print(f"reltol {tolerance.reltol:g}, vntol {tolerance.vntol:g}, abstol {tolerance.abstol:g}, "
           f"trtol {tolerance.trtol:g}, step limit {tolerance.max_step:g} s, method {tolerance.method}; "
           f"CPU {result.cpu_seconds:.0f} s, peak memory {result.peak_mb:.0f} MB")
-    for decision, error in errors.items():
-        print(f"vref error before D{decision}: {error:+.4f} LSB")
+    for (decision, error), predicted in zip(errors.items(), chosen.errors_lsb):
+        print(f"vref error before D{decision}: {error:+.4f} LSB (model {predicted:+.4f} LSB)")
     for decision, error in errors.items():
         print(f"ref_error_d{decision}_lsb = {abs(error):.4f}")
     print(f"ref_error_lsb = {abs(worst(list(errors.values()))):.4f}")
@@ -84,6 +96,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, harness.SimulationError) as error:
+    except (MeasureError, harness.SimulationError, ModelError) as error:
         print(f"ref_settling: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,371 @@
+# ----------------------------------------------------------------------------
+# extract.py
+# Model parameters from the figures of the block runs
+# ----------------------------------------------------------------------------
+"""Turns what the block runs print into the model's parameters.
+
+The array is described as in the reference "Behavioral Model for High-Speed
+SAR ADCs With On-Chip References" (Section II, equations 1 and 2, and
+Appendix B): charge conservation on each floating top plate, with the
+capacitance of every half and the top plate's own parasitic capacitance. The
+run on the extracted array steps each half and reads both top plates and the
+charge that vref gives, which holds every parasitic that the extraction found.
+Only the wiring capacitance between bottom plates is read from the netlist,
+because a step of one half can't tell it from the half's own capacitance.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model.errors import ModelError
+
+# ---------------------------------------------------------------- array nodes
+# Bottom-plate nodes of the model, side P then side N: the halves a and b of
+# decisions 1 to 9 (driver bits 0 to 17), the unit of decision 10 (bit 18)
+# and the termination unit C0, which has no driver.
+SIDES = ("p", "n")
+DRIVERS = 19
+NODES_PER_SIDE = DRIVERS + 1
+GROUP_UNITS = (114, 114, 63, 63, 35, 35, 20, 20, 11, 11, 6, 6, 3, 3, 2, 2, 1, 1, 1, 1)
+NODE_NAMES = tuple(f"{side}_{name}" for side in SIDES for name in
+                   [f"d{bit // 2 + 1}{'ab'[bit % 2]}" for bit in range(18)] + ["d10u", "c0"])
+
+
+def node(side, bit):
+    """Index of driver bit (0 to 18) or of C0 (bit 19) on side 'p' or 'n'."""
+    return SIDES.index(side) * NODES_PER_SIDE + bit
+
+
+def is_half_a(bit):
+    return bit < 18 and bit % 2 == 0
+
+
+# Steps of the array run in their order, each driver of P, then of N. Halves a
+# start at vref and go down, then up. Halves b and the unit start at ground and
+# go up, then down.
+STEPS = tuple((side, bit, move) for side in SIDES for bit in range(DRIVERS)
+              for move in (("down", "up") if is_half_a(bit) else ("up", "down")))
+
+START_PATTERN = tuple(node(side, bit) for side in SIDES for bit in range(DRIVERS) if is_half_a(bit))
+
+TEST_CURRENT_A = 20e-6         # pulled from bp_d1a in the array run
+SWITCH_PROBES = ("ron_low", "ron_mid", "ron_high")
+
+
+def array_names():
+    names = ["q_phi_on", "q_phi_off", "q_start", "start_topp", "start_topn", "end_topp", "end_topn"]
+    for step in ("inp_up", "inp_down", "inp_back", "inn_up", "inn_back"):
+        names += [f"q_{step}", f"{step}_before", f"{step}_after"]
+    for probe in SWITCH_PROBES:
+        names += [f"{probe}_off", f"{probe}_on", f"{probe}_level"]
+    for top in ("topp", "topn"):
+        names += [f"inject_{top}_before", f"inject_{top}_after"]
+    for step, source in (("float_p_up", "vinp"), ("float_p_down", "vinp"),
+                         ("float_n_up", "vinn"), ("float_n_down", "vinn")):
+        names += [f"{step}_{probe}_{when}" for probe in (source, "topp", "topn") for when in ("before", "after")]
+    for bottom in ("bp_d1a", "bn_d1a"):
+        names += [f"inject_{bottom}_before", f"inject_{bottom}_after"]
+    for side, bit, move in STEPS:
+        names += [f"d{side}{bit}_{move}_{what}" for what in ("topp", "topn", "q", "vref")]
+    return names
+
+
+BOTTOM_NET = re.compile(r"^b([pn])_(d\d+[ab]|d10u|c0)$")
+
+
+def bottom_coupling(netlist):
+    """Capacitance between every two bottom-plate nets of the extracted cdac
+    in the netlist (its wiring), as a symmetric matrix over the nodes."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError:
+        raise ModelError(f"the netlist {netlist} is missing") from None
+    body = re.search(r"(?ims)^\.subckt\s+cdac\s.*?^\.ends", text)
+    if not body:
+        raise ModelError(f"the netlist {netlist} holds no .subckt cdac")
+    index = {name: k for k, name in enumerate(NODE_NAMES)}
+    coupling = np.zeros((len(NODE_NAMES), len(NODE_NAMES)))
+    found = 0
+    for line in body[0].split("\n"):
+        words = line.split()
+        if len(words) < 4 or not words[0][:1] in "cC" or "=" in words[3]:
+            continue
+        ends = [BOTTOM_NET.match(word) for word in words[1:3]]
+        if not all(ends):
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise ModelError(f"the capacitor line '{line.strip()}' has no value") from None
+        first, second = (index[f"{end[1]}_{end[2]}"] for end in ends)
+        if first != second:
+            coupling[first, second] += value
+            coupling[second, first] += value
+            found += 1
+    if found == 0:
+        raise ModelError(f"the cdac of {netlist} has no wiring capacitance between bottom plates; "
+                         "is it the extracted array?")
+    return coupling
+
+
+def _after(values, index, top):
+    """A top plate 19 ns after step index, which the next step prints as its 'before'."""
+    if index + 1 < len(STEPS):
+        side, bit, move = STEPS[index + 1]
+        return values[f"d{side}{bit}_{move}_{top}"]
+    return values[f"end_{top}"]
+
+
+def array(values, direct):
+    """Gains, capacitances, charges and switch figures of the drawn array
+    from the figures of its block run (vref's charge from ngspice is the
+    integral of the source current, so charge drawn is its negative)."""
+    count = len(NODE_NAMES)
+
+    # Top-plate step of every driver: rows topp and topn, gain per volt of its bottom plate
+    gain = np.zeros((2, count))
+    charge_up = np.zeros(count)
+    for index, (side, bit, move) in enumerate(STEPS):
+        prefix = f"d{side}{bit}_{move}"
+        vref = values[f"{prefix}_vref"]
+        if not 0.5 < vref < 1.5:
+            raise ModelError(f"vref reads {vref:.4g} V after step {prefix}")
+        sign = 1.0 if move == "up" else -1.0
+        for row, top in enumerate(("topp", "topn")):
+            step = _after(values, index, top) - values[f"{prefix}_{top}"]
+            gain[row, node(side, bit)] += sign * step / vref / 2
+        if move == "up":
+            charge_up[node(side, bit)] = -values[f"{prefix}_q"] / vref
+    own = [gain[SIDES.index(NODE_NAMES[k][0]), k] for k in range(count) if not NODE_NAMES[k].endswith("c0")]
+    if min(own) <= 0:
+        raise ModelError("a half of the array steps its own top plate the wrong way or not at all")
+
+    # Whole array with the tops floating: rows topp and topn, columns vinp and vinn
+    whole = np.zeros((2, 2))
+    for column, (source, steps) in enumerate((("vinp", ("float_p_up", "float_p_down")),
+                                              ("vinn", ("float_n_up", "float_n_down")))):
+        for row, top in enumerate(("topp", "topn")):
+            ratios = []
+            for step in steps:
+                moved = values[f"{step}_{source}_after"] - values[f"{step}_{source}_before"]
+                if abs(moved) < 0.05:
+                    raise ModelError(f"the input {source} moved {moved:.4g} V in step {step}")
+                ratios.append((values[f"{step}_{top}_after"] - values[f"{step}_{top}_before"]) / moved)
+            whole[row, column] = sum(ratios) / len(ratios)
+    if not (0.5 < whole[0, 0] < 1.0 and 0.5 < whole[1, 1] < 1.0):
+        raise ModelError(f"the array's attenuation reads {whole[0, 0]:.4g} and {whole[1, 1]:.4g}")
+
+    # C0 holds what the whole array steps beyond its driven halves
+    for column, side in enumerate(SIDES):
+        driven = [node(side, bit) for bit in range(DRIVERS)]
+        gain[:, node(side, DRIVERS)] = whole[:, column] - gain[:, driven].sum(axis=1)
+    if min(gain[0, node("p", DRIVERS)], gain[1, node("n", DRIVERS)]) <= 0:
+        raise ModelError("the termination unit C0 comes out with no weight")
+
+    # Top-plate capacitance to everything but the other top plate, from the
+    # charge that the held top plates draw when each input steps:
+    # q = -step (C_P whole[0, c] + C_N whole[1, c])
+    drawn = []
+    for steps in (("inp_up", "inp_down", "inp_back"), ("inn_up", "inn_back")):
+        per_volt = []
+        for step in steps:
+            moved = values[f"{step}_after"] - values[f"{step}_before"]
+            if abs(moved) < 0.1:
+                raise ModelError(f"the input moved {moved:.4g} V in step {step}")
+            per_volt.append(values[f"q_{step}"] / moved)
+        drawn.append(sum(per_volt) / len(per_volt))
+    grounded = np.linalg.solve(whole.T, np.array(drawn))
+    if not np.all((grounded > 1e-12) & (grounded < 1e-10)):
+        raise ModelError(f"the top-plate capacitances come out as {grounded} F")
+
+    # The two top plates couple to each other, which every half shows as a
+    # small step on the other top plate: a half of P steps topn by
+    # C_m / (C_N + C_m) of its step on topp.
+    ratios = []
+    for side, other in ((0, 1), (1, 0)):
+        halves = [node(SIDES[side], bit) for bit in range(8)]
+        ratio = float(np.median(gain[other, halves] / gain[side, halves]))
+        if not 0 <= ratio < 0.2:
+            raise ModelError(f"the top plates couple by {ratio:.4g} of a step")
+        ratios.append(ratio * grounded[other] / (1 - ratio))
+    mutual = sum(ratios) / 2
+    top = np.array([[grounded[0] + mutual, -mutual], [-mutual, grounded[1] + mutual]])
+
+    # Capacitance of each bottom plate with the tops held: the charge of its
+    # up step, plus what the halves already at vref gave back through the
+    # floating top plates and the wiring between bottom plates (Appendix B of
+    # the reference).
+    coupling = gain.T @ top @ gain
+    self_capacitance = np.full(count, np.nan)
+    for side in SIDES:
+        for bit in range(DRIVERS):
+            k = node(side, bit)
+            at_vref = [j for j in START_PATTERN if j != k]
+            self_capacitance[k] = charge_up[k] + (coupling + direct)[at_vref, k].sum() + coupling[k, k]
+    driven = [k for k in range(count) if not NODE_NAMES[k].endswith("c0")]
+    if not np.all(self_capacitance[driven] > 0):
+        raise ModelError("a half draws no charge from vref when it steps up")
+    # C0 is never on vref, so its own capacitance never enters a charge; its
+    # coupling through the top plate does, and is in the gains.
+    self_capacitance[node("p", DRIVERS)] = self_capacitance[node("n", DRIVERS)] = 0.0
+
+    # Bottom-plate switch of decision 1 half a: its drop for 20 uA at each level
+    levels, ohms = [], []
+    for probe in SWITCH_PROBES:
+        levels.append(values[f"{probe}_level"])
+        ohms.append((values[f"{probe}_on"] - values[f"{probe}_off"]) / TEST_CURRENT_A)
+    if not all(10 < value < 1e5 for value in ohms):
+        raise ModelError(f"the bottom-plate switch reads {ohms} ohm")
+    order = np.argsort(levels)
+
+    return {
+        "half_top_gain": gain,
+        "top_capacitance_f": top,
+        "half_self_capacitance_f": self_capacitance,
+        "half_coupling_f": direct,
+        "whole_array_gain": whole,
+        "top_injection_v": np.array([values[f"inject_{top}_after"] - values[f"inject_{top}_before"]
+                                     for top in ("topp", "topn")]),
+        "bottom_injection_v": np.array([values[f"inject_{bottom}_after"] - values[f"inject_{bottom}_before"]
+                                        for bottom in ("bp_d1a", "bn_d1a")]),
+        "phase_charge_c": np.array([-values["q_phi_on"], -values["q_phi_off"]]),
+        "start_charge_c": -values["q_start"],
+        "switch_levels_v": np.array(levels)[order],
+        "switch_resistance_ohm": np.array(ohms)[order],
+        "switch_load_f": float(self_capacitance[node("p", 0)]),
+    }
+
+
+# ---------------------------------------------------------------- charge sharing
+def start_sharing(array, bottoms):
+    """C_SS and B of the start pattern from bottom voltages before it: the
+    halves a together present C_SS to vref, and vref after the switching is
+    (C_ref vref + B) / (C_ref + C_SS) (equations 17 and 34 of the reference,
+    with every half's own capacitance, both top plates and the wiring between
+    bottom plates)."""
+    gain, top = array["half_top_gain"], array["top_capacitance_f"]
+    own, direct = array["half_self_capacitance_f"], array["half_coupling_f"]
+    chosen = list(START_PATTERN)
+    together = gain[:, chosen].sum(axis=1)
+    shared = own[chosen].sum() - together @ top @ together - direct[np.ix_(chosen, chosen)].sum()
+    held = own[chosen] @ bottoms[chosen] - together @ top @ (gain @ bottoms) - (direct[chosen] @ bottoms).sum()
+    return shared, held
+
+
+def start_charge(vref, array, bottoms):
+    """Charge that the start pattern draws from a vref held fixed."""
+    shared, held = start_sharing(array, bottoms)
+    return vref * shared - held
+
+
+def reference_capacitance(jump, vref, array, bottoms):
+    """The decap that gives the start pattern's measured jump of vref."""
+    if not jump < 0:
+        raise ModelError(f"the start pattern moves vref by {jump * 1e3:.3f} mV, not down")
+    shared, held = start_sharing(array, bottoms)
+    capacitance = (held - shared * vref) / jump - shared
+    if not 1e-12 < capacitance < 1e-9:
+        raise ModelError(f"the reference decap comes out as {capacitance:.4g} F")
+    return capacitance
+
+
+# ---------------------------------------------------------------- reference recovery
+def recovery_shape(poles, slope):
+    """Coefficients c1, c2 of g(t) = c1 exp(p1 t) + c2 exp(p2 t) with g(0) = 1
+    and g'(0) = slope."""
+    p1, p2 = poles
+    if p1 == p2:
+        raise ModelError("the two reference poles coincide")
+    c1 = (slope - p2) / (p1 - p2)
+    return c1, 1 - c1
+
+
+def poles_of(damping, stiffness):
+    """Roots of s^2 + damping s + stiffness."""
+    root = np.sqrt(complex(damping * damping - 4 * stiffness))
+    return (-damping + root) / 2, (-damping - root) / 2
+
+
+def _recovery(x, time):
+    jump, slope, log_damping, log_stiffness = x
+    poles = poles_of(math.exp(log_damping), math.exp(log_stiffness))
+    if abs(poles[0] - poles[1]) < 1e-6 * abs(poles[0]):
+        poles = (poles[0] * (1 + 1e-6), poles[1])
+    c1, c2 = recovery_shape(poles, slope)
+    return jump * (c1 * np.exp(poles[0] * time) + c2 * np.exp(poles[1] * time)).real
+
+
+def fit_recovery(time, error, skip=2e-9, span=500e-9):
+    """Fit the reference error after a kick, from its deepest point (time 0)
+    on, with the free response of two closed-loop poles:
+    e(t) = jump Re(c1 exp(p1 t) + c2 exp(p2 t)), c1 + c2 = 1.
+    The first skip seconds, where the drivers are still switching, are left
+    out, and the fit is extrapolated back to time 0. Returns the poles, the
+    jump, the initial slope of the normalised response and the rms misfit as
+    a share of the jump."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    chosen = (time >= skip) & (time <= span)
+    if chosen.sum() < 50:
+        raise ModelError(f"the kick waveform holds {chosen.sum()} points after the kick, too few to fit")
+    time, error = time[chosen], error[chosen]
+    depth = error[np.argmax(np.abs(error))]
+    if abs(depth) < 1e-4:
+        raise ModelError(f"the kick waveform moves only {abs(depth) * 1e3:.3f} mV")
+
+    best = None
+    for frequency in (1e6, 3e6, 10e6, 30e6):
+        for damping_ratio in (0.3, 0.7, 1.5):
+            for slope in (0.0, -2 * math.pi * frequency):
+                omega = 2 * math.pi * frequency
+                start = [depth, slope, math.log(2 * damping_ratio * omega), math.log(omega * omega)]
+                found = least_squares(lambda x: _recovery(x, time) - error, start,
+                                      x_scale=[abs(depth), omega, 1.0, 1.0])
+                if best is None or found.cost < best.cost:
+                    best = found
+    jump, slope, log_damping, log_stiffness = best.x
+    poles = poles_of(math.exp(log_damping), math.exp(log_stiffness))
+    misfit = float(np.sqrt(np.mean(best.fun ** 2)) / abs(jump))
+    if not all(pole.real < 0 for pole in poles):
+        raise ModelError(f"the fitted reference poles {poles} are not stable")
+    return {"poles_per_s": poles, "jump_v": float(jump), "slope_per_s": float(slope), "misfit": misfit}
+
+
+# ---------------------------------------------------------------- comparator
+def comparator(values, vdd, probe_v):
+    """Offset, noise, gain and latch time constant of the comparator.
+
+    The offset is the preamp's, from the held operating point: the input
+    difference (topn - topp) at which its differential current is zero, which
+    is the sign the converter's decision D = 1 (topn above topp) needs. The
+    gain is the preamp's differential integration-node voltage at the latch
+    trigger over the probe input, and the latch time constant follows from
+    the decision time of the same probe."""
+    transconductance = values["cmp_sense_gain"]
+    if abs(transconductance) < 1e-9:
+        raise ModelError(f"the preamp's transconductance reads {transconductance:.3g} S")
+    # sense = i(inp side) - i(inn side); zero at inp - inn = -sense_dc / gm,
+    # so zero at topn - topp = sense_dc / gm.
+    offset = values["cmp_sense_dc"] / transconductance
+    gain = abs(values["cmp_int_diff"]) / probe_v
+    integration = values["cmp_tint_s"]
+    decision = values["comp_decision_ns"] * 1e-9
+    if not 1 < gain < 1e4:
+        raise ModelError(f"the preamp gain reads {gain:.4g}")
+    if not 0 < integration < decision:
+        raise ModelError(f"integration time {integration:.3g} s and decision time {decision:.3g} s are out of order")
+    latch = (decision - integration) / math.log(vdd / (gain * probe_v))
+    noise = values["comp_noise_uv"] * 1e-6
+    if not 0 < noise < 0.01:
+        raise ModelError(f"the comparator noise estimate reads {noise:.3g} V")
+    return {
+        "comparator_offset_v": offset,
+        "comparator_noise_v": noise,
+        "comparator_gain": gain,
+        "comparator_integration_s": integration,
+        "comparator_latch_s": latch,
+    }

@@ -1,0 +1,490 @@
+# ----------------------------------------------------------------------------
+# test_model.py
+# Known answers for the behavioural model and its measurements
+# ----------------------------------------------------------------------------
+import dataclasses
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import blocks, extract  # noqa: E402
+from model.converter import Converter  # noqa: E402
+from model.errors import ModelError  # noqa: E402
+from model.parameters import Parameters, check_extracted, kit_matching  # noqa: E402
+
+IDEAL = Parameters.ideal()
+LSB = IDEAL.lsb_v
+
+
+def codes(parameters, inputs, **options):
+    return list(Converter(parameters, noise=False, **options).convert(inputs))
+
+
+def transition(parameters, code, low=-1.0, high=1.0, steps=40):
+    """Input at which the code first reaches code, by bisection."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if codes(parameters, [middle])[0] >= code:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+# ---------------------------------------------------------------- ideal converter
+def test_ideal_converter_is_an_ideal_quantiser():
+    inputs = (np.arange(-514, 514, 0.25) + 0.125) * LSB
+    expected = np.clip(np.floor(inputs / LSB + 512), 0, 1023)
+    assert codes(IDEAL, inputs) == list(expected)
+
+
+# ---------------------------------------------------------------- comparator offset
+def test_comparator_offset_of_1_mv_is_1_mv_at_the_input():
+    shifted = dataclasses.replace(IDEAL, comparator_offset_v=1e-3)
+    for code in (100, 512, 900):
+        moved = transition(shifted, code) - transition(IDEAL, code)
+        assert 0.9e-3 < moved < 1.1e-3
+
+
+def test_negative_comparator_offset_moves_the_other_way():
+    shifted = dataclasses.replace(IDEAL, comparator_offset_v=-1e-3)
+    assert -1.1e-3 < transition(shifted, 512) - transition(IDEAL, 512) < -0.9e-3
+
+
+# ---------------------------------------------------------------- buffer offset
+def gain_error(parameters):
+    """Slope between the transitions into codes 64 and 960 against the
+    nominal 1024 codes over 2 x 0.9 V, less one."""
+    slope = (960 - 64) / (transition(parameters, 960) - transition(parameters, 64))
+    return slope * (2 * 0.9 / 1024) - 1
+
+
+def test_buffer_offset_of_1_mv_gives_gain_error_near_011_percent():
+    assert abs(gain_error(IDEAL)) < 1e-5
+    # The full scale is vref, so 0.901 V reads every input 0.901 / 0.9 small.
+    high = dataclasses.replace(IDEAL, vref_v=0.901)
+    assert -0.13e-2 < gain_error(high) < -0.09e-2
+    low = dataclasses.replace(IDEAL, vref_v=0.899)
+    assert 0.09e-2 < gain_error(low) < 0.13e-2
+
+
+# ---------------------------------------------------------------- swapped weights
+def test_swapped_weights_of_decisions_7_and_8():
+    # Residue r in LSB, D = 1 when r > 0, then r - p if D else r + p, with
+    # steps p = 228 126 70 40 22 12 6 4 2 1 and code weights
+    # W = 456 252 140 80 44 24 12 8 4 2 1.
+    # x = +0.3 LSB, ideal:
+    #   0.3 -> D1 1 -> -227.7 D2 0 -> -101.7 D3 0 -> -31.7 D4 0 -> 8.3 D5 1
+    #   -> -13.7 D6 0 -> -1.7 D7 0 -> 4.3 D8 1 -> 0.3 D9 1 -> -1.7 D10 0
+    #   -> -0.7 D11 0: code 456 + 44 + 8 + 4 = 512.
+    # Steps of decisions 7 and 8 swapped (4 and 6), same to D7:
+    #   -1.7 D7 0 -> 2.3 D8 1 -> -3.7 D9 0 -> -1.7 D10 0 -> -0.7 D11 0:
+    #   code 456 + 44 + 8 = 508.
+    gain = IDEAL.half_top_gain.copy()
+    for side in extract.SIDES:
+        for half in (0, 1):
+            seven, eight = extract.node(side, 12 + half), extract.node(side, 14 + half)
+            gain[:, [seven, eight]] = gain[:, [eight, seven]]
+    swapped = dataclasses.replace(IDEAL, half_top_gain=gain)
+    assert codes(IDEAL, [0.3 * LSB]) == [512]
+    assert codes(swapped, [0.3 * LSB]) == [508]
+
+
+# ---------------------------------------------------------------- dropped unit
+def test_dropped_unit_of_decision_1():
+    # One unit of decision 1 half b of P left off: P has 511 units and N 512.
+    # In LSB (vref / 512) a unit of P steps topp by 512/511 = 1.00196.
+    # Start pattern: topp = R + 255 R/511 - vinp, topn = R + 255 R/512 - vinn,
+    # so r1 = x - 255/511 = x - 0.4990.
+    # D1 = 1 steps 113 x 1.00196 + 114 = 227.2211, D1 = 0 steps
+    # 114 x 1.00196 + 114 = 228.2231, and decision i after that p_i x 1.000978
+    # (126.1233, 70.0685, 40.0391, 22.0215, 12.0117, 6.0059, 4.0039, 2.0020),
+    # decision 10 one unit, 1.00196 on P (D10 = 1) or 1 on N (D10 = 0).
+    # x = +0.3 LSB: -0.199 D1 0 -> 228.024 D2 1 -> 101.901 D3 1 -> 31.832 D4 1
+    #   -> -8.207 D5 0 -> 13.815 D6 1 -> 1.803 D7 1 -> -4.203 D8 0 -> -0.199 D9 0
+    #   -> 1.803 D10 1 -> 0.801 D11 1: code 252 + 140 + 80 + 24 + 12 + 2 + 1 = 511.
+    # x = +1.3 LSB: 0.801 D1 1 -> -226.420 D2 0 -> -100.297 D3 0 -> -30.229 D4 0
+    #   -> 9.810 D5 1 -> -12.211 D6 0 -> -0.200 D7 0 -> 5.806 D8 1 -> 1.802 D9 1
+    #   -> -0.200 D10 0 -> 0.800 D11 1: code 456 + 44 + 8 + 4 + 1 = 513.
+    # Ideal: 512 and 513, so code 512 is lost.
+    units = IDEAL.half_units.copy()
+    units[extract.node("p", 1)] -= 1
+    gain = IDEAL.half_top_gain.copy()
+    side = slice(0, extract.NODES_PER_SIDE)
+    gain[0, side] = units[side] / units[side].sum()
+    dropped = dataclasses.replace(IDEAL, half_top_gain=gain)
+    assert codes(IDEAL, [0.3 * LSB, 1.3 * LSB]) == [512, 513]
+    assert codes(dropped, [0.3 * LSB, 1.3 * LSB]) == [511, 513]
+
+
+# ---------------------------------------------------------------- reference
+def test_start_pattern_shares_charge_as_worked_by_hand():
+    # Ideal array of 10 fF units on a 40 pF decap that doesn't recover, zero
+    # input: every bottom plate at 0.45 V, tops at vref = 0.9 V. The 255 units
+    # of halves a go to vref+, the other 257 to ground, so a top plate moves
+    # by (255 (v - 0.45) - 257 x 0.45) / 512 and each side draws
+    # 255 u (v - 0.45 - that move) from vref. Charge on the vref net:
+    # 40p (v - 0.9) + 2 x 255 u (v - 0.45 - (255 v - 230.4) / 512) = 0,
+    # and 230.4 / 512 = 0.45, so v = 0.9 x 40 / (40 + 5.1 x 257 / 512) = 0.84587 V.
+    unit, decap = 10e-15, 40e-12
+    side = 255 * unit
+    after = ((decap * 0.9 + 2 * side * (0.45 - 230.4 / 512))
+             / (decap + 2 * side * (1 - 255 / 512)))
+    slow = dataclasses.replace(IDEAL, reference_capacitance_f=decap, reference_poles_per_s=(-1e3, -2e3))
+    converter = Converter(slow, noise=False)
+    converter.convert([0.0])
+    start = [charge for name, _, charge in converter.charges if name == "start"]
+    assert start == [pytest.approx(decap * (0.9 - after), rel=1e-9)]
+    assert 0.9 - after == pytest.approx(0.05413, abs=2e-5)
+
+
+def test_reference_errors_are_zero_for_an_instant_reference():
+    errors = Converter(IDEAL, noise=False).reference_errors([0.5, -0.5, 0.1])
+    assert errors.shape == (3, 4)
+    assert np.all(errors == 0)
+
+
+def test_reference_errors_follow_the_kicks():
+    slow = dataclasses.replace(IDEAL, reference_capacitance_f=40e-12, reference_poles_per_s=(-3e7, -6e7))
+    errors = Converter(slow, noise=False).reference_errors([0.5, -0.5])
+    assert errors.shape == (2, 4)
+    assert np.all(errors != 0)
+
+
+def test_recovery_fit_finds_known_poles():
+    poles = (complex(-3.6e7, 2.6e7), complex(-3.6e7, -2.6e7))
+    slope = -7.6e7
+    time = np.arange(0, 500e-9, 0.2e-9)
+    c1, c2 = extract.recovery_shape(poles, slope)
+    error = -0.09 * (c1 * np.exp(poles[0] * time) + c2 * np.exp(poles[1] * time)).real
+    fit = extract.fit_recovery(time, error)
+    assert fit["jump_v"] == pytest.approx(-0.09, rel=1e-3)
+    assert fit["slope_per_s"] == pytest.approx(slope, rel=1e-2)
+    found = sorted(fit["poles_per_s"], key=lambda pole: pole.imag)
+    assert found[1].real == pytest.approx(-3.6e7, rel=1e-3)
+    assert found[1].imag == pytest.approx(2.6e7, rel=1e-3)
+    assert fit["misfit"] < 1e-4
+
+
+def test_recovery_fit_finds_two_real_poles():
+    poles = (-2e7 + 0j, -9e7 + 0j)
+    time = np.arange(0, 500e-9, 0.2e-9)
+    c1, c2 = extract.recovery_shape(poles, -5e7)
+    error = 0.05 * (c1 * np.exp(poles[0] * time) + c2 * np.exp(poles[1] * time)).real
+    fit = extract.fit_recovery(time, error)
+    found = sorted(pole.real for pole in fit["poles_per_s"])
+    assert found == [pytest.approx(-9e7, rel=1e-2), pytest.approx(-2e7, rel=1e-2)]
+
+
+def test_recovery_fit_refuses_a_flat_or_short_waveform():
+    time = np.arange(0, 500e-9, 1e-9)
+    with pytest.raises(ModelError):
+        extract.fit_recovery(time, np.zeros_like(time))
+    with pytest.raises(ModelError):
+        extract.fit_recovery(time[:20], -0.05 * np.exp(-time[:20] / 30e-9))
+
+
+# ---------------------------------------------------------------- mismatch
+def test_mismatch_is_seeded():
+    inputs = np.linspace(-0.85, 0.85, 301)
+    first = codes(IDEAL, inputs, seed=4)
+    assert first == codes(IDEAL, inputs, seed=4)
+    assert first != codes(IDEAL, inputs, seed=5)
+    assert first != codes(IDEAL, inputs)
+
+
+def test_mismatch_sigma_follows_the_kit():
+    # The weight of decision 1 (228 units a side) over 200 seeds: each half of
+    # 114 units has sigma 0.00235 / sqrt(114), four halves step together.
+    steps = []
+    for seed in range(200):
+        gain = Converter(IDEAL, seed=seed, noise=False)
+        steps.append(gain.gain_p[extract.node("p", 1)] / gain.gain_p[extract.node("p", 2)])
+    relative = np.std(steps) / np.mean(steps)
+    expected = math.hypot(0.00235 / math.sqrt(114), 0.00235 / math.sqrt(63))
+    assert 0.75 * expected < relative < 1.25 * expected
+
+
+# ---------------------------------------------------------------- bad input
+def test_missing_or_garbled_parameter_is_refused():
+    with pytest.raises(ModelError):
+        dataclasses.replace(IDEAL, comparator_noise_v=None)
+    with pytest.raises(ModelError):
+        dataclasses.replace(IDEAL, vref_v=float("nan"))
+    with pytest.raises(ModelError):
+        dataclasses.replace(IDEAL, half_top_gain=np.zeros((2, 3)))
+    with pytest.raises(ModelError):
+        dataclasses.replace(IDEAL, reference_poles_per_s=(1e7, -1e7))
+
+
+def test_bad_inputs_to_the_converter_are_refused():
+    converter = Converter(IDEAL)
+    with pytest.raises(ModelError):
+        converter.convert([])
+    with pytest.raises(ModelError):
+        converter.convert([0.1, float("nan")])
+    with pytest.raises(ModelError):
+        converter.convert([0.1], rate=0)
+    with pytest.raises(ModelError):
+        Converter(IDEAL, seed="one")
+
+
+def test_read_values_takes_each_name_once():
+    text = "a = 1.5\nlong_name_of_twenty=  -2e-3\n"
+    assert blocks.read_values(text, ["a", "long_name_of_twenty"]) == {"a": 1.5, "long_name_of_twenty": -2e-3}
+    for garbled in ("", "a = 1\na = 2\n", "a = \n", "a = nan\n", "a = 1x\n",
+                    "a = 1\n meas tran a find v(x) at=1n failed!\n"):
+        with pytest.raises(ModelError):
+            blocks.read_values(garbled, ["a"])
+
+
+def test_missing_comparator_noise_estimate_stops_the_model():
+    log = ("cmp_sense_dc = 0\ncmp_sense_gain = -1.2e-4\ncmp_int_diff = -4e-3\ncmp_tint_s = 6.4e-9\n"
+           "comp_decision_ns = 7.3\nno integration window: the clock edge and a latch node were not seen in order\n")
+    names = ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_tint_s", "comp_noise_uv", "comp_decision_ns"]
+    with pytest.raises(ModelError, match="comp_noise_uv"):
+        blocks.read_values(log, names)
+    figures = blocks.read_values(log + "comp_noise_uv = 211\n", names)
+    found = extract.comparator(figures, 1.8, 0.2e-3)
+    assert found["comparator_noise_v"] == pytest.approx(211e-6)
+    assert found["comparator_gain"] == pytest.approx(20)
+    assert found["comparator_offset_v"] == 0
+
+
+def test_comparator_offset_sign():
+    # Current on the inp side larger by 1 uA with gm = -100 uS (sense falls
+    # as inp rises): balanced at inp - inn = +10 mV, so topn - topp = -10 mV.
+    figures = {"cmp_sense_dc": 1e-6, "cmp_sense_gain": -1e-4, "cmp_int_diff": -4e-3, "cmp_tint_s": 6e-9,
+               "comp_decision_ns": 7, "comp_noise_uv": 200}
+    assert extract.comparator(figures, 1.8, 0.2e-3)["comparator_offset_v"] == pytest.approx(-10e-3)
+
+
+def test_waveform_reader_refuses_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(vout)\n" + "".join(f"{k}e-9 0.9\n" for k in range(20)))
+    time, vout = blocks.read_waveform(good, ["v(vout)"])
+    assert len(time) == 20
+    for name, text in (("names.txt", "time v(x)\n" + "1 2\n" * 20), ("short.txt", "time v(vout)\n1 2\n"),
+                       ("text.txt", "time v(vout)\n" + "1 a\n" * 20)):
+        (tmp_path / name).write_text(text)
+        with pytest.raises(ModelError):
+            blocks.read_waveform(tmp_path / name, ["v(vout)"])
+    with pytest.raises(ModelError):
+        blocks.read_waveform(tmp_path / "missing.txt", ["v(vout)"])
+
+
+# ---------------------------------------------------------------- array run
+def synthetic_array_run(gain, top, own, direct, vref=0.9):
+    """Figures that an array run of a linear capacitor network with these
+    gains, top-plate matrix, own capacitances and wiring would print."""
+    values = {}
+    coupling = gain.T @ top @ gain
+    branch = np.diag(own) - coupling - direct
+    np.fill_diagonal(branch, own - np.diag(coupling))
+    state = np.zeros(len(extract.NODE_NAMES))
+    state[list(extract.START_PATTERN)] = vref
+    tops = gain @ state
+    for side, bit, move in extract.STEPS:
+        k = extract.node(side, bit)
+        prefix = f"d{side}{bit}_{move}"
+        values[f"{prefix}_topp"], values[f"{prefix}_topn"] = tops
+        before = state.copy()
+        state[k] = vref if move == "up" else 0.0
+        change = state - before
+        on_vref = [j for j in range(len(state)) if state[j] > 0]
+        values[f"{prefix}_q"] = -float((branch @ change)[on_vref].sum())
+        values[f"{prefix}_vref"] = vref
+        tops = gain @ state
+    values["end_topp"], values["end_topn"] = tops
+    per_side = extract.NODES_PER_SIDE
+    whole = np.stack([gain[:, :per_side].sum(axis=1), gain[:, per_side:].sum(axis=1)], axis=1)
+    for step, column in (("float_p_up", 0), ("float_p_down", 0), ("float_n_up", 1), ("float_n_down", 1)):
+        source = ("vinp", "vinn")[column]
+        move = 0.2 if step.endswith("up") else -0.2
+        values[f"{step}_{source}_before"], values[f"{step}_{source}_after"] = 0.45, 0.45 + move
+        for row, name in enumerate(("topp", "topn")):
+            values[f"{step}_{name}_before"] = 0.9
+            values[f"{step}_{name}_after"] = 0.9 + whole[row, column] * move
+    grounded = top.sum(axis=0)
+    for step, column, move in (("inp_up", 0, 0.4), ("inp_down", 0, -0.8), ("inp_back", 0, 0.4),
+                               ("inn_up", 1, 0.4), ("inn_back", 1, -0.4)):
+        values[f"{step}_before"], values[f"{step}_after"] = 0.45, 0.45 + move
+        values[f"q_{step}"] = move * float(grounded @ whole[:, column])
+    for probe, level in zip(extract.SWITCH_PROBES, (0.05, 0.45, 0.85)):
+        values[f"{probe}_level"] = level
+        values[f"{probe}_off"] = 0.0
+        values[f"{probe}_on"] = (700 + 100 * level) * extract.TEST_CURRENT_A
+    for name in ("topp", "topn", "bp_d1a", "bn_d1a"):
+        values[f"inject_{name}_before"], values[f"inject_{name}_after"] = 0.9, 0.899
+    values.update(q_phi_on=-2e-12, q_phi_off=-1e-14, q_start=-4e-12, start_topp=0.9, start_topn=0.9)
+    return values
+
+
+def test_array_run_gives_back_a_known_network():
+    units = np.array(extract.GROUP_UNITS * 2, dtype=float)
+    per_side = extract.NODES_PER_SIDE
+    unit = 9.7e-15
+    mutual = 50e-15
+    grounded = np.array([units[:per_side].sum() * unit * 1.05, units[per_side:].sum() * unit * 1.04])
+    top = np.array([[grounded[0] + mutual, -mutual], [-mutual, grounded[1] + mutual]])
+    coupling = np.zeros((2, len(units)))
+    coupling[0, :per_side] = units[:per_side] * unit
+    coupling[1, per_side:] = units[per_side:] * unit
+    gain = np.linalg.solve(top, coupling)
+    own = units * unit * 1.5
+    own[[per_side - 1, 2 * per_side - 1]] = 0.0
+    rng = np.random.default_rng(1)
+    direct = np.triu(rng.uniform(0, 5e-15, (len(units), len(units))), 1)
+    direct = direct + direct.T
+    found = extract.array(synthetic_array_run(gain, top, own, direct), direct)
+    assert found["half_top_gain"] == pytest.approx(gain, rel=1e-9, abs=1e-12)
+    assert found["top_capacitance_f"][0, 0] == pytest.approx(top[0, 0], rel=2e-3)
+    assert found["top_capacitance_f"][0, 1] == pytest.approx(-mutual, rel=0.05)
+    driven = [k for k in range(len(units)) if not extract.NODE_NAMES[k].endswith("c0")]
+    assert found["half_self_capacitance_f"][driven] == pytest.approx(own[driven], rel=1e-3)
+    assert found["switch_resistance_ohm"] == pytest.approx([705, 745, 785])
+
+
+def test_array_run_with_a_missing_figure_is_refused():
+    text = "\n".join(f"{name} = 0.5" for name in extract.array_names()[1:])
+    with pytest.raises(ModelError, match=extract.array_names()[0]):
+        blocks.read_values(text, extract.array_names())
+
+
+# ---------------------------------------------------------------- netlist and kit
+def test_bottom_coupling_reads_the_cdac_wiring(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cdac, extracted by the project\n.subckt cdac topp topn\n"
+                       "Cw0 bp_d1a bp_d1b 2e-15\nCw1 bp_d1b bp_d1a 1e-15\nCw2 bn_c0 bp_d10u 3e-15\n"
+                       "Cw3 bp_d1a topp 9e-15\nCw4 bp_d1a vss 5e-15\n.ends\n.subckt other a b\nCw0 bp_d2a bp_d2b 1\n.ends\n")
+    found = extract.bottom_coupling(netlist)
+    first, second = extract.node("p", 0), extract.node("p", 1)
+    assert found[first, second] == found[second, first] == pytest.approx(3e-15)
+    assert found[extract.node("n", 19), extract.node("p", 18)] == pytest.approx(3e-15)
+    assert found.sum() == pytest.approx(12e-15)
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".subckt cdac topp topn\nX0 topp bp_d1a sky130_fd_pr__cap_mim_m3_1 l=2 w=2\n.ends\n")
+    with pytest.raises(ModelError):
+        extract.bottom_coupling(bare)
+    with pytest.raises(ModelError):
+        extract.bottom_coupling(tmp_path / "none.spice")
+
+
+def test_corner_with_no_extraction_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cdac\n.subckt cdac topp topn\n.ends\n")
+    with pytest.raises(ModelError, match="no extracted cdac"):
+        check_extracted(SimpleNamespace(name="tt", netlist=netlist))
+    netlist.write_text("* cdac, extracted by the project\n.subckt cdac topp topn\n.ends\n")
+    check_extracted(SimpleNamespace(name="tt", netlist=netlist))
+
+
+def test_kit_matching_comes_from_the_header(tmp_path):
+    models = tmp_path / "models_global.spice"
+    models.write_text(".param\n+ sw_mm_cmim = 4.700e-03 ;  MIM capacitor\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {models}\n.param vdd=1.8\n")
+    assert kit_matching(header) == pytest.approx(4.7e-3)
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(ModelError):
+        kit_matching(header)
+
+
+def test_deck_circuit_stops_at_the_control_section(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\nv1 a 0 1\n.control\nrun\n.endc\n.end\n")
+    assert blocks.circuit(deck).strip() == "v1 a 0 1"
+    deck.write_text("title line\n* only a comment\n.end\n")
+    with pytest.raises(ModelError):
+        blocks.circuit(deck)
+
+
+# ---------------------------------------------------------------- bench figures
+def test_model_code_error_is_the_largest_difference_in_either_order():
+    import conversion
+    assert conversion.model_code_error([10, 20, 30], [10, 22, 29]) == 2
+    assert conversion.model_code_error([10, 22, 29], [10, 20, 30]) == 2
+    assert conversion.model_code_error([5, 5], [5, 5]) == 0
+    with pytest.raises(conversion.MeasureError):
+        conversion.model_code_error([1, 2], [1, 2, 3])
+    with pytest.raises(conversion.MeasureError):
+        conversion.model_code_error([], [])
+
+
+def test_sndr_picks_the_worst_seed_in_either_order():
+    import sndr
+    low, high = {"sndr_db": 55.0, "seed": 1}, {"sndr_db": 58.0, "seed": 2}
+    assert sndr.worst([low, high]) is low
+    assert sndr.worst([high, low]) is low
+    with pytest.raises(ModelError):
+        sndr.worst([])
+
+
+def test_sndr_stimulus_is_coherent_near_nyquist_at_half_a_db_below_full_scale():
+    import sndr
+    inputs, slopes, frequency, cycles, amplitude = sndr.stimulus(0.9)
+    assert len(inputs) == sndr.SAMPLES and cycles % 2 == 1 and math.gcd(cycles, sndr.SAMPLES) == 1
+    assert 0.45e6 < frequency < 0.5e6
+    assert amplitude == pytest.approx(0.9 * 10 ** (-0.5 / 20))
+    assert np.max(np.abs(inputs)) == pytest.approx(amplitude, rel=1e-3)
+    assert np.max(np.abs(slopes)) == pytest.approx(2 * math.pi * frequency * amplitude, rel=1e-3)
+    # slope is the derivative: a sample ahead by a small time moves by slope times it
+    step = 1e-12
+    ahead = sndr.spectrum.sine(sndr.SAMPLES, sndr.RATE, frequency, amplitude, phase=2 * math.pi * frequency * step)
+    assert (ahead - inputs) / step == pytest.approx(slopes, rel=1e-3, abs=1e3)
+
+
+def test_sndr_bench_fails_without_the_comparator_noise_estimate(monkeypatch, capsys):
+    import sndr
+
+    def no_noise(corner, width=2):
+        raise ModelError("comp_noise_uv is printed 0 times in the comparator run, not once")
+
+    monkeypatch.setattr(sndr, "measure", no_noise)
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_HEADER", "h"),
+                        ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", "d"), ("SIGNOFF_PROCESS", "tt")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(ModelError, match="comp_noise_uv"):
+        sndr.main()
+    assert "sndr_db" not in capsys.readouterr().out
+
+
+def test_sndr_bench_exits_non_zero_on_a_corner_with_no_extraction(tmp_path):
+    import subprocess
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cdac\n.subckt cdac topp topn\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_PROCESS": "tt"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "sndr.py")], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "no extracted cdac" in done.stderr
+    assert "sndr_db" not in done.stdout
+
+
+def test_each_call_starts_from_reset():
+    slow = dataclasses.replace(IDEAL, reference_capacitance_f=40e-12, reference_poles_per_s=(-3e7, -6e7))
+    converter = Converter(slow, noise=False)
+    first = converter.reference_errors([0.5, -0.5])
+    converter.convert([0.8, 0.8, -0.8])
+    assert np.array_equal(converter.reference_errors([0.5, -0.5]), first)
+
+
+def test_control_line_is_read_from_the_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nv1 a 0 1\n.control\nset num_threads=1\ntran 0.1n 1u 0 0.2n\n.endc\n.end\n")
+    assert blocks.control_line(deck, "tran") == "tran 0.1n 1u 0 0.2n"
+    deck.write_text("title\nv1 a 0 1\n.tran 1n 1u\n.end\n")
+    with pytest.raises(ModelError):
+        blocks.control_line(deck, "tran")

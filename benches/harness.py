@@ -113,12 +113,12 @@ class Tolerance:
 # supported by a recorded run ten times tighter (design note on the tolerance
 # of the whole converter), which BETSAR_TIGHTER=10 repeats. On the extracted
 # array the +0.74 V input, 0.02 LSB from a code transition, took a lower code
-# at reltol 1e-4 than at 1e-5 and 1e-6, so the co-simulated jobs run at 1e-5.
-# The transistor-logic job gave the same codes at 1e-4 and 1e-5, and costs
-# twice as much at 1e-5.
+# at reltol 1e-4 than at every tolerance from 3e-5 to 1e-6, so the
+# co-simulated jobs run at 3e-5. The transistor-logic job gave the same codes
+# at 1e-4 and 1e-5, and costs twice as much at 1e-5.
 TOLERANCES = {
     TRANSISTORS: Tolerance(reltol=1e-4, vntol=1e-6, abstol=1e-12, max_step=0.5e-9),
-    COSIMULATED: Tolerance(reltol=1e-5, vntol=1e-7, abstol=1e-12, max_step=0.5e-9),
+    COSIMULATED: Tolerance(reltol=3e-5, vntol=3e-7, abstol=1e-12, max_step=0.5e-9),
 }
 
 

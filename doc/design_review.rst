@@ -16,9 +16,7 @@ plan was then fixed, and no limit of the specification was eased. Later cases
 were found by a second reading of the plan and the specification, without
 simulation, and each was run through the shortest simulation that shows it.
 
-A finding is covered once the named bench or test exists and runs in CI. Where
-its bench is not built yet, the finding is listed in signoff/pending under the
-part that will carry it.
+A finding is covered once the named bench or test exists and runs in CI.
 
 2. Findings
 ===========
@@ -39,9 +37,11 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
        before D9, which have no redundancy. A row on D11 alone passes and hides it.
      - serious
      - The 0.5 LSB limit applies before each of D8 to D11. tau_ref is held to 40 ns at the slow corner. The
-       model re-derives the weights (not built yet).
-     - ref_settling prints the error before D8, D9, D10 and D11 (fixed history until the model finds the worst
-       one). conversion has DC inputs at -0.74 and +0.74 V. refbuf_kick prints tau_ref at every corner.
+       model re-derives the weights in closed form (model/closed_form.py) and the datasheet compares them
+       with the weights in use.
+     - ref_settling applies the model's worst history at every corner and prints the error before D8, D9,
+       D10 and D11. conversion has DC inputs at -0.74 and +0.74 V. refbuf_kick prints tau_ref at every
+       corner. tests/test_closed_form.py.
    * - 2
      - cap_mim_m3_1 adds sw_cap_mim_dw to each edge, so a 2 um unit is 11.24 fF at cap high, 40% above the
        value used for sizing.
@@ -62,7 +62,8 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
      - Comparator noise counted at the comparator, not at the input (top-plate attenuation about 0.87).
      - minor
      - Noise budget referred to the input.
-     - comp_noise prints the .noise estimate. The model is not built yet.
+     - comp_noise prints the .noise estimate. The model takes the attenuation of each side from the
+       extracted array (cdac_halves run) and refers the noise through it.
    * - 6
      - At power-up, three-stated driver drains at vin forward-bias the n-well on vref while the decap charges.
      - minor
@@ -78,7 +79,8 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
      - At typical, a DC input near code 959 or 1015 can reach 2.2 to 2.56 LSB of error.
      - serious
      - DC budget re-split: quantisation and kick 0.89, settling 0.1, offset 0.35, gain 0.65 LSB.
-     - conversion has DC inputs at codes 64 and 959 and at both ends. The model terms are not built yet.
+     - conversion has DC inputs at codes 64 and 959 and at both ends, and prints the model's code beside
+       each (row model_agreement).
    * - 9
      - The buffer at the slow corner drives about 47.7 pF, and a 1.5 mS second stage leaves a 64 ns decay.
      - serious
@@ -101,7 +103,8 @@ Table 1 lists every finding, its severity, the fix and the run that covers it.
      - The decap sits on the output of a Miller OTA, so a kick recovers as a damped two-pole response, and a
        single exponential in the model picks the wrong worst history.
      - serious
-     - The model takes the two closed-loop poles from a kick run (model not built yet).
+     - The model fits the two closed-loop poles to the kick run at the corner (tests/test_model.py finds
+       known complex and real poles).
      - refbuf_kick prints the recovery at every corner, and the project row tau_ref holds its envelope decay
        time to 40 ns.
    * - 13
@@ -143,14 +146,16 @@ Table 2 lists the cases of the second reading and what became of each.
    * - 16
      - The SNDR row ignores the weight errors of the drawn array.
      - serious
-     - The model will take the weight of every half from the extracted capacitances.
-     - Not built yet: listed under model in signoff/pending.
+     - The model takes the gain of every half on both top plates from a run on the extracted array.
+     - sndr at every corner, and the planted fault msb_unit, which leaves one unit off each half of
+       decision 1 in the layout and the schematic and must fail the sndr row.
    * - 17
      - Comparator noise is in the SNDR budget but not among the inputs of the model.
      - serious
-     - The model will add the .noise estimate at the same corner to every decision, and the sndr command will fail
+     - The model adds the .noise estimate at the same corner to every decision, and the sndr command fails
        without it.
-     - comp_noise prints the estimate. The model is listed in signoff/pending.
+     - tests/test_model.py (test_sndr_bench_fails_without_the_comparator_noise_estimate and
+       test_missing_comparator_noise_estimate_stops_the_model).
    * - 18
      - No transistor bench judges a second conversion, so a boost that droops from one conversion to the next
        passes.
@@ -267,7 +272,7 @@ the cost of the CI run was being cut. Table 3 lists them.
      - At slow and fast no gated figure came from the transistor-logic job, so a register-edge fault there
        would pass with co-simulated logic.
      - minor
-     - The transistor-logic job's codes count in dc_error at every corner.
+     - The transistor-logic job's codes count in dc_error and model_agreement at every corner.
      - conversion at every corner.
 
    * - 31
@@ -279,6 +284,25 @@ the cost of the CI run was being cut. Table 3 lists them.
        netlist with nf other than 1.
      - tests/test_single_fingers.py checks the built cells and the two modes. The operating point of the
        whole converter is the same in both modes.
+
+   * - 32
+     - One unit left off a single half of decision 1 is a code gap of about 1 LSB at mid-scale. The model
+       gave 58.9 to 59.3 dB with it at tt, above the 56 dB row, so a planted fault of one MSB unit can't
+       fail sndr. signoff extract also refuses a layout with units that the schematic still has.
+     - minor
+     - The planted fault msb_unit leaves one unit off each of decision 1's four halves, in the layout and
+       the schematic, so that its step is 226 units a side against a code weight of 456. The single-unit
+       case stays in signoff/pending as a listed miss.
+     - The msb_unit [[fault]] on the sndr row (51.4 dB at tt in a patched copy). Design note on the size of
+       the MSB-unit fault.
+   * - 33
+     - With the model built, the worst code history before D8 to D11 is searched on the model, whose vref
+       recovers with the fitted two poles and reads 0.10 to 0.17 LSB more than the transistors.
+     - minor
+     - ref_settling applies the model's worst history to the whole converter at every corner, and prints the
+       model's prediction beside the transistor figure.
+     - ref_settling at every corner. tests/test_history.py finds a planted worst input and history on a stub
+       converter.
 
 5. Cases that held
 ==================

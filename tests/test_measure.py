@@ -181,7 +181,7 @@ def test_each_logic_form_runs_at_its_own_tolerance(monkeypatch):
     transistor = harness.Job("a", [0.1], logic=harness.TRANSISTORS).tolerance
     cosimulated = harness.Job("b", [0.1]).tolerance
     assert transistor.reltol == pytest.approx(1e-4) and transistor.vntol == pytest.approx(1e-6)
-    assert cosimulated.reltol == pytest.approx(1e-5) and cosimulated.vntol == pytest.approx(1e-7)
+    assert cosimulated.reltol == pytest.approx(3e-5) and cosimulated.vntol == pytest.approx(3e-7)
 
 
 def test_tighter_runs_only_tighten(monkeypatch):

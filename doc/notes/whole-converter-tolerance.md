@@ -10,7 +10,7 @@ The converter's code is a chain of comparator decisions on residues of a fractio
 
 ## 3. Fix
 
-Every whole-converter job then ran at reltol 1e-4, vntol 1e-6 V, abstol 1e-12 A, trtol 7, a step limit of 0.5 ns and the gear method. The co-simulated jobs later moved to reltol 1e-5 and vntol 1e-7 (Section 4). The run ten times tighter in reltol and vntol (1e-5 and 1e-7 V, all else equal) gave the same code for every DC input at tt and moved every other figure by less than a hundredth of its limit.
+Every whole-converter job then ran at reltol 1e-4, vntol 1e-6 V, abstol 1e-12 A, trtol 7, a step limit of 0.5 ns and the gear method. The co-simulated jobs later moved to reltol 3e-5 and vntol 3e-7 (Sections 4 and 5). The run ten times tighter in reltol and vntol (1e-5 and 1e-7 V, all else equal) gave the same code for every DC input at tt and moved every other figure by less than a hundredth of its limit.
 
 The two runs were made on the schematic netlists at tt, with these commands:
 
@@ -108,7 +108,7 @@ The co-simulated jobs at reltol 1e-6 and vntol 1e-8 are the decks of build/tol/t
 | +0.1000 | C far | 568 | 568 | 568 |
 | -0.6000 | C far | 170 | 170 | 170 |
 
-The +0.74 V input converted to 932 at reltol 1e-4 and to 933 at 1e-5 and 1e-6. Its ideal code centre is 932.48, so it lies 0.02 LSB (35 uV) from a transition, and at reltol 1e-4 the co-simulated job no longer met the rule. The DC error did not move, because the -0.74 V input sets it at -0.52 LSB at every tolerance. The co-simulated jobs, in the conversion and the ref_settling benches, now run at reltol 1e-5 and vntol 1e-7, where the run ten times tighter gave the same codes. The transistor-logic job stays at reltol 1e-4, where its run ten times tighter gave the same codes and supply current, because at 1e-5 it took 2,183 CPU-seconds against 1,189.
+The +0.74 V input converted to 932 at reltol 1e-4 and to 933 at 1e-5 and 1e-6. Its ideal code centre is 932.48, so it lies 0.02 LSB (35 uV) from a transition, and at reltol 1e-4 the co-simulated job no longer met the rule. The DC error did not move, because the -0.74 V input sets it at -0.52 LSB at every tolerance. The co-simulated jobs, in the conversion and the ref_settling benches, then ran at reltol 1e-5 and vntol 1e-7, where the run ten times tighter gave the same codes, and later at 3e-5 (Section 5). The transistor-logic job stays at reltol 1e-4, where its run ten times tighter gave the same codes and supply current, because at 1e-5 it took 2,183 CPU-seconds against 1,189.
 
 Table 5 gives the other figures, each against the run ten times tighter at its job's tolerance.
 
@@ -122,3 +122,34 @@ Table 5 gives the other figures, each against the run ten times tighter at its j
 | vref DC value (V) | 0.899591 | 0.899591 | | |
 
 Every change is below a tenth of its limit (50 uA for idd_ua, 0.05 LSB for each reference error). At reltol 1e-4 the ref_settling errors were +0.3116, +0.1178, +0.1525 and +0.0613 LSB (CI run of 9411932), within 0.006 LSB of those at 1e-5. The ref_settling job took 125 CPU-seconds at reltol 1e-4 in the CI run of 9411932, and 406 s at 1e-6. The CPU times of the tighter runs were read while other simulations shared the machine, so they only bound the cost. The conversion bench at reltol 1e-5 (build/tol/tight) took 51.4 CPU-minutes in all, 2,183 s of them in the transistor-logic job, and the co-simulated jobs at 1e-6 took 192 to 439 s each.
+
+## 5. Co-simulated jobs at reltol 3e-5
+
+At reltol 1e-5 the co-simulated jobs took about 900 CPU-seconds a corner against 558 s at 1e-4, and the clean-clone CI run of commit 1aa4ce0 took 157.9 CPU-minutes, over the budget of 150 (design note on the CI budget). At reltol 3e-5 and vntol 3e-7 the ends job at tt took 139 CPU-seconds against 177 s at 1e-5, run side by side. The co-simulated jobs now run at 3e-5. The pair at tt was made on the extracted array with the decks of that CI run, their .options line edited and run by hand with ngspice (folders /tmp/att), and with these commands for ref_settling on commit 1aa4ce0 with the new tolerance:
+
+```
+signoff sim signoff/betsar.toml ref_settling --corner tt --out build/tol/ref_3e5
+BETSAR_TIGHTER=10 signoff sim signoff/betsar.toml ref_settling --corner tt --out build/tol/ref_3e6
+```
+
+Table 6 gives the codes of the co-simulated jobs. Every code is the same at reltol 3e-5, 3e-6, 1e-5 and 1e-6, and +0.74 V converts to 933 at each.
+
+| Job | Inputs (V) | Codes, reltol 3e-5 | Codes, reltol 3e-6 | CPU at 3e-5 and 3e-6 (s) |
+|---|---|---|---|---|
+| transistor_twin | +0.7867, -0.4000 | 959, 284 | 959, 284 | 75, 125 |
+| ends | +0.8990, -0.8990, +0.7400, -0.7867 | 1023, 0, 933, 64 | 1023, 0, 933, 64 | 139, 236 |
+| inner | -0.7400, +0.0009, +0.4000, -0.8500 | 90, 512, 739, 28 | 90, 512, 739, 28 | 143, 239 |
+| near | -0.7444, +0.8851, -0.1000, +0.6000 | 88, 1015, 455, 853 | 88, 1015, 455, 853 | 141, 240 |
+| far | +0.7444, -0.8851, +0.1000, -0.6000 | 935, 8, 568, 170 | 935, 8, 568, 170 | 141, 237 |
+
+Table 7 gives ref_settling on the model's worst history at tt (-0.899, +0.899 and -0.899 V, then +0.834 V). Each change is below a tenth of the 0.5 LSB limit.
+
+| Figure | reltol 3e-5 | reltol 3e-6 | Change | Limit |
+|---|---|---|---|---|
+| ref_error_d8_lsb | +0.3437 | +0.3446 | 0.0009 | 0.5 |
+| ref_error_d9_lsb | +0.1322 | +0.1233 | 0.0089 | 0.5 |
+| ref_error_d10_lsb | +0.1732 | +0.1740 | 0.0008 | 0.5 |
+| ref_error_d11_lsb | +0.0680 | +0.0692 | 0.0012 | 0.5 |
+| vref DC value (V) | 0.899591 | 0.899591 | 0 | |
+
+The ref_settling job took 141 CPU-seconds at 3e-5 and 238 s at 3e-6. The runs shared the machine with each other, so their CPU times only bound the cost. `.options klu` was tried on the ends job at 1e-5 as well, and stopped at the first time point with "Timestep too small" at vrefin#branch, as it had on the transistor-logic job.

@@ -25,8 +25,9 @@ The CDAC array is drawn in Magic as a common-centroid array of both sides with
 its dummies, shields, drivers and bottom-plate switches, and every
 whole-converter figure below is simulated on its extracted netlist. The other
 blocks are schematic netlists. Every figure is from transistor-level
-simulation in ngspice with the kit's models. None is from silicon or from the
-behavioural model, which is not built yet.
+simulation in ngspice with the kit's models, except the SNDR, SFDR, ENOB, DNL
+and INL, which are from the behavioural model (Section 4.4). None is from
+silicon.
 
 2. Pins
 =======
@@ -156,12 +157,11 @@ time at every corner.
 Table 4 gives every row of the specification and the project's own rows at
 the three corners of the sign-off (tt at 1.8 V and 27 C, slow at ss, 1.62 V
 and -40 C, fast at ff, 1.98 V and 125 C). Every figure is from the CI run of
-commit 9411932, `.ci/run` on a clean clone, which ran `signoff run` on
+commit d398c37, `.ci/run` on a clean clone, which ran `signoff run` on
 signoff/betsar.toml. The whole-converter rows (DC error, supply current and
 reference settling) and the block rows marked "extracted array" ran with the
 extracted CDAC and the schematic netlists of the other blocks. An empty cell
-is a corner that the row does not name. In that run the co-simulated jobs still ran at
-reltol 1e-4, and they have run at 1e-5 since (Section 8).
+is a corner that the row does not name.
 
 .. list-table:: Table 4. Performance
    :header-rows: 1
@@ -177,20 +177,32 @@ reltol 1e-4, and they have run at 1e-5 since (Section 8).
      - 2 at tt, 3 at every corner
      - 0.52
      - 0.52
-     - 0.83
+     - 0.48
      - met
    * - Supply current at 1.8 V, 1 MS/s (uA)
      - at most 500
      - 289.5
-     -
-     -
+     - -
+     - -
      - met
-   * - vref error before D8 to D11, fixed history, extracted array (LSB)
+   * - vref error before D8 to D11, model's worst history, extracted array (LSB)
      - at most 0.5
-     - 0.312
-     - 0.365
-     - 0.267
-     - met on a fixed history
+     - 0.344
+     - 0.344
+     - 0.323
+     - met
+   * - Model codes against transistor codes (LSB)
+     - at most 1
+     - 1
+     - 0
+     - 0
+     - met
+   * - SNDR at 1 MS/s near Nyquist, model with mismatch, worst of 8 seeds (dB)
+     - at least 56 (59 stretch)
+     - 60.36
+     - 60.64
+     - 59.67
+     - met, stretch met
    * - Reference buffer phase margin with the extracted array (deg)
      - at least 55
      - 67.3
@@ -212,14 +224,38 @@ reltol 1e-4, and they have run at 1e-5 since (Section 8).
    * - Comparator offset sigma, 30 fixed seeds (mV)
      - at most 8
      - 2.64
-     -
-     -
+     - -
+     - -
+     - met
+   * - Failures of the logic code bench
+     - 0
+     - 0
+     - -
+     - -
      - met
    * - Unknown logic outputs after reset (Icarus)
      - 0
      - 0
-     -
-     -
+     - -
+     - -
+     - met
+   * - Setup slack, stock flow, 5% derate (ns)
+     - at least 0
+     - -
+     - 1.613
+     - 3.779
+     - met
+   * - Hold slack, stock flow, 5% derate (ns)
+     - at least 0
+     - -
+     - 0.616
+     - 0.147
+     - met
+   * - Routing and DRC violations, stock flow
+     - 0
+     - 0
+     - -
+     - -
      - met
    * - Reference envelope decay after a kick, extracted array (ns)
      - at most 40
@@ -268,55 +304,46 @@ reltol 1e-4, and they have run at 1e-5 since (Section 8).
      - -0.032
      - -0.036
      - -0.032
-     - missed, Section 8
-   * - SNDR at 1 MS/s near Nyquist (dB)
-     - at least 56
-     -
-     -
-     -
-     - model not built
-   * - Model codes against transistor codes (LSB)
-     - at most 1
-     -
-     -
-     -
-     - model not built
-   * - Logic bench and the five flow rows
-     -
-     -
-     -
-     -
-     - not built
+     - missed, Section 10
+
+The flow rows have no process corner of the converter. The flow times its own
+slow corner (ss, 1.60 V, -40 C) and fast corner (ff, 1.95 V, -40 C), the
+nearest libraries of the kit, and Section 4.5 gives the reason for each.
 
 The vref error is the worst of the four errors before D8, D9, D10 and D11,
-taken against vref's value in reset after the operating point. Three
-conversions of full-scale jumps (+0.899, -0.899 and +0.899 V) precede the
-measured conversion of -0.400 V. This fixed history stands in for the worst
-history, which the model will search. Table 5 gives the four errors.
+taken against vref's value in reset after the operating point. The model
+searches the history of three conversions and the measured input that leave
+vref furthest from that value (Section 4.4), and the bench converts that
+history on the whole converter. Table 5 gives the history and the four errors
+beside the model's figures for the same history.
 
-.. list-table:: Table 5. vref error before each of the last four decisions (LSB)
+.. list-table:: Table 5. vref error before each of the last four decisions, model's worst history (LSB)
    :header-rows: 1
 
    * - Corner
+     - History, then measured input (V)
      - D8
      - D9
      - D10
      - D11
    * - tt
-     - 0.312
-     - 0.118
-     - 0.153
-     - 0.061
+     - -0.899, +0.899, -0.899, then +0.834
+     - 0.344 (model 0.471)
+     - 0.132 (0.223)
+     - 0.173 (0.124)
+     - 0.068 (0.096)
    * - slow
-     - 0.365
-     - 0.056
-     - 0.167
-     - 0.046
+     - +0.898, -0.898, +0.898, then -0.756
+     - 0.344 (0.446)
+     - 0.221 (0.243)
+     - 0.102 (0.116)
+     - 0.011 (0.073)
    * - fast
-     - 0.267
-     - 0.203
-     - 0.133
-     - 0.091
+     - -0.899, +0.899, -0.899, then +0.876
+     - 0.323 (0.507)
+     - 0.192 (0.239)
+     - 0.088 (0.115)
+     - 0.078 (0.097)
 
 4.2 DC conversion
 -----------------
@@ -326,9 +353,10 @@ control logic as the kit's transistor cells and converts two of them (+0.7867
 and -0.4000 V). Five jobs co-simulate the same gate netlist in Icarus and
 convert those two again and 16 more, from both ends of the range to the
 centre. The transistor-logic and co-simulated jobs gave the same two codes
-at every corner. Figure 1 shows the error of every code after the offset and
-gain fit. The largest error at fast is the +0.6000 V input, which gave 852
-where 853 is ideal.
+at every corner. Figure 1 shows the error of every code against its ideal
+code centre, offset and gain included. The largest error is -0.52 LSB at tt
+and slow (-0.7400 V, code 90) and -0.48 LSB at fast (+0.7400 V, code 932).
+Both inputs lie 0.02 LSB from an ideal code transition.
 
 .. figure:: figures/dc_error.png
 
@@ -375,6 +403,145 @@ average over the two conversions of the transistor-logic job.
      - 289.5
      - 208.6
      - 439.1
+
+4.4 Dynamic performance, behavioural model
+------------------------------------------
+
+The behavioural model (model/) follows "Behavioral Model for High-Speed SAR
+ADCs With On-Chip References", Sections II to IV. It keeps the charge of both
+top plates after the sampling instant, with the gain of every bottom-plate
+half on both top plates taken from a run on the extracted array. Every
+switching event shares charge between the decap and the halves that it puts
+on vref, and vref recovers along the two closed-loop poles fitted to the kick
+run at the corner. Comparator offset and the .noise estimate are added to
+every decision, with sampled kT/C, the switch steps and capacitor mismatch
+from the kit's sw_mm_cmim, all from a fixed seed. Each command makes its own
+block runs at its corner (the array on the extracted netlist, the buffer kick
+and the comparator), about 76 CPU-seconds a corner, and keeps no cache.
+
+Table 6a gives the sndr bench of the CI run: 4096 samples at 1 MS/s, an input
+of 489.990 kHz at -0.5 dBFS, and the worst of eight mismatch seeds. The noise
+of the comparator is an estimate from .noise, since ngspice has no periodic
+noise analysis.
+
+.. list-table:: Table 6a. Dynamic performance at 1 MS/s, model with mismatch
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - SFDR (dB)
+     - ENOB
+   * - tt
+     - 60.36
+     - 81.93
+     - 9.73
+   * - slow
+     - 60.64
+     - 81.15
+     - 9.78
+   * - fast
+     - 59.67
+     - 78.93
+     - 9.62
+
+Figure 4 shows the spectrum of `make model FS=1e6 FIN=490e3` at tt (8192
+samples, 490.112 kHz, seed 1), made on commit 1aa4ce0 by
+benches/model_bench.py: SNDR 60.39 dB, SFDR 82.38 dB, SNR 60.42 dB, THD
+-82.25 dB and ENOB 9.74.
+
+.. figure:: figures/model_spectrum.png
+
+   Figure 4. Output spectrum of the model at tt, 1 MS/s, written by benches/model_bench.py
+
+`make sweep-fs` ran the model at tt from 0.25 to 1 MS/s with the clock
+scaled, from one set of block runs, on the same commit. The SNDR stayed
+between 60.36 and 60.55 dB (Figure 5).
+
+.. figure:: figures/model_sweep_fs.png
+
+   Figure 5. SNDR of the model against the conversion rate at tt, written by benches/model_bench.py
+
+`make histogram` gave the sine-wave histogram DNL and INL of the model at tt
+on the same commit. The sample count for a DNL resolution of B = 0.1 LSB at
+95% confidence (Z = 1.960) in every code is Ns = pi A Z^2 / B^2, following
+"Performance degradation of a charge-redistribution SAR ADC from buffer and
+comparator offset", Section IV. The fitted amplitude of A = 522.1 LSB needs
+630,084 samples, and 648,816 were taken (a sine of 1.02 times full scale at
+9.998 kHz). The largest DNL is +0.338 LSB at code 44 and the largest INL
++0.340 LSB at code 979, both end-point figures.
+
+The model converts the inputs of the conversion bench at each corner with
+nominal matching and no noise, and its codes are held against the transistor
+codes (row model_agreement, Table 4). The one difference in the CI run was
+the +0.74 V input at tt, which the transistors converted to 933 and the model
+to 932. It lies 0.02 LSB from a code transition.
+
+The model also searches the worst code history for ref_settling. Every input
+on a grid of 4096 levels is converted behind three histories, the candidates
+are converted behind all 125 histories of three conversions from the levels
+0, +-0.5 and +-0.999 of full scale, and the worst is converted again from
+reset. No history moved the model's error by more than 1e-10 LSB, because
+vref recovers within each conversion's tracking phase, so ties go to the
+largest steps between inputs. The model reads 0.10 to 0.18 LSB more than the
+transistors before D8, because its poles are fitted to the large start-pattern
+kick (Table 5).
+
+model/closed_form.py re-derives the weights in closed form from the kick and
+tau_ref at the slow corner (72.5 mV, 36.4 ns and 0.098 LSB of comparator
+noise). Table 6b compares them with the weights in use. The closed form takes a
+single-pole recovery, which is the most pessimistic of the three estimates,
+and leaves 0.58 LSB on vref before D8 with the weights in use, against 0.45
+LSB from the model and 0.34 LSB from the transistors. The weights in use stay.
+
+.. list-table:: Table 6b. Weights in use against the closed form at slow
+   :header-rows: 1
+
+   * - Decision
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8 to 11
+   * - W in use
+     - 456
+     - 252
+     - 140
+     - 80
+     - 44
+     - 24
+     - 12
+     - 8, 4, 2, 1
+   * - W derived
+     - 508
+     - 250
+     - 124
+     - 64
+     - 34
+     - 18
+     - 10
+     - 8, 4, 2, 1
+
+4.5 Control logic
+-----------------
+
+The logic bench drives sar_ctrl, as RTL and as the Yosys gate netlist with the
+kit's functional cell models in Icarus, with 608 conversions of decisions:
+all zero, all one, every redundant decision (D1 to D7) wrong in either
+direction and then corrected, and 400 random streams from seed 11. Each dout
+is held against the model's code sum (model/code_sum.py). The CI run found no
+failure and no unknown output after reset.
+
+flow/run_flow.py takes sar_ctrl through the stock OpenROAD flow of the
+sky130hd platform to a routed layout, and times it at the ss library at 1.60
+V and -40 C and the ff library at 1.95 V and -40 C with a 5% derate. The kit
+has no library at 1.62 V, 1.98 V or 125 C, and the cold libraries gave less
+slack than the hot ones at both. The clock is 62.5 ns, comp_n arrives 1 to
+20 ns after the clk rise, and every output must settle within 5 ns of its
+clk edge into 50 fF. The routed design had no violation, and Table 4 gives
+the slack.
 
 5. Mismatch
 ===========
@@ -498,7 +665,7 @@ is the closest to its limit, 0.8 ns inside it.
 
 Table 8 gives the figures of each block that the rows do not hold. They were
 printed by the refbuf_loop, refbuf_kick, comp_noise and bootstrap_track
-benches of the CI run of commit 9411932.
+benches of the CI run of commit d398c37.
 
 .. list-table:: Table 8. Block figures
    :header-rows: 1
@@ -554,8 +721,10 @@ benches of the CI run of commit 9411932.
      - 2.01
 
 Figure 2 shows vref after the start-pattern kick at the three corners, from
-the refbuf_kick decks of the same run, drawn again by
-tools/plot_datasheet.py.
+the refbuf_kick decks of the CI run of commit 9411932 (the same deck and
+circuit), drawn again by tools/plot_datasheet.py. The script could not redraw
+it from the final run, whose saved deck it failed to read, and the figure was
+kept.
 
 .. figure:: figures/vref_kick.png
 
@@ -568,7 +737,7 @@ layout/cdac.tcl draws both sides of the CDAC as one 32 x 32 common-centroid
 array of cap_mim_m3_1 units with a ring of dummies, a grounded metal-2 shield
 under the top-plate wiring, and the drivers and bottom-plate switches in a
 strip along one edge. Figure 3 shows the layout. It covers 39,965 um2. In the
-CI run of commit 9411932, signoff/cdac.toml found no DRC error and an LVS
+CI run of commit d398c37, signoff/cdac.toml found no DRC error and an LVS
 match, and the cdac_weights row on the extracted array gave 0.074 LSB at tt,
 0.055 LSB at slow and 0.098 LSB at fast (at most 0.5 LSB). Each decision's
 top-plate step is divided there by the step of the whole array, termination
@@ -586,38 +755,40 @@ schematic (49 mV at tt).
 
 The whole-converter benches run at abstol 1e-12 A, trtol 7, a step limit of
 0.5 ns and the gear method. The transistor-logic job runs at reltol 1e-4 and
-vntol 1e-6 V, and the co-simulated jobs at reltol 1e-5 and vntol 1e-7 V. Each
+vntol 1e-6 V, and the co-simulated jobs at reltol 3e-5 and vntol 3e-7 V. Each
 was run again at tt on the extracted array with reltol and vntol ten times
-tighter, and every code stayed the same, the supply current moved by 0.02 uA
-and each reference error by at most 0.003 LSB. At reltol 1e-4 the co-simulated
+tighter. Every code stayed the same, the supply current moved by 0.02 uA and
+each reference error by at most 0.009 LSB. At reltol 1e-4 the co-simulated
 job had converted +0.74 V, which lies 0.02 LSB from a code transition, one
-code lower than at 1e-5 and 1e-6, which is why those jobs run tighter. The
-design note on the tolerance of the whole converter gives the runs. The
-cdac_weights row at fast moved from 0.09795 to 0.09788 LSB at a ten times
-tighter tolerance.
+code lower than at every tolerance from 3e-5 to 1e-6, which is why those jobs
+run tighter. The design note on the tolerance of the whole converter gives
+the runs. The cdac_weights row at fast moved from 0.09795 to 0.09788 LSB at a
+ten times tighter tolerance.
 
 9. Run cost
 ===========
 
-The CI run of commit 9411932 took 21.6 minutes of wall time and 114
+The CI run of commit d398c37 took 25.8 minutes of wall time and 147.2
 CPU-minutes on the 8 cores of this machine, read by /usr/bin/time around
-`.ci/run`, with at most 12.95 GB in use (sampled every 5 s) and 3.15 GB in the
+`.ci/run`, with at most 13.22 GB in use (sampled every 5 s) and 3.15 GB in the
 largest process. That meets the budget of 30 minutes, 150 CPU-minutes and
-16 GB. The transistor-logic job of each corner took 1,122 to 1,250
-CPU-seconds and each co-simulated job 67 to 128 CPU-seconds. An earlier run of
-the same circuit on this machine took 30.8 minutes and 164 CPU-minutes, with
-1,605 to 1,791 CPU-seconds for each transistor-logic job, so the margin
-depends on the machine's state.
+16 GB, with 2.8 CPU-minutes to spare. The transistor-logic job of each corner
+took 1,158 to 1,293 CPU-seconds and each co-simulated job 84 to 170
+CPU-seconds. The model's block runs took about 76 CPU-seconds for each command
+at each corner. The design note on the CI budget gives the earlier runs.
 
 10. Limitations
 ===============
 
-The behavioural model, the logic's self-checking bench and its
-place-and-route flow are not built yet. Until they are, the SNDR, the model
-agreement and the timing slack are not known, and the reference error is
-taken on a fixed input history rather than the worst one. Only the CDAC is
-drawn; the decap and the other blocks are schematic netlists. The largest
-voltage across a bootstrap device exceeds the supply by 32 to 36 mV at every
-corner, because phi_s from a flip-flop-sized driver itself overshoots the
-supply by about 30 mV. Three attempts to remove it are recorded in the design
-notes, and the row stays unmet. signoff/pending lists each open item with its reason.
+Only the CDAC is drawn; the decap and the other blocks are schematic
+netlists. The largest voltage across a bootstrap device exceeds the supply by
+32 to 36 mV at every corner, because phi_s from a flip-flop-sized driver
+itself overshoots the supply by about 30 mV. Three attempts to remove it are
+recorded in the design notes, and the row stays unmet. The SNDR, DNL and INL
+are from the behavioural model, whose reference recovery reads high against
+the transistors, and the comparator noise in it is an estimate from .noise.
+One unit left off a single half of decision 1 costs only about 1.5 dB in the
+model, so the sndr row can't catch it, and that case is listed in
+signoff/pending. The flow is timed at the kit's nearest libraries (1.60 V and
+1.95 V, -40 C), not at 1.62 V, 1.98 V or 125 C. signoff/pending lists each
+open item with its reason.

@@ -28,7 +28,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 STYLE = {"tt": "k-o", "slow": "b-s", "fast": "r-^"}
 KICK = re.compile(r"(?m)^t_kick_s\s*=\s*([-+.\deE]+)\s*$")
-LINE = re.compile(r"^input ([-+]\d+\.\d+) V: code\s+(\d+), error ([-+]\d+\.\d+) LSB(?: \(.*\))?$")
+LINE = re.compile(r"^input ([-+]\d+\.\d+) V: code\s+(\d+)(?:, model\s+\d+)?, error ([-+]\d+\.\d+) LSB(?: \(.*\))?$")
 
 
 class PlotError(Exception):

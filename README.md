@@ -19,29 +19,31 @@ kick with an 11-cycle redundant CDAC. Its main figure is 56 dB SNDR held from
 ## 1. Results
 
 Table 1 gives every row of the specification and the project's own rows. Each
-figure is from the CI run of commit 9411932, `.ci/run` on a clean clone with
+figure is from the CI run of commit d398c37, `.ci/run` on a clean clone with
 an empty HOME, which ran `signoff run` on signoff/cdac.toml and
 signoff/betsar.toml. The whole-converter rows and the rows marked "extracted"
 ran with the extracted CDAC array and the schematic netlists of the other
-blocks. None is from the model, which is not built yet. In that run the
-co-simulated jobs still ran at reltol 1e-4. They run at 1e-5 since the
-commit after it, which moved the +0.74 V code from 932 to 933 at tt and left
-the DC error at 0.52 LSB (datasheet, Section 8).
+blocks. The rows marked "model" are from the behavioural model, with its
+parameters from block runs at the same corner on the extracted array.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | dc_error_typ, DC error with offset and gain | at most 2 LSB | 0.52 | | | met, extracted |
-| dc_error, DC error with offset and gain | at most 3 LSB | 0.52 | 0.52 | 0.83 | met, extracted |
+| dc_error, DC error with offset and gain | at most 3 LSB | 0.52 | 0.52 | 0.48 | met, extracted |
 | supply_current | at most 500 uA | 289.5 | | | met, extracted |
-| ref_settling, before D8 to D11, fixed history | at most 0.5 LSB | 0.312 | 0.365 | 0.267 | met on a fixed history, extracted |
+| ref_settling, before D8 to D11, model's worst history | at most 0.5 LSB | 0.344 | 0.344 | 0.323 | met, extracted |
 | buffer_phase_margin | at least 55 deg | 67.3 | 69.3 | 66.1 | met, extracted |
 | bias_startup, error 5 us after 1.62 V | at most 10 % | 1.09 | 0.20 | 2.56 | met |
 | comp_offset_sigma, 30 seeds | at most 8 mV | 2.64 | | | met |
+| model_agreement, model codes against transistor codes | at most 1 LSB | 1 | 0 | 0 | met, model and extracted |
+| sndr, worst of 8 seeds | at least 56 dB | 60.36 | 60.64 | 59.67 | met, model |
+| sndr_stretch | at least 59 dB | 60.36 | 60.64 | 59.67 | met, model, gates nothing |
+| logic_bench, code bench failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs in Icarus | 0 | 0 | | | met |
+| flow setup slack, 5% derate (slow and fast libraries) | at least 0 ns | | 1.613 | 3.779 | met |
+| flow hold slack, 5% derate (slow and fast libraries) | at least 0 ns | | 0.616 | 0.147 | met |
+| flow_violations | 0 | 0 | | | met |
 | cdac_weights (signoff/cdac.toml) | at most 0.5 LSB | 0.074 | 0.055 | 0.098 | met, extracted; DRC and LVS clean |
-| model_agreement | at most 1 LSB | | | | model not built, pending |
-| sndr | at least 56 dB | | | | model not built, pending |
-| logic_bench and the five flow rows | | | | | not built, pending |
 | bias_final_low and bias_final_high | 5 to 20 uA | 10.37 | 7.27 | 15.63 | met |
 | tau_ref, envelope decay after a kick | at most 40 ns | 30.7 | 36.4 | 26.6 | met, extracted |
 | cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 3.9e-5 | 3.4e-5 | 3.6e-5 | met, extracted |
@@ -53,33 +55,34 @@ the DC error at 0.52 LSB (datasheet, Section 8).
 | bootstrap_stress, headroom of every bootstrap device | at least 0 V | -0.032 | -0.036 | -0.032 | missed after three attempts, pending |
 
 The ref_settling figure is the worst vref error before D8 to D11 against
-vref's value in reset, on a fixed history of three full-scale jumps (+0.899,
--0.899 and +0.899 V) before the measured -0.400 V conversion. The row asks for
-the worst history, which the model will search, so the row stays met only on
-this fixed history. The datasheet gives the crossings, the mismatch figures,
-the block figures and the layout.
+vref's value in reset. The model searches the history of three conversions and
+the measured input that leave vref furthest from it, and the bench converts
+that history on the whole converter. The flow is timed at the kit's ss
+library at 1.60 V and -40 C and its ff library at 1.95 V and -40 C. The
+datasheet gives the spectrum, DNL and INL, the rate sweep, the crossings, the
+mismatch figures, the block figures and the layout.
 
-The CI run took 21.6 minutes of wall time and 114 CPU-minutes on 8 cores
-(read by /usr/bin/time around `.ci/run`), with at most 12.95 GB in use
+The CI run took 25.8 minutes of wall time and 147.2 CPU-minutes on 8 cores
+(read by /usr/bin/time around `.ci/run`), with at most 13.22 GB in use
 (`free -m` sampled every 5 s) and 3.15 GB in the largest process. That meets
-the budget of 30 minutes, 150 CPU-minutes and 16 GB. The same circuit took
-30.8 minutes and 164 CPU-minutes in an earlier run on this machine (the design
-note on the CI budget gives both), so the margin depends on the machine's
-state. Table 2 gives the time of the benches at tt in the run of 9411932. The
-command benches print their own CPU time. For the deck benches it is the wall
-time of each run, from the file times of its run folder, with one ngspice
-thread a run.
+the budget of 30 minutes, 150 CPU-minutes and 16 GB, with little to spare (the
+design note on the CI budget gives every run). Table 2 gives the time of the
+benches at tt in that run. The command benches print their own CPU time. For
+the deck benches it is the wall time of each run in the run of 9411932, from
+the file times of its run folder, with one ngspice thread a run.
 
 | Bench | Time at tt | Read from |
 |---|---|---|
-| conversion, transistor-logic job (two conversions) | 1189 s | CPU, printed |
-| conversion, five co-simulated jobs (18 conversions) | 558 s | CPU, printed |
-| ref_settling (four conversions, co-simulated) | 125 s | CPU, printed |
+| conversion, transistor-logic job (two conversions) | 1260 s | CPU, printed |
+| conversion, five co-simulated jobs (18 conversions) | 714 s | CPU, printed |
+| model block runs, in each of conversion, ref_settling and sndr | about 80 s | CPU, printed |
+| ref_settling job (four conversions, co-simulated) | 156 s | CPU, printed |
 | powerup | 151 s | wall, run folder |
 | comp_offset | about 2 s a sample, 30 samples | wall, run folder |
 | refbuf_kick, cdac_settle, top_reset, bootstrap_track | 35 to 46 s each | wall, run folder |
 | bias_startup, refbuf_loop, comp_noise | under 3 s each | wall, run folder |
-| signoff/cdac.toml (DRC, LVS, extraction, cdac_weights at three corners) | 162 s | wall, report.json |
+| flow (OpenROAD, two threads, slow and fast timing) | 142 s | CPU, printed |
+| signoff/cdac.toml (DRC, LVS, extraction, cdac_weights at three corners) | 162 s | wall, report.json of the run of 9411932 |
 
 ## 2. Use
 
@@ -102,7 +105,12 @@ Table 3 lists the other targets.
 | `make extract CELL=cdac` | draw, check (DRC and LVS) and extract the drawn array |
 | `make crossings` | every block bench at the four crossing corners of benches/crossings.toml, never in CI |
 | `make refbuf-offset` | the reference buffer's offset over 30 fixed seeds, never in CI |
-| `make model`, `make sweep-fs`, `make histogram` | not built yet, each stops with an error |
+| `make model FS=1e6 FIN=490e3` | one spectrum through the behavioural model with mismatch, figures and a plot in build/model/spectrum |
+| `make sweep-fs` | the model from 0.25 to 1 MS/s, clock scaled, in build/model/sweep_fs |
+| `make histogram` | sine-wave histogram DNL and INL on the model, in build/model/histogram |
+
+The three model targets run at tt unless CORNER names another corner, and
+never in CI.
 
 ## 3. Sign-off
 
@@ -119,11 +127,14 @@ no release is made.
 ## 4. Requirements
 
 The tools are those of the machine image: ngspice 45, xschem, Yosys, Icarus
-Verilog, Magic, netgen, KLayout and signoff, with the sky130A kit under
-`PDK_ROOT` (default /opt/pdk). Python 3 with pytest runs the unit tests.
-`.ci/run` installs pytest, make, rsync and patch where they are missing,
-checks that the other tools are on the path, and calls `make test`.
-tools/plot_datasheet.py also needs matplotlib, which CI does not use.
+Verilog, Magic, netgen, KLayout, OpenROAD with the OpenROAD flow scripts at
+`FLOW_HOME`, and signoff, with the sky130A kit under `PDK_ROOT` (default
+/opt/pdk). The behavioural model needs Python 3 with numpy and scipy, and
+pytest runs the unit tests. `.ci/run` installs pytest, numpy and scipy from
+the package index and make, rsync and patch where they are missing, checks
+that the other tools and the flow scripts are there, and calls `make test`.
+tools/plot_datasheet.py and the plots of the model targets also need
+matplotlib, which CI does not use.
 
 ## 5. Layout of the repository
 
@@ -135,8 +146,9 @@ Table 4 lists the folders.
 | layout/ | the Magic script of the drawn CDAC array |
 | spice/ | the SPICE top level |
 | rtl/ | the control logic in SystemVerilog |
-| flow/ | the Yosys script |
-| benches/ | ngspice decks with their measurement files, the command benches, and the configurations of the crossings and the buffer offset |
+| flow/ | the Yosys script of the converter's gate netlist, and the stock OpenROAD flow of sar_ctrl with its constraints |
+| model/ | the behavioural model in Python: block-run parameters, converter, spectrum, histogram, worst-history search and closed-form weights |
+| benches/ | ngspice decks with their measurement files, the command benches, and the configurations of the crossings, the buffer offset and the model targets |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tools/ | the Yosys-to-SPICE writer, the finger merge of the extracted array and the plot scripts |
 | tests/ | unit tests, the logic testbenches, the planted faults and test cases |

@@ -2,15 +2,17 @@
 
 ## 1. Failure
 
-The budget of a clean-clone `.ci/run` on this 8-core machine is 30 minutes of wall time, 150 CPU-minutes and 16 GB at the peak. Two clean-clone runs, each with an empty HOME under /usr/bin/time -v, missed the first two, and a third on an unchanged circuit met all three:
+The budget of a clean-clone `.ci/run` on this 8-core machine is 30 minutes of wall time, 150 CPU-minutes and 16 GB at the peak. Each run below is a clean-clone `.ci/run` with an empty HOME under /usr/bin/time -v.
 
 | Commit | Wall time | CPU time (user + system) | Largest process | Peak memory in use |
 |---|---|---|---|---|
 | 2429ad9 | 31 min 45 s | 156.0 min | 3.15 GB | not sampled |
 | 3620b6d | 30 min 47 s | 163.7 min | 3.15 GB | 12.96 GB, sampled every 5 s |
 | 9411932 | 21 min 36 s | 113.9 min | 3.15 GB | 12.95 GB, sampled every 5 s |
+| 1aa4ce0 | 25 min 46 s | 157.9 min | 3.15 GB | 13.22 GB, sampled every 5 s |
+| d398c37 | 25 min 49 s | 147.2 min | 3.15 GB | 13.22 GB, sampled every 5 s |
 
-All three ended with SIGNOFF PASS for the array and SIGNOFF OPEN for the converter. Commits 3620b6d and 9411932 simulate the same circuit with the same decks (the commit between them labels the netlist in the log and adds tests), and gave the same codes, currents and reference errors.
+Every run ended with SIGNOFF PASS for the array and SIGNOFF OPEN for the converter. Commits 3620b6d and 9411932 simulate the same circuit with the same decks (the commit between them labels the netlist in the log and adds tests), and gave the same codes, currents and reference errors.
 
 ## 2. Cause
 
@@ -27,3 +29,13 @@ The three transistor-logic conversion jobs, one for each corner, are the longest
 ## 4. State
 
 The run of 9411932 met the budget. Its transistor-logic jobs took 1,122 to 1,250 CPU-seconds, against 1,605 to 1,791 in the run of 3620b6d, on the same decks. That run started on a freshly booted machine with nothing else running. Whether anything ran beside the two earlier runs was not recorded, and the cause of the difference was not found. The margin is therefore small and depends on the machine's state, so the next runs record their CPU time again. The lever that remains is the number of transistor instances in the transistor-logic job, which is the synthesised logic's (262 cells, 59 of them flip-flops), or a simulator that indexes its models.
+
+## 5. Model, logic bench and flow
+
+Commit 1aa4ce0 added the behavioural model (its block runs in the conversion, ref_settling and sndr benches and in the msb_unit fault), the logic code bench, the OpenROAD flow, and the co-simulated jobs at reltol 1e-5 (design note on the tolerance of the whole converter). Its run took 157.9 CPU-minutes. The co-simulated jobs took 884 to 918 CPU-seconds a corner, against 558 s at reltol 1e-4 in the run of 9411932, and the model's block runs about 76 s for each command at each corner. Two attempts to cut that cost without cutting what the benches cover were made on the ends job at tt:
+
+1. `.options klu`: the run stopped at the first time point with "Timestep too small" at vrefin#branch. Rejected.
+2. reltol 3e-5 and vntol 3e-7: 139 CPU-seconds against 177 s at 1e-5, run side by side, with the same codes as at 1e-5, 3e-6 and 1e-6 for every co-simulated input at tt. Adopted, with its recorded pair.
+
+The run of d398c37, with the co-simulated jobs at reltol 3e-5, took 147.2 CPU-minutes, 25 min 49 s and 13.22 GB, and met the budget with 2.8 CPU-minutes to spare. Its co-simulated jobs took 682 to 714 CPU-seconds a corner.
+

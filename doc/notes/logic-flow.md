@@ -22,7 +22,7 @@ The output budget leaves the rest of each half period to the array, the bootstra
 
 ## 3. Results
 
-Table 2 gives the figures of `signoff sim signoff/betsar.toml flow --corner tt --out build/runs/flow`. The run took 108 s wall and 151 s CPU, as printed by the script.
+Table 2 gives the figures of `signoff sim signoff/betsar.toml flow --corner tt --out build/runs/flow`. The run took 108 s wall and 151 s CPU, as printed by the script (104 s and 142 s in the CI run of d398c37).
 
 | Figure | Slow | Fast |
 |---|---|---|

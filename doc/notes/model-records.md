@@ -2,7 +2,7 @@
 
 ## 1. Runs
 
-make model, make sweep-fs and make histogram each run one command bench of benches/model.toml at one corner (CORNER, tt unless given). The model takes its parameters from block runs made anew on the schematic netlists with the extracted cdac, draws capacitor mismatch and comparator noise from seed 1, and converts at 16 clock periods a conversion. Each run was made once at tt, and every figure below is from the model. Table 1 lists the run folders.
+make model, make sweep-fs and make histogram each run one command bench of benches/model.toml at one corner (CORNER, tt unless given). The model takes its parameters from block runs made anew on the schematic netlists with the extracted cdac, draws capacitor mismatch and comparator noise from seed 1, and converts at 16 clock periods a conversion. Each run was made once at tt, and every figure below is from the model. The three targets were run again at tt on commit 1aa4ce0 and gave the same figures (SNDR 60.39 dB, the same sweep, DNL 0.338 and INL 0.34 LSB). Table 1 lists the run folders.
 
 | Target | Run folder |
 |---|---|

@@ -82,8 +82,7 @@ def sine_codes(converter, rate, target, samples=SAMPLES, amplitude=None):
     frequency, cycles = spectrum.coherent_frequency(samples, rate, target)
     if amplitude is None:
         amplitude = 512 * converter.lsb * 10 ** (-BACKOFF_DB / 20)
-    inputs = spectrum.sine(samples, rate, frequency, amplitude, phase=PHASE)
-    slopes = spectrum.sine(samples, rate, frequency, 2 * math.pi * frequency * amplitude, phase=PHASE + math.pi / 2)
+    inputs, slopes = spectrum.sine_with_slopes(samples, rate, frequency, amplitude, phase=PHASE)
     converter.reset()
     codes = np.asarray(converter.convert(inputs, rate=rate, slopes=slopes))
     if codes.shape != inputs.shape:

@@ -47,8 +47,7 @@ def stimulus(vref):
     the number of cycles in the record."""
     frequency, cycles = spectrum.coherent_frequency(SAMPLES, RATE, TARGET_HZ)
     amplitude = vref * 10 ** (LEVEL_DBFS / 20)
-    inputs = spectrum.sine(SAMPLES, RATE, frequency, amplitude)
-    slopes = 2 * math.pi * frequency * spectrum.sine(SAMPLES, RATE, frequency, amplitude, phase=math.pi / 2)
+    inputs, slopes = spectrum.sine_with_slopes(SAMPLES, RATE, frequency, amplitude)
     return inputs, slopes, frequency, cycles, amplitude
 
 

@@ -72,6 +72,13 @@ def sine(samples, rate, frequency, amplitude, offset=0.0, phase=0.0):
     return offset + amplitude * np.sin(2 * math.pi * frequency * time + phase)
 
 
+def sine_with_slopes(samples, rate, frequency, amplitude, phase=0.0):
+    """The samples of sine() and the slope of the sine at each, in units a second."""
+    inputs = sine(samples, rate, frequency, amplitude, phase=phase)
+    slopes = 2 * math.pi * frequency * sine(samples, rate, frequency, amplitude, phase=phase + math.pi / 2)
+    return inputs, slopes
+
+
 # ---------------------------------------------------------------- spectrum
 def power_spectrum(codes, bits=10):
     """One-sided power of bins 0 .. samples / 2 relative to a full-scale sine

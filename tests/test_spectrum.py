@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import spectrum  # noqa: E402
 from model.spectrum import SpectrumError, analyse, coherent_frequency, harmonic_bins, sine  # noqa: E402
 
 RATE = 1e6
@@ -170,3 +171,13 @@ def test_garbled_records_fail():
 def test_constant_record_has_no_signal():
     with pytest.raises(SpectrumError):
         analyse(np.full(4096, 512), 2007)
+
+
+def test_slopes_are_the_derivative_of_the_sine():
+    rate, frequency, amplitude = 1e6, 12.5e3, 0.7
+    inputs, slopes = spectrum.sine_with_slopes(64, rate, frequency, amplitude, phase=0.3)
+    assert np.allclose(inputs, spectrum.sine(64, rate, frequency, amplitude, phase=0.3))
+    time = np.arange(64) / rate
+    assert np.allclose(slopes, 2 * np.pi * frequency * amplitude * np.cos(2 * np.pi * frequency * time + 0.3))
+    assert slopes[0] > 0 and abs(slopes[0]) == pytest.approx(2 * np.pi * frequency * amplitude * np.cos(0.3))
+

@@ -65,8 +65,11 @@ mismatch figures, the block figures and the layout.
 The CI run took 25.8 minutes of wall time and 147.2 CPU-minutes on 8 cores
 (read by /usr/bin/time around `.ci/run`), with at most 13.22 GB in use
 (`free -m` sampled every 5 s) and 3.15 GB in the largest process. That meets
-the budget of 30 minutes, 150 CPU-minutes and 16 GB, with little to spare (the
-design note on the CI budget gives every run). Table 2 gives the time of the
+the budget of 30 minutes, 150 CPU-minutes and 16 GB, with little to spare. The
+next run, of c0de03c with the same benches, took 26.9 minutes and 151.1
+CPU-minutes, so the CPU budget is held only within the spread between runs
+and stays in signoff/pending as ci:budget (the design note on the CI budget
+gives every run). Table 2 gives the time of the
 benches at tt in that run. The command benches print their own CPU time. For
 the deck benches it is the wall time of each run in the run of 9411932, from
 the file times of its run folder, with one ngspice thread a run.

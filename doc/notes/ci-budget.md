@@ -11,6 +11,7 @@ The budget of a clean-clone `.ci/run` on this 8-core machine is 30 minutes of wa
 | 9411932 | 21 min 36 s | 113.9 min | 3.15 GB | 12.95 GB, sampled every 5 s |
 | 1aa4ce0 | 25 min 46 s | 157.9 min | 3.15 GB | 13.22 GB, sampled every 5 s |
 | d398c37 | 25 min 49 s | 147.2 min | 3.15 GB | 13.22 GB, sampled every 5 s |
+| c0de03c | 26 min 56 s | 151.1 min | 3.15 GB | not sampled |
 
 Every run ended with SIGNOFF PASS for the array and SIGNOFF OPEN for the converter. Commits 3620b6d and 9411932 simulate the same circuit with the same decks (the commit between them labels the netlist in the log and adds tests), and gave the same codes, currents and reference errors.
 
@@ -39,3 +40,4 @@ Commit 1aa4ce0 added the behavioural model (its block runs in the conversion, re
 
 The run of d398c37, with the co-simulated jobs at reltol 3e-5, took 147.2 CPU-minutes, 25 min 49 s and 13.22 GB, and met the budget with 2.8 CPU-minutes to spare. Its co-simulated jobs took 682 to 714 CPU-seconds a corner.
 
+The run of c0de03c, which differs from d398c37 only in its docs and in one shared sine helper of the model benches (same sndr figures), took 151.1 CPU-minutes, 1.1 over the budget. The same benches therefore land on either side of 150 CPU-minutes from run to run, and the project row ci:budget in signoff/pending holds the miss. Three attempts are recorded above (Section 3) and two more in Section 5.

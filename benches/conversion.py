@@ -36,7 +36,11 @@ from model.parameters import measure  # noqa: E402
 # (+-0.8851 V), mid-scale, +-0.1, +-0.4, +-0.6 and -0.85 V. The sequence in
 # each job jumps across the range between samples, so that each code is taken
 # with the boost and reference state that the conversion before it left.
-TRANSISTOR_JOB = ("transistor", (+0.7867, -0.4000))
+# The transistor-logic job converts one input, since its setup and every
+# conversion cost about 400 CPU-seconds. Its twin converts the same input first
+# and then takes over the second input that the job held before.
+TRANSISTOR_JOB = ("transistor", (+0.7867,))
+TWIN_INPUTS = (+0.7867, -0.4000)
 COSIMULATED_JOBS = {
     "ends":    (+0.8990, -0.8990, +0.7400, -0.7867),
     "inner":   (-0.7400, +0.0009, +0.4000, -0.8500),
@@ -48,7 +52,7 @@ COSIMULATED_JOBS = {
 def jobs():
     name, inputs = TRANSISTOR_JOB
     listed = [harness.Job(name, list(inputs), logic=harness.TRANSISTORS),
-              harness.Job(f"{name}_twin", list(inputs))]
+              harness.Job(f"{name}_twin", list(TWIN_INPUTS))]
     return listed + [harness.Job(name, list(inputs)) for name, inputs in COSIMULATED_JOBS.items()]
 
 
@@ -63,6 +67,18 @@ def model_code_error(model, transistor):
     if not transistor or len(model) != len(transistor):
         raise MeasureError(f"{len(model)} model codes for {len(transistor)} transistor codes")
     return max(abs(int(a) - int(b)) for a, b in zip(model, transistor))
+
+
+def logic_forms_agree(transistor, twin):
+    """Codes of the two logic forms on the inputs they share, which the
+    co-simulated twin converts first. Any difference is a failure."""
+    if not transistor or len(twin) < len(transistor):
+        raise MeasureError(f"{len(transistor)} transistor-logic codes against {len(twin)} co-simulated ones")
+    shared = twin[:len(transistor)]
+    if list(transistor) != list(shared):
+        raise MeasureError(f"the transistor and co-simulated logic gave different codes on the same inputs "
+                           f"({list(transistor)} and {list(shared)})")
+    return shared
 
 
 def main():
@@ -92,9 +108,15 @@ def main():
         print(f"input {vid:+.4f} V: code {code:4d}{beside}, error {error:+.2f} LSB ({source})")
 
     transistor, twin = results[0], results[1]
-    same = sum(a == b for a, b in zip(transistor.codes, twin.codes))
-    print(f"logic forms on the same inputs: transistor codes {transistor.codes}, co-simulated codes {twin.codes}, "
-          f"{same} of {len(twin.codes)} equal")
+    shared = len(transistor.codes)
+    same = sum(a == b for a, b in zip(transistor.codes, twin.codes[:shared]))
+    print(f"logic forms on the same inputs: transistor codes {transistor.codes}, co-simulated codes "
+          f"{twin.codes[:shared]}, {same} of {shared} equal")
+    agreement = None
+    try:
+        logic_forms_agree(transistor.codes, twin.codes)
+    except MeasureError as error:
+        agreement = error
 
     for job, result in zip(listed, results):
         print(f"job {job.name} ({job.logic} logic, conversions {len(job.inputs)}): "
@@ -112,6 +134,8 @@ def main():
             print(f"  {block:8s} {value:8.1f} uA")
     print(f"dc_error_lsb = {abs(worst(errors)):.4f}")
     print(f"idd_ua = {transistor.currents['total']:.2f}")
+    if agreement:
+        raise agreement
     if model_failure:
         raise ModelError(f"the model gave no codes: {model_failure}")
     print(f"model codes from block runs at corner {corner.name} on the extracted cdac, nominal matching, no noise")

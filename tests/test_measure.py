@@ -220,16 +220,29 @@ def test_run_ngspice_reads_cpu_and_memory_and_exit_code(tmp_path):
 def test_conversion_inputs_cover_the_listed_points():
     jobs = conversion.jobs()
     transistor = [job for job in jobs if job.logic == harness.TRANSISTORS]
-    assert len(transistor) == 1 and len(transistor[0].inputs) == 2
-    twins = [job for job in jobs if job.logic == harness.COSIMULATED and job.inputs == transistor[0].inputs]
+    assert len(transistor) == 1 and len(transistor[0].inputs) == 1
+    shared = transistor[0].inputs
+    twins = [job for job in jobs if job.logic == harness.COSIMULATED and job.inputs[:len(shared)] == shared]
     assert len(twins) == 1
-    inputs = [vid for job in jobs if job not in twins for vid in job.inputs]
+    inputs = [vid for job in jobs if job not in transistor for vid in job.inputs]
     assert len(inputs) == len(set(inputs)) >= 16
     codes = {round(ideal_code(vid)) for vid in inputs}
     for code in (0, 1023, 64, 959, 88, 935, 8, 1015):
         assert code in codes, code
     for vid in (0.0009, 0.1, -0.1, 0.4, -0.4, 0.6, -0.6, 0.74, -0.74):
         assert any(abs(value - vid) < 1e-6 for value in inputs), vid
+
+
+def test_logic_forms_must_agree():
+    assert conversion.logic_forms_agree([959], [959, 284]) == [959]
+    with pytest.raises(MeasureError, match="different codes"):
+        conversion.logic_forms_agree([959], [958, 284])
+    with pytest.raises(MeasureError, match="different codes"):
+        conversion.logic_forms_agree([959, 284], [959, 283])
+    with pytest.raises(MeasureError):
+        conversion.logic_forms_agree([959, 284], [959])
+    with pytest.raises(MeasureError):
+        conversion.logic_forms_agree([], [959])
 
 
 def test_benches_fail_outside_signoff():

@@ -18,9 +18,10 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
 
-def fet(name, drain, gate, source, bulk, model=NFET, w=1.0, l=0.15, junction=0.1):
+def fet(name, drain, gate, source, bulk, model=NFET, w=1.0, l=0.15, junction=0.1, source_junction=None, extra=""):
+    source_junction = junction if source_junction is None else source_junction
     return (f"{name} {drain} {gate} {source} {bulk} {model} ad={junction} pd={2 * junction} "
-            f"as={junction} ps={2 * junction} w={w} l={l}\n")
+            f"as={source_junction} ps={2 * source_junction} w={w} l={l}{extra}\n")
 
 
 def devices(text):
@@ -45,6 +46,39 @@ def test_fingers_with_drain_and_source_swapped_merge_into_one_device():
     assert float(values["ps"]) == pytest.approx(0.4)
     assert values["m"] == "2" and values["mult"] == "2" and values["l"] == "0.15"
     assert "nf" not in values
+
+
+def test_areas_follow_their_nets_when_a_finger_is_listed_source_first():
+    # Net a holds 0.2 um2 of junction in each finger and net b 0.4 um2.
+    text = (HEAD + fet("X0", "a", "g", "b", "vss", junction=0.2, source_junction=0.4)
+            + fet("X1", "b", "g", "a", "vss", junction=0.4, source_junction=0.2) + TAIL)
+    merged, _, count = merge_fingers.merge(text)
+    (device,) = devices(merged)
+    values = parameters(device)
+    assert count == 1 and device[1] == "a" and device[3] == "b"
+    assert float(values["ad"]) == pytest.approx(0.2)
+    assert float(values["as"]) == pytest.approx(0.4)
+    assert float(values["pd"]) == pytest.approx(0.4)
+    assert float(values["ps"]) == pytest.approx(0.8)
+
+
+def test_areas_follow_their_nets_in_the_other_order_too():
+    text = (HEAD + fet("X0", "b", "g", "a", "vss", junction=0.4, source_junction=0.2)
+            + fet("X1", "a", "g", "b", "vss", junction=0.2, source_junction=0.4) + TAIL)
+    merged, _, _ = merge_fingers.merge(text)
+    (device,) = devices(merged)
+    values = parameters(device)
+    assert device[1] == "b" and device[3] == "a"
+    assert float(values["ad"]) == pytest.approx(0.4)
+    assert float(values["as"]) == pytest.approx(0.2)
+
+
+def test_fingers_with_other_differing_parameters_stay_apart():
+    text = (HEAD + fet("X0", "a", "g", "b", "vss", extra=" sa=0.5") + fet("X1", "a", "g", "b", "vss", extra=" sa=1")
+            + fet("X2", "a", "g", "b", "vss", extra=" sa=1") + TAIL)
+    merged, fingers, count = merge_fingers.merge(text)
+    assert (fingers, count) == (3, 2)
+    assert [words[0] for words in devices(merged)] == ["X0", "X1"]
 
 
 def test_a_lone_device_gets_no_multiplier():

@@ -8,10 +8,12 @@
 Magic extracts every gate stripe of a wide device as a transistor of its own.
 Each kit transistor instance carries its own model in ngspice, so the fingers
 cost load and factor time in every whole-converter job while adding nothing
-to the circuit. Fingers with the same gate, bulk, model, width and length
+to the circuit. Fingers with the same gate, bulk, model and parameters
 between the same two nets become one instance of one finger with m copies,
 whose junction areas and perimeters are the mean of theirs, so that their sums
-stay as extracted. The kit's mult parameter takes the same count, so that a
+stay as extracted. A finger listed source first gives its source area to the
+merged drain, because the areas follow the nets and not the order of the
+terminals. Fingers that differ in any other parameter stay apart. The kit's mult parameter takes the same count, so that a
 mismatch draw is that of the whole device. Capacitors and every other line are
 copied unchanged.
 
@@ -25,6 +27,7 @@ import sys
 from pathlib import Path
 
 JUNCTION = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 REQUIRED = ("w", "l")
 
 
@@ -87,11 +90,14 @@ def merge(text):
             continue
         (drain, gate, source, bulk), model, parameters = found
         fingers += 1
-        key = (frozenset((drain, source)), gate, bulk, model, parameters["w"], parameters["l"])
+        others = tuple(sorted((name, value) for name, value in parameters.items() if name not in JUNCTION))
+        key = (frozenset((drain, source)), gate, bulk, model, others)
         if key in devices:
             merged = devices[key]
+            reversed_finger = drain != merged["nodes"][0]
             for name in JUNCTION:
-                merged["parameters"][name] = merged["parameters"].get(name, 0.0) + parameters.get(name, 0.0)
+                target = SWAPPED[name] if reversed_finger else name
+                merged["parameters"][target] = merged["parameters"].get(target, 0.0) + parameters.get(name, 0.0)
             merged["copies"] += 1
         else:
             devices[key] = {"name": words[0], "nodes": (drain, gate, source, bulk), "model": model,

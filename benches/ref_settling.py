@@ -3,15 +3,18 @@
 # ref_settling.py
 # Reference error before the unredundant decisions
 # ----------------------------------------------------------------------------
-"""Find the model's worst input history at the corner, convert it on the whole
-converter, logic co-simulated, and print how far vref is from its DC value
-just before decisions 8 to 11 of the last conversion, in LSB, beside the
-model's own figures for the same history.
+"""Find the model's worst input history at the corner for each of decisions
+8 to 11, convert them on the whole converter, logic co-simulated, and print
+how far vref is from its DC value just before decisions 8 to 11 of every
+measured conversion, in LSB, beside the model's own figures.
 
-The model takes its parameters from block runs made anew at the corner
-(model/parameters.py) and searches its grid of histories at nominal matching
-with its noise off (model/history.py). The DC value is vref with the logic in
-reset, read while rst_n is still low.
+The worst history of one decision is converted whole. The measured inputs
+of the other decisions' worst histories follow it in the same job, each with
+the conversions before it as its history, and the model converts exactly the
+same sequence. The model takes its parameters from block runs made anew at
+the corner (model/parameters.py) and searches its grid of histories at
+nominal matching with its noise off (model/history.py). The DC value is vref
+with the logic in reset, read while rst_n is still low.
 """
 
 import sys
@@ -23,7 +26,7 @@ import harness  # noqa: E402
 from measure import LSB, MeasureError, worst  # noqa: E402
 from model.converter import Converter  # noqa: E402
 from model.errors import ModelError  # noqa: E402
-from model.history import errors_from_reset, search  # noqa: E402
+from model.history import NEAR_LSB, errors_from_reset, search  # noqa: E402
 from model.parameters import measure  # noqa: E402
 
 # ---------------------------------------------------------------- history
@@ -55,42 +58,65 @@ def model_history(corner):
     return search(converter), converter
 
 
+def sequence(found):
+    """Inputs of the job and the indices of its measured conversions: the
+    overall worst history whole, then the measured input of each other
+    decision's worst that is not already in it."""
+    first = found.worst
+    inputs = list(first.inputs)
+    measured = [len(inputs) - 1]
+    for decision in sorted(found.by_decision):
+        value = found.by_decision[decision].inputs[-1]
+        if all(abs(value - inputs[index]) > 1e-9 for index in measured):
+            inputs.append(value)
+            measured.append(len(inputs) - 1)
+    return inputs, measured
+
+
 def main():
     corner = harness.Corner.from_environment()
     found, converter = model_history(corner)
-    chosen = found.worst
-    history = chosen.inputs
+    inputs, measured = sequence(found)
     fixed = errors_from_reset(converter, HISTORY)[-1]
+    modelled = errors_from_reset(converter, inputs)
 
-    last = len(history) - 1
     probes = [("vref_op", "v(xdut.vref)", 0.0), ("vref_dc", "v(xdut.vref)", DC_READ)]
-    probes += [(f"vref_d{decision}", "v(xdut.vref)", decision_time(decision, last)) for decision in DECISIONS]
-    job = harness.Job("history", list(history), probes)
+    probes += [(f"vref_c{index}_d{decision}", "v(xdut.vref)", decision_time(decision, index))
+               for index in measured for decision in DECISIONS]
+    job = harness.Job("history", inputs, probes)
     result, = harness.run_all(corner, [job])
 
     reference = result.probes["vref_dc"]
-    errors = reference_errors(reference, {decision: result.probes[f"vref_d{decision}"] for decision in DECISIONS})
     tolerance = job.tolerance
-    print(f"model search: {found.conversions} conversions, {found.candidates} candidate inputs, histories "
-          f"moved an error by up to {found.history_spread_lsb:.4f} LSB")
+    print(f"model search: {found.conversions} conversions, {found.candidates} candidate inputs; the history "
+          "moved an error by up to " + ", ".join(f"{found.spread_by_decision[decision]:.3e}"
+                                                  for decision in DECISIONS) + " LSB before D8 to D11")
     for decision, entry in found.by_decision.items():
         print(f"model worst before D{decision}: {entry.error_lsb:+.4f} LSB after "
-              f"{', '.join(f'{vid:+.5f}' for vid in entry.inputs)} V")
+              f"{', '.join(f'{vid:+.5f}' for vid in entry.inputs)} V; {found.near_inputs[decision]} screened inputs "
+              f"in {found.near_runs[decision]} runs lie within {NEAR_LSB} LSB of it")
     print(f"model, full-scale history {', '.join(f'{vid:+.4f}' for vid in HISTORY)} V: "
           + ", ".join(f"D{decision} {error:+.4f}" for decision, error in zip(DECISIONS, fixed)) + " LSB")
-    print(f"input history {', '.join(f'{vid:+.5f}' for vid in history)} V (model's worst, before "
-          f"D{chosen.decision}), codes {result.codes}, co-simulated logic, {harness.netlist_origin(corner)} "
-          f"at corner {corner.name}")
+    print(f"converted {', '.join(f'{vid:+.5f}' for vid in inputs)} V, measured conversions "
+          f"{', '.join(str(index + 1) for index in measured)}, codes {result.codes}, co-simulated logic, "
+          f"{harness.netlist_origin(corner)} at corner {corner.name}")
     print(f"vref DC value {reference:.6f} V in reset at {DC_READ * 1e9:.2f} ns "
           f"(operating point {result.probes['vref_op']:.6f} V)")
     print(f"reltol {tolerance.reltol:g}, vntol {tolerance.vntol:g}, abstol {tolerance.abstol:g}, "
           f"trtol {tolerance.trtol:g}, step limit {tolerance.max_step:g} s, method {tolerance.method}; "
           f"CPU {result.cpu_seconds:.0f} s, peak memory {result.peak_mb:.0f} MB")
-    for (decision, error), predicted in zip(errors.items(), chosen.errors_lsb):
-        print(f"vref error before D{decision}: {error:+.4f} LSB (model {predicted:+.4f} LSB)")
-    for decision, error in errors.items():
-        print(f"ref_error_d{decision}_lsb = {abs(error):.4f}")
-    print(f"ref_error_lsb = {abs(worst(list(errors.values()))):.4f}")
+
+    worst_by_decision = {}
+    for index in measured:
+        errors = reference_errors(reference, {decision: result.probes[f"vref_c{index}_d{decision}"]
+                                              for decision in DECISIONS})
+        for (decision, error), predicted in zip(errors.items(), modelled[index]):
+            print(f"conversion {index + 1} ({inputs[index]:+.5f} V), vref error before D{decision}: "
+                  f"{error:+.4f} LSB (model {predicted:+.4f} LSB)")
+            worst_by_decision.setdefault(decision, []).append(error)
+    for decision, errors in worst_by_decision.items():
+        print(f"ref_error_d{decision}_lsb = {abs(worst(errors)):.4f}")
+    print(f"ref_error_lsb = {abs(worst([error for errors in worst_by_decision.values() for error in errors])):.4f}")
 
 
 if __name__ == "__main__":

@@ -60,7 +60,7 @@ xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 .control
 set num_threads=1
-tran 0.1n 1.3u 0 0.2n
+tran 0.1n 1.7u 0 0.2n
 .include refbuf_kick.meas
 .endc
 .end

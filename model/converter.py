@@ -13,7 +13,7 @@ The gains G come from the extracted array and hold the top-plate attenuation.
 Effective reference (Section III, equations 12, 17 and 18, and Appendix B):
 each switching event shares charge between the decap and the halves that it
 connects to vref, which sets vref just after the event. vref then recovers
-with the two closed-loop poles fitted to the buffer's kick run, in place of
+with the closed-loop poles fitted to the buffer's kick run, in place of
 the single exponential of equation 12. Halves on vref follow vref as it
 recovers, so every decision sees the reference of its own instant
 (equation 19).
@@ -101,14 +101,14 @@ class Converter:
         self.instant = not math.isfinite(p.reference_capacitance_f)
         self.decap = p.reference_capacitance_f
         self.poles = p.reference_poles_per_s
-        self.shape = extract.recovery_shape(self.poles, p.reference_slope_per_s)
+        self.shape = p.reference_residues
         self.delay = p.reference_delay_s
 
     def reset(self):
         """Back to the state after reset: vref at its DC value and the bottom
         plates at the first input."""
         self.time = 0.0
-        self.modes = [0j, 0j]
+        self.modes = [0j] * len(self.parameters.reference_poles_per_s)
         self.modes_time = 0.0
         self.bottoms = None
         self.on_vref = set()
@@ -117,17 +117,15 @@ class Converter:
         self.charges = []
 
     def vref(self, time):
-        p1, p2 = self.poles
         age = time - self.modes_time
-        error = self.modes[0] * cmath.exp(p1 * age) + self.modes[1] * cmath.exp(p2 * age)
+        error = sum(mode * cmath.exp(pole * age) for mode, pole in zip(self.modes, self.poles))
         return self.parameters.vref_v + error.real
 
     def _kick(self, time, jump):
         """vref steps by jump at time, and recovers from there with the fitted shape."""
-        p1, p2 = self.poles
         age = time - self.modes_time
-        self.modes = [self.modes[0] * cmath.exp(p1 * age) + jump * self.shape[0],
-                      self.modes[1] * cmath.exp(p2 * age) + jump * self.shape[1]]
+        self.modes = [mode * cmath.exp(pole * age) + jump * residue
+                      for mode, pole, residue in zip(self.modes, self.poles, self.shape)]
         self.modes_time = time
 
     def _sum_gain(self, chosen):

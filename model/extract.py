@@ -14,6 +14,7 @@ Only the wiring capacitance between bottom plates is read from the netlist,
 because a step of one half can't tell it from the half's own capacitance.
 """
 
+import itertools
 import math
 import re
 from pathlib import Path
@@ -274,65 +275,107 @@ def reference_capacitance(jump, vref, array, bottoms):
 
 
 # ---------------------------------------------------------------- reference recovery
-def recovery_shape(poles, slope):
-    """Coefficients c1, c2 of g(t) = c1 exp(p1 t) + c2 exp(p2 t) with g(0) = 1
-    and g'(0) = slope."""
-    p1, p2 = poles
-    if p1 == p2:
-        raise ModelError("the two reference poles coincide")
-    c1 = (slope - p2) / (p1 - p2)
-    return c1, 1 - c1
+def recovery(poles, residues, time):
+    """Normalised recovery g(t) = Re sum c_k exp(p_k t), with g(0) = 1."""
+    time = np.asarray(time, dtype=float)
+    total = np.zeros(time.shape, dtype=complex)
+    for pole, residue in zip(poles, residues):
+        total += residue * np.exp(pole * time)
+    return total.real
 
 
-def poles_of(damping, stiffness):
-    """Roots of s^2 + damping s + stiffness."""
-    root = np.sqrt(complex(damping * damping - 4 * stiffness))
-    return (-damping + root) / 2, (-damping - root) / 2
+def _rates(x, pairs):
+    """Poles of the fit from its log rates: pairs first, then real poles."""
+    poles = []
+    for index in range(pairs):
+        decay, frequency = math.exp(x[2 * index]), math.exp(x[2 * index + 1])
+        poles += [complex(-decay, frequency), complex(-decay, -frequency)]
+    poles += [complex(-math.exp(value), 0.0) for value in x[2 * pairs:]]
+    return poles
 
 
-def _recovery(x, time):
-    jump, slope, log_damping, log_stiffness = x
-    poles = poles_of(math.exp(log_damping), math.exp(log_stiffness))
-    if abs(poles[0] - poles[1]) < 1e-6 * abs(poles[0]):
-        poles = (poles[0] * (1 + 1e-6), poles[1])
-    c1, c2 = recovery_shape(poles, slope)
-    return jump * (c1 * np.exp(poles[0] * time) + c2 * np.exp(poles[1] * time)).real
+def _basis(x, time, pairs):
+    columns = []
+    for index in range(pairs):
+        decay, frequency = math.exp(x[2 * index]), math.exp(x[2 * index + 1])
+        envelope = np.exp(-decay * time)
+        columns += [envelope * np.cos(frequency * time), envelope * np.sin(frequency * time)]
+    columns += [np.exp(-math.exp(value) * time) for value in x[2 * pairs:]]
+    return np.array(columns).T
 
 
-def fit_recovery(time, error, skip=2e-9, span=500e-9):
+def _coefficients(x, time, error, pairs):
+    basis = _basis(x, time, pairs)
+    coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    return basis, coefficients
+
+
+# Starting rates of the fit, rad/s. The buffer's closed-loop pair sits near
+# 30 Mrad/s, and the real poles cover its first stage and the slow bias tail.
+PAIR_STARTS = ((1e7, 1e7), (3e7, 3e7), (3e7, 1e7), (1e8, 3e7), (1e7, 3e7))
+REAL_STARTS = ((1e7, 1e8), (5e7, 2e8), (1e6, 5e7), (2e8, 1e9))
+FIT_STEP = 0.5e-9
+
+
+def fit_recovery(time, error, skip=2e-9, span=900e-9, pairs=1, reals=2):
     """Fit the reference error after a kick, from its deepest point (time 0)
-    on, with the free response of two closed-loop poles:
-    e(t) = jump Re(c1 exp(p1 t) + c2 exp(p2 t)), c1 + c2 = 1.
-    The first skip seconds, where the drivers are still switching, are left
-    out, and the fit is extrapolated back to time 0. Returns the poles, the
-    jump, the initial slope of the normalised response and the rms misfit as
-    a share of the jump."""
+    on, with the free response of a complex pair and two real closed-loop
+    poles, e(t) = jump g(t). The first skip seconds, where the drivers are
+    still switching, are left out, and the fit is extrapolated back to time 0.
+    The waveform is resampled on an even grid, so that the dense time points
+    at the edges carry no more weight than the rest. Returns the poles, the
+    residues of g, the jump and the rms misfit in volts."""
     time = np.asarray(time, dtype=float)
     error = np.asarray(error, dtype=float)
     chosen = (time >= skip) & (time <= span)
     if chosen.sum() < 50:
         raise ModelError(f"the kick waveform holds {chosen.sum()} points after the kick, too few to fit")
-    time, error = time[chosen], error[chosen]
-    depth = error[np.argmax(np.abs(error))]
+    grid = np.arange(skip, min(span, time[chosen][-1]) + FIT_STEP / 2, FIT_STEP)
+    values = np.interp(grid, time, error)
+    depth = values[np.argmax(np.abs(values))]
     if abs(depth) < 1e-4:
         raise ModelError(f"the kick waveform moves only {abs(depth) * 1e3:.3f} mV")
 
+    def residual(x):
+        basis, coefficients = _coefficients(x, grid, values, pairs)
+        return basis @ coefficients - values
+
+    if reals > len(REAL_STARTS[0]):
+        raise ModelError(f"no starting rates for {reals} real poles")
     best = None
-    for frequency in (1e6, 3e6, 10e6, 30e6):
-        for damping_ratio in (0.3, 0.7, 1.5):
-            for slope in (0.0, -2 * math.pi * frequency):
-                omega = 2 * math.pi * frequency
-                start = [depth, slope, math.log(2 * damping_ratio * omega), math.log(omega * omega)]
-                found = least_squares(lambda x: _recovery(x, time) - error, start,
-                                      x_scale=[abs(depth), omega, 1.0, 1.0])
-                if best is None or found.cost < best.cost:
-                    best = found
-    jump, slope, log_damping, log_stiffness = best.x
-    poles = poles_of(math.exp(log_damping), math.exp(log_stiffness))
-    misfit = float(np.sqrt(np.mean(best.fun ** 2)) / abs(jump))
-    if not all(pole.real < 0 for pole in poles):
-        raise ModelError(f"the fitted reference poles {poles} are not stable")
-    return {"poles_per_s": poles, "jump_v": float(jump), "slope_per_s": float(slope), "misfit": misfit}
+    for pair_start in itertools.product(PAIR_STARTS, repeat=pairs):
+        for real_start in REAL_STARTS if reals else [()]:
+            start = [math.log(rate) for rates in pair_start for rate in rates]
+            start += [math.log(rate) for rate in real_start[:reals]]
+            found = least_squares(residual, start)
+            if best is None or found.cost < best.cost:
+                best = found
+
+    poles = _rates(best.x, pairs)
+    _, coefficients = _coefficients(best.x, grid, values, pairs)
+    amplitudes = []
+    for index in range(pairs):
+        cosine, sine = coefficients[2 * index], coefficients[2 * index + 1]
+        amplitudes += [complex(cosine, -sine) / 2, complex(cosine, sine) / 2]
+    amplitudes += [complex(value) for value in coefficients[2 * pairs:]]
+    jump = float(sum(amplitudes).real)
+    if abs(jump) < 1e-6:
+        raise ModelError("the fitted kick extrapolates to no jump at its deepest point")
+    residues = tuple(amplitude / jump for amplitude in amplitudes)
+    misfit = float(np.sqrt(np.mean(best.fun ** 2)))
+    return {"poles_per_s": tuple(poles), "residues": residues, "jump_v": jump, "misfit_v": misfit}
+
+
+def recovery_residual(fit, time, error, start, end):
+    """rms misfit of a fit and mean of the error itself between start and end, in volts."""
+    time = np.asarray(time, dtype=float)
+    chosen = (time >= start) & (time <= end)
+    if chosen.sum() < 10:
+        raise ModelError(f"the kick waveform holds {chosen.sum()} points from {start * 1e9:.0f} to "
+                         f"{end * 1e9:.0f} ns after the kick")
+    fitted = fit["jump_v"] * recovery(fit["poles_per_s"], fit["residues"], time[chosen])
+    error = np.asarray(error, dtype=float)[chosen]
+    return float(np.sqrt(np.mean((error - fitted) ** 2))), float(np.mean(error))
 
 
 # ---------------------------------------------------------------- comparator

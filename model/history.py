@@ -59,6 +59,9 @@ CONFIRMED = 3
 # error, so many histories tie, and the one with the largest input steps is
 # applied: the transistors may feel the history more than the model does.
 TIE_LSB = 1e-4
+# Inputs whose screened error lies this close to a decision's worst are
+# counted as near-worst cases.
+NEAR_LSB = 0.1
 
 
 class HistoryError(ModelError):
@@ -79,6 +82,9 @@ class Search:
     conversions: int
     candidates: int
     history_spread_lsb: float
+    spread_by_decision: dict = dataclasses.field(default_factory=dict)   # decision: LSB
+    near_inputs: dict = dataclasses.field(default_factory=dict)          # decision: count
+    near_runs: dict = dataclasses.field(default_factory=dict)            # decision: contiguous runs
 
     @property
     def worst(self):
@@ -185,7 +191,21 @@ def search(converter, rate=1e6, per_lsb=PER_LSB, levels=HISTORY_LEVELS):
         order = _ranked(np.array([abs(worst.error_lsb) for worst in confirmed]),
                         [swing(worst.inputs) for worst in confirmed])
         by_decision[decision] = confirmed[order[0]]
-    return Search(by_decision, counter.conversions, len(tried), float(spread.max()))
+    near_inputs, near_runs = near_worst(score, best)
+    return Search(by_decision, counter.conversions, len(tried), float(spread.max()),
+                  {decision: float(value) for decision, value in zip(DECISIONS, spread)},
+                  dict(zip(DECISIONS, near_inputs)), dict(zip(DECISIONS, near_runs)))
+
+
+def near_worst(score, best, margin=NEAR_LSB):
+    """For each decision, how many screened inputs lie within margin of its
+    worst error, and in how many runs of neighbouring grid inputs."""
+    counts, runs = [], []
+    for column in range(score.shape[1]):
+        near = np.flatnonzero(score[:, column] >= best[column] - margin)
+        counts.append(int(near.size))
+        runs.append(int(np.count_nonzero(np.diff(near) > 1) + 1) if near.size else 0)
+    return counts, runs
 
 
 def swing(inputs):

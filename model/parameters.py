@@ -11,6 +11,7 @@ benches/refbuf_kick.sp) and the comparator (the circuit and noise estimate of
 benches/comp_noise.sp). Nothing is cached between commands.
 """
 
+import cmath
 import dataclasses
 import math
 import os
@@ -26,6 +27,8 @@ from model.errors import ModelError
 BOLTZMANN = 1.380649e-23
 KIT_MATCHING = 4.7e-3        # sw_mm_cmim of sky130A, relative sigma times sqrt(area in um2)
 UNIT_AREA_UM2 = 4.0          # cap_mim_m3_1, 2 um x 2 um
+MOST_MISFIT_LSB = 0.1        # rms misfit of the kick fit
+TAIL_S = (700e-9, 900e-9)    # after the kick, where a slow tail would show
 INPUT_COMMON_MODE_V = 0.45
 
 
@@ -45,10 +48,10 @@ class Parameters:
     top_capacitance_f: np.ndarray       # 2 x 2 Maxwell matrix of the two top plates
     unit_mismatch: float                # relative sigma of one unit capacitor
 
-    # reference: charge sharing onto the decap, then two closed-loop poles
+    # reference: charge sharing onto the decap, then the closed-loop poles
     reference_capacitance_f: float      # inf for an instant reference
     reference_poles_per_s: tuple
-    reference_slope_per_s: float        # initial slope of the normalised recovery
+    reference_residues: tuple           # of the normalised recovery, summing to 1
     reference_delay_s: float            # switching edge to the kick's deepest point
     phase_charge_c: np.ndarray          # drawn from vref when phi_top rises and when it falls
 
@@ -93,7 +96,8 @@ class Parameters:
             setattr(self, name, array)
         may_be_infinite = ("reference_capacitance_f", "comparator_gain")
         for field in dataclasses.fields(self):
-            if field.name in shapes or field.name in ("corner", "source", "reference_poles_per_s"):
+            if field.name in shapes or field.name in ("corner", "source", "reference_poles_per_s",
+                                                      "reference_residues"):
                 continue
             value = getattr(self, field.name)
             if value is None:
@@ -101,12 +105,20 @@ class Parameters:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value) or \
                     (math.isinf(value) and field.name not in may_be_infinite):
                 raise ModelError(f"the parameter {field.name} is {value!r}, not a number")
-        poles = self.reference_poles_per_s
-        if poles is None or len(poles) != 2 or not all(isinstance(pole, (int, float, complex)) for pole in poles):
-            raise ModelError(f"the reference needs two poles, not {poles!r}")
+        poles, residues = self.reference_poles_per_s, self.reference_residues
+        for name, values in (("poles", poles), ("residues", residues)):
+            if values is None or len(values) < 1 or \
+                    not all(isinstance(value, (int, float, complex, np.number)) and cmath.isfinite(value)
+                            for value in values):
+                raise ModelError(f"the reference {name} are not finite numbers: {values!r}")
+        if len(poles) != len(residues):
+            raise ModelError(f"the reference has {len(poles)} poles and {len(residues)} residues")
         self.reference_poles_per_s = tuple(complex(pole) for pole in poles)
+        self.reference_residues = tuple(complex(residue) for residue in residues)
         if not all(pole.real < 0 for pole in self.reference_poles_per_s):
             raise ModelError(f"the reference poles {self.reference_poles_per_s} are not stable")
+        if abs(sum(self.reference_residues) - 1) > 1e-6:
+            raise ModelError(f"the reference residues sum to {sum(self.reference_residues):.6g}, not 1")
         if not 0 < self.vref_v < self.vdd_v:
             raise ModelError(f"vref {self.vref_v} V is not between 0 and vdd {self.vdd_v} V")
         if not self.reference_capacitance_f > 0:
@@ -135,7 +147,7 @@ class Parameters:
             half_self_capacitance_f=units * unit_f,
             half_coupling_f=np.zeros((len(units), len(units))), top_capacitance_f=top,
             unit_mismatch=KIT_MATCHING / math.sqrt(UNIT_AREA_UM2),
-            reference_capacitance_f=math.inf, reference_poles_per_s=(-1e12, -2e12), reference_slope_per_s=0.0,
+            reference_capacitance_f=math.inf, reference_poles_per_s=(-1e12, -2e12), reference_residues=(2.0, -1.0),
             reference_delay_s=0.0, phase_charge_c=np.zeros(2),
             top_injection_v=np.zeros(2), top_noise_v=np.zeros(2), bottom_injection_v=np.zeros(2),
             switch_levels_v=np.array([0.0, vref / 2, vref]), switch_resistance_ohm=np.zeros(3), switch_load_f=0.0,
@@ -209,12 +221,14 @@ def measure(corner, width=2, log=print):
     vref_dc = float(vref[0])
     before = float(np.interp(kick["t_kick_s"], time, vref)) - vref_dc
     fit = extract.fit_recovery(time - kick["t_min_s"], vref - vref_dc)
-    if fit["misfit"] > 0.02:
-        raise ModelError(f"two poles fit the kick only to {fit['misfit']:.1%} rms of its depth")
+    lsb = 2 * vref_dc / 1024
+    if fit["misfit_v"] > MOST_MISFIT_LSB * lsb:
+        raise ModelError(f"the poles fit the kick only to {fit['misfit_v'] / lsb:.3f} LSB rms, more than "
+                         f"{MOST_MISFIT_LSB} LSB")
+    tail_misfit, tail_error = extract.recovery_residual(fit, time - kick["t_min_s"], vref - vref_dc, *TAIL_S)
     bottoms = np.repeat(INPUT_COMMON_MODE_V + array["bottom_injection_v"], extract.NODES_PER_SIDE)
     capacitance = extract.reference_capacitance(fit["jump_v"] - before, vref_dc + before, array, bottoms)
 
-    lsb = 2 * vref_dc / 1024
     kelvin = celsius + 273.15
     top = array["top_capacitance_f"]
     parameters = Parameters(
@@ -225,7 +239,7 @@ def measure(corner, width=2, log=print):
         top_capacitance_f=top,
         unit_mismatch=matching / math.sqrt(UNIT_AREA_UM2),
         reference_capacitance_f=capacitance, reference_poles_per_s=fit["poles_per_s"],
-        reference_slope_per_s=fit["slope_per_s"], reference_delay_s=kick["t_min_s"] - kick["t_kick_s"],
+        reference_residues=fit["residues"], reference_delay_s=kick["t_min_s"] - kick["t_kick_s"],
         phase_charge_c=array["phase_charge_c"],
         top_injection_v=array["top_injection_v"],
         top_noise_v=np.sqrt(BOLTZMANN * kelvin / np.diag(top)),
@@ -243,8 +257,11 @@ def measure(corner, width=2, log=print):
     log(f"model parameters at {corner.name}: vref {vref_dc:.5f} V, LSB {lsb * 1e3:.4f} mV, "
         f"attenuation {whole[0, 0]:.4f} (P) {whole[1, 1]:.4f} (N), top plates {top[0, 0] * 1e12:.3f} and "
         f"{top[1, 1] * 1e12:.3f} pF, mutual {-top[0, 1] * 1e15:.1f} fF")
-    log(f"  reference: kick {fit['jump_v'] * 1e3:.2f} mV, poles {poles[0].real:.4g}{poles[0].imag:+.4g}j and "
-        f"{poles[1].real:.4g}{poles[1].imag:+.4g}j /s, misfit {fit['misfit']:.2%}, decap {capacitance * 1e12:.2f} pF, "
+    log(f"  reference: kick {fit['jump_v'] * 1e3:.2f} mV, poles "
+        + ", ".join(f"{pole.real:.4g}{pole.imag:+.4g}j" for pole in poles)
+        + f" /s, misfit {fit['misfit_v'] / lsb:.4f} LSB rms, {TAIL_S[0] * 1e9:.0f} to {TAIL_S[1] * 1e9:.0f} ns after "
+        f"the kick misfit {tail_misfit / lsb:.2e} LSB rms on an error of {tail_error / lsb:+.2e} LSB, "
+        f"decap {capacitance * 1e12:.2f} pF, "
         f"start pattern draws {array['start_charge_c'] * 1e12:.3f} pC (charge model {predicted * 1e12:.3f} pC)")
     log(f"  sampling: kT/C {parameters.top_noise_v[0] * 1e6:.1f} uV rms a side, top step "
         f"{array['top_injection_v'][0] * 1e3:.3f} and {array['top_injection_v'][1] * 1e3:.3f} mV, switch "

@@ -187,3 +187,25 @@ def test_converter_without_errors_reset_or_lsb_fails():
     stand_in.lsb = None
     with pytest.raises(HistoryError, match="lsb"):
         search(stand_in)
+
+
+# ---------------------------------------------------------------- near-worst cases
+def test_near_worst_counts_inputs_and_runs():
+    from model.history import near_worst
+    score = np.array([[0.10, 0.5], [0.45, 0.1], [0.50, 0.1], [0.20, 0.1], [0.41, 0.45]])
+    counts, runs = near_worst(score, score.max(axis=0))
+    assert counts == [3, 2]
+    assert runs == [2, 2]
+    counts, runs = near_worst(score[::-1], score.max(axis=0))
+    assert counts == [3, 2] and runs == [2, 2]
+    counts, runs = near_worst(score, np.array([2.0, 2.0]))
+    assert counts == [0, 0] and runs == [0, 0]
+
+
+def test_search_reports_the_spread_of_every_decision():
+    converter = StandIn([Term(9, GRID[1000], 0.4, history_gain=0.05, favoured=scale((0.5, 0.0, -0.5)))])
+    found = search(converter)
+    assert set(found.spread_by_decision) == set(DECISIONS)
+    assert found.spread_by_decision[9] > 0.01
+    assert found.history_spread_lsb == pytest.approx(max(found.spread_by_decision.values()))
+    assert found.near_inputs[9] >= 1 and found.near_runs[9] >= 1

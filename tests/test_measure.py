@@ -150,6 +150,25 @@ def test_reference_errors_keep_sign_and_scale():
         ref_settling.reference_errors(0.9, {})
 
 
+def test_reference_sequence_holds_every_decisions_worst():
+    from model.history import Search, Worst
+    by_decision = {
+        8: Worst(8, (-0.8, 0.8, -0.8, 0.72), 0.45, (0.45, 0.3, 0.2, 0.1)),
+        9: Worst(9, (-0.8, 0.8, -0.8, 0.75), 0.32, (0.3, 0.32, 0.2, 0.1)),
+        10: Worst(10, (0.8, -0.8, 0.8, -0.77), 0.20, (0.2, 0.2, 0.2, 0.1)),
+        11: Worst(11, (0.8, -0.8, 0.8, -0.77), 0.13, (0.2, 0.1, 0.2, 0.13)),
+    }
+    inputs, measured = ref_settling.sequence(Search(by_decision, 10, 2, 0.0))
+    assert inputs == [-0.8, 0.8, -0.8, 0.72, 0.75, -0.77]
+    assert measured == [3, 4, 5]
+    # The overall worst leads, whichever decision holds it.
+    swapped = dict(by_decision)
+    swapped[10] = Worst(10, (0.8, -0.8, 0.8, -0.77), -0.60, (0.2, 0.2, -0.6, 0.1))
+    inputs, measured = ref_settling.sequence(Search(swapped, 10, 2, 0.0))
+    assert inputs[:4] == [0.8, -0.8, 0.8, -0.77] and inputs[4:] == [0.72, 0.75]
+    assert measured == [3, 4, 5]
+
+
 # ---------------------------------------------------------------- jobs
 def corner(tmp_path):
     return harness.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt")

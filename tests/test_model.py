@@ -159,29 +159,52 @@ def test_reference_errors_follow_the_kicks():
     assert np.all(errors != 0)
 
 
+KNOWN_POLES = (complex(-2.9e7, 2.9e7), complex(-2.9e7, -2.9e7), complex(-1.5e8, 0), complex(-2.2e8, 0))
+KNOWN_RESIDUES = (complex(0.3, 0.46), complex(0.3, -0.46), complex(1.2, 0), complex(-0.8, 0))
+
+
 def test_recovery_fit_finds_known_poles():
-    poles = (complex(-3.6e7, 2.6e7), complex(-3.6e7, -2.6e7))
-    slope = -7.6e7
-    time = np.arange(0, 500e-9, 0.2e-9)
-    c1, c2 = extract.recovery_shape(poles, slope)
-    error = -0.09 * (c1 * np.exp(poles[0] * time) + c2 * np.exp(poles[1] * time)).real
+    time = np.arange(0, 900e-9, 0.2e-9)
+    error = -0.086 * extract.recovery(KNOWN_POLES, KNOWN_RESIDUES, time)
     fit = extract.fit_recovery(time, error)
-    assert fit["jump_v"] == pytest.approx(-0.09, rel=1e-3)
-    assert fit["slope_per_s"] == pytest.approx(slope, rel=1e-2)
-    found = sorted(fit["poles_per_s"], key=lambda pole: pole.imag)
-    assert found[1].real == pytest.approx(-3.6e7, rel=1e-3)
-    assert found[1].imag == pytest.approx(2.6e7, rel=1e-3)
-    assert fit["misfit"] < 1e-4
+    assert fit["jump_v"] == pytest.approx(-0.086, rel=1e-3)
+    pair = sorted((pole for pole in fit["poles_per_s"] if pole.imag), key=lambda pole: pole.imag)
+    assert pair[1].real == pytest.approx(-2.9e7, rel=1e-3)
+    assert pair[1].imag == pytest.approx(2.9e7, rel=1e-3)
+    real = sorted(pole.real for pole in fit["poles_per_s"] if not pole.imag)
+    assert real == [pytest.approx(-2.2e8, rel=1e-2), pytest.approx(-1.5e8, rel=1e-2)]
+    assert sum(fit["residues"]) == pytest.approx(1)
+    assert fit["misfit_v"] < 1e-6
 
 
-def test_recovery_fit_finds_two_real_poles():
-    poles = (-2e7 + 0j, -9e7 + 0j)
-    time = np.arange(0, 500e-9, 0.2e-9)
-    c1, c2 = extract.recovery_shape(poles, -5e7)
-    error = 0.05 * (c1 * np.exp(poles[0] * time) + c2 * np.exp(poles[1] * time)).real
+def test_recovery_fit_follows_the_waveform_between_its_points():
+    time = np.arange(0, 900e-9, 0.2e-9)
+    error = 0.05 * extract.recovery(KNOWN_POLES, KNOWN_RESIDUES, time)
     fit = extract.fit_recovery(time, error)
-    found = sorted(pole.real for pole in fit["poles_per_s"])
-    assert found == [pytest.approx(-9e7, rel=1e-2), pytest.approx(-2e7, rel=1e-2)]
+    later = np.linspace(3e-9, 600e-9, 997)
+    fitted = fit["jump_v"] * extract.recovery(fit["poles_per_s"], fit["residues"], later)
+    assert np.max(np.abs(fitted - 0.05 * extract.recovery(KNOWN_POLES, KNOWN_RESIDUES, later))) < 1e-6
+
+
+def test_recovery_residual_shows_a_slow_tail():
+    time = np.arange(0, 900e-9, 0.2e-9)
+    error = -0.086 * extract.recovery(KNOWN_POLES, KNOWN_RESIDUES, time)
+    fit = extract.fit_recovery(time, error)
+    tail = -0.5e-3 * np.exp(-time / 2e-6)
+    misfit, mean = extract.recovery_residual(fit, time, error + tail, 700e-9, 900e-9)
+    assert mean == pytest.approx(float(np.mean(tail[(time >= 700e-9) & (time <= 900e-9)])), rel=1e-3)
+    assert misfit == pytest.approx(abs(mean), rel=0.05)
+    clean, _ = extract.recovery_residual(fit, time, error, 700e-9, 900e-9)
+    assert clean < 1e-6
+    with pytest.raises(ModelError):
+        extract.recovery_residual(fit, time, error, 950e-9, 990e-9)
+
+
+def test_reference_residues_must_sum_to_one():
+    with pytest.raises(ModelError):
+        dataclasses.replace(IDEAL, reference_residues=(1.0, -1.0))
+    with pytest.raises(ModelError):
+        dataclasses.replace(IDEAL, reference_residues=(1.0,))
 
 
 def test_recovery_fit_refuses_a_flat_or_short_waveform():

@@ -1,7 +1,7 @@
-comp_noise: comparator input-referred noise estimate from .noise
+comp_noise: comparator input-referred noise estimate from .noise, and its systematic offset
 * ----------------------------------------------------------------------------
 * comp_noise.sp
-* Comparator input-referred noise estimate
+* Comparator input-referred noise estimate and systematic offset
 * ----------------------------------------------------------------------------
 
 * ngspice has no periodic noise analysis and its devices are silent in a
@@ -63,9 +63,39 @@ vholdn x2.intn 0 {vhold}
 hsensep sense1 0 vholdp 1
 hsensen sense sense1 vholdn -1
 
+* ---------------------------------------------------------------- systematic offset
+* A third instance has the source network, clock and loads of comp_offset,
+* and the search of comp_offset.meas finds the input at which it flips.
+* Without mismatch that is the offset of the stated imbalance on the
+* integration nodes.
+.param vd      = 0
+.param tclk    = 62.5n
+.param thigh   = 31n
+.param tfirst  = 10n
+.csparam tread_c  = 'tfirst + tclk + 25n'
+.csparam tstop_c  = 'tfirst + tclk + 30n'
+.csparam span_c   = 40m
+.csparam steps_c  = 10
+vsrcp srcp 0 'vref + vd/2'
+vsrcn srcn 0 'vref - vd/2'
+xrsp srcp sp vss sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+xrsn srcn sn vss sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+xcsp sp vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+vck3 ck30 0 pulse(0 {vdd} tfirst 0.2n 0.2n thigh tclk)
+xck31p ck31 ck30 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xck31n ck31 ck30 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
+xck32p clk3 ck31 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xck32n clk3 ck31 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
+x3 sp sn clk3 outp outn vdd vss comparator
+xl3p outp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xl3n outn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+
 .control
 set num_threads=1
 .include comp_noise.meas
+set offset_figure = systematic_offset_mv
+.include comp_offset.meas
 .endc
 
 .end

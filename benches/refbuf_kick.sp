@@ -17,6 +17,15 @@ rin           vin_source          vin  1k
 xbias  ibias  bias_supply  0  bias
 xbuf   vin  vout  vout  ibias  buf_supply  0  refbuf
 
+* ---------------------------------------------------------------- reference route
+* The route to the array as in the top level: the kit's metal 3 resistor,
+* 10 um by 150 um, with half of its capacitance at each end. The kick is
+* read on vout, at the decap, where the buffer's recovery is fitted. The
+* array's end differs from it only while the drivers draw current.
+rroute_vref  vout  vref  sky130_fd_pr__res_generic_m3 w=10 l=150
+cwire_vout   vout  vss   15f
+cwire_vref   vref  vss   15f
+
 * ---------------------------------------------------------------- phases
 * One sampling phase of the converter with T = 62.5 ns, after reset:
 * rst_n rises at 100 ns, P0 falls at 531.25 ns (phi_s and phi_top high),
@@ -46,8 +55,8 @@ rinn        vin_common_source  vinn  500
 * whose clock stays low until P5.
 xbootp  vinp  vgp  phi_s    vdd  vss  bootstrap
 xbootn  vinn  vgn  phi_s    vdd  vss  bootstrap
-xboott  vout  vgt  phi_top  vdd  vss  bootstrap
-xdac  topp topn vinp vinn vgp vgn vgt vout drv_en rst_n
+xboott  vref  vgt  phi_top  vdd  vss  bootstrap
+xdac  topp topn vinp vinn vgp vgn vgt vref drv_en rst_n
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss
 + vdd vss cdac

@@ -1,7 +1,7 @@
-refbuf_loop: reference buffer loop gain with decap and the array in its start pattern
+refbuf_loop: reference buffer loop gain and output impedance with decap and the array in its start pattern
 * ----------------------------------------------------------------------------
 * refbuf_loop.sp
-* Reference buffer loop gain, schematic
+* Reference buffer loop gain and output impedance, schematic
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supplies
@@ -16,8 +16,15 @@ rin           vin_source          vin  1k
 xbias  ibias  bias_supply  0  bias
 xbuf   vin  vfb  vout  ibias  buf_supply  0  refbuf
 
+* ---------------------------------------------------------------- reference route
+* The route to the array as in the top level: the kit's metal 3 resistor,
+* 10 um by 150 um, with half of its capacitance at each end.
+rroute_vref  vout  vref  sky130_fd_pr__res_generic_m3 w=10 l=150
+cwire_vout   vout  vss   15f
+cwire_vref   vref  vss   15f
+
 * ---------------------------------------------------------------- array
-* The cdac cell loads vout in the start pattern, as at P4: drivers on, a
+* The cdac cell loads vref in the start pattern, as at P4: drivers on, a
 * halves on vref and b halves on ground, sampling and reset switches off
 * (phi_s and phi_top low), top plates floating on the comparator inputs.
 vlogic_supply  logic_supply_source  0  {vdd}
@@ -27,8 +34,8 @@ rinp           vin_common_source    vinp  500
 rinn           vin_common_source    vinn  500
 xbootp  vinp  vgp  vss  vdd  vss  bootstrap
 xbootn  vinn  vgn  vss  vdd  vss  bootstrap
-xboott  vout  vgt  vss  vdd  vss  bootstrap
-xdac  topp topn vinp vinn vgp vgn vgt vout vdd vdd
+xboott  vref  vgt  vss  vdd  vss  bootstrap
+xdac  topp topn vinp vinn vgp vgn vgt vref vdd vdd
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss
 + vdd vss cdac
@@ -44,11 +51,18 @@ lbreak  vout  vfb  1k
 cbreak  vtest vfb  1
 vtest   vtest 0    dc 0 ac 1
 
+* ---------------------------------------------------------------- impedance probe
+* A current into the array's end of the route, off while the loop gain is
+* measured. For the output impedance the break is closed and the test
+* signal turned off.
+iprobe  0           vref_probe  dc 0 ac 0
+vprobe  vref_probe  vref        0
+
 * Sparse 1.3 loses the loop response of this deck at the fast corner (gain
 * and phase jump by several dB and tens of degrees from point to point),
 * and KLU gives a smooth curve.
 .options klu
-.save v(vout) v(vfb) v(topp) v(topn) i(vbuf_supply)
+.save v(vout) v(vfb) v(vref) v(topp) v(topn) i(vbuf_supply) i(vprobe)
 .control
 set num_threads=1
 op
@@ -61,5 +75,13 @@ echo "vout_dc_v = $&vout_dc"
 echo "top plates at $&topp_dc and $&topn_dc V"
 ac dec 40 10 1g
 .include refbuf_loop.meas
+
+* closed loop, current into vref
+alter cbreak = 1e-18
+alter lbreak = 1e-15
+alter @vtest[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+.include refbuf_zout.meas
 .endc
 .end

@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch  beta-multiplier current reference with start-up} -400 -700 0 0 0.4 0.4 {}
+T {# ------------------------------------------------------------------
+# bias.sch
+# Beta-multiplier current reference with start-up
+# ------------------------------------------------------------------} -400 -900 0 0 0.3 0.3 {}
 C {opin.sym} -400 -600 0 0 {name=p1 lab=ibias_out}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=vss}
@@ -100,3 +103,33 @@ C {lab_pin.sym} 420 530 0 0 {name=l60 lab=nb}
 C {lab_pin.sym} 380 500 0 0 {name=l61 lab=kick}
 C {lab_pin.sym} 420 500 0 0 {name=l62 lab=vss}
 T {pulls pb toward nb at zero current} 450 520 0 0 0.2 0.2 {}
+
+T {Wire loads} -400 720 0 0 0.3 0.3 {}
+T {Estimates until the cell is drawn. Each net is a metal 1 route 0.14 um wide, of the length given under its capacitor,
+at 0.085 fF/um to substrate, from 25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge (nominal figures of
+the kit's Magic extraction rules, sky130A.tech).
+Coupling to neighbouring routes is left out, and the supplies are wide rails and carry none.} -400 760 0 0 0.2 0.2 {}
+C {capa.sym} -400 900 0 0 {name=Cwire_pb value=5.1f m=1}
+C {lab_pin.sym} -400 870 0 0 {name=lw1 lab=pb}
+C {lab_pin.sym} -400 930 0 0 {name=lw2 lab=vss}
+T {60 um} -385 940 0 0 0.2 0.2 {}
+C {capa.sym} -220 900 0 0 {name=Cwire_nb value=3.4f m=1}
+C {lab_pin.sym} -220 870 0 0 {name=lw3 lab=nb}
+C {lab_pin.sym} -220 930 0 0 {name=lw4 lab=vss}
+T {40 um} -205 940 0 0 0.2 0.2 {}
+C {capa.sym} -40 900 0 0 {name=Cwire_ns value=1.7f m=1}
+C {lab_pin.sym} -40 870 0 0 {name=lw5 lab=ns}
+C {lab_pin.sym} -40 930 0 0 {name=lw6 lab=vss}
+T {20 um} -25 940 0 0 0.2 0.2 {}
+C {capa.sym} 140 900 0 0 {name=Cwire_nr1 value=0.85f m=1}
+C {lab_pin.sym} 140 870 0 0 {name=lw7 lab=nr1}
+C {lab_pin.sym} 140 930 0 0 {name=lw8 lab=vss}
+T {10 um} 155 940 0 0 0.2 0.2 {}
+C {capa.sym} 320 900 0 0 {name=Cwire_kick value=1.3f m=1}
+C {lab_pin.sym} 320 870 0 0 {name=lw9 lab=kick}
+C {lab_pin.sym} 320 930 0 0 {name=lw10 lab=vss}
+T {15 um} 335 940 0 0 0.2 0.2 {}
+C {capa.sym} 500 900 0 0 {name=Cwire_ibias_out value=1.3f m=1}
+C {lab_pin.sym} 500 870 0 0 {name=lw11 lab=ibias_out}
+C {lab_pin.sym} 500 930 0 0 {name=lw12 lab=vss}
+T {15 um} 515 940 0 0 0.2 0.2 {}

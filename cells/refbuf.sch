@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {refbuf.sch  two-stage Miller reference buffer with decap} -600 -900 0 0 0.4 0.4 {}
+T {# ------------------------------------------------------------------
+# refbuf.sch
+# Two-stage Miller reference buffer with decap
+# ------------------------------------------------------------------} -600 -1100 0 0 0.3 0.3 {}
 T {A wide device is mult copies of one finger with nf=1, so that the model's width terms see the finger's width} -600 -860 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -800 0 0 {name=p1 lab=vin}
 C {ipin.sym} -600 -770 0 0 {name=p2 lab=vfb}
@@ -236,3 +239,50 @@ C {lab_pin.sym} 1520 1010 0 0 {name=l139 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 980 0 0 {name=Cd40 W=22.3 L=22.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1760 950 0 0 {name=l140 lab=vout}
 C {lab_pin.sym} 1760 1010 0 0 {name=l141 lab=vss}
+
+T {Wire loads} -600 1060 0 0 0.3 0.3 {}
+T {Estimates until the cell is drawn. Signal nets are metal 1 routes 0.14 um wide, of the length given under each capacitor,
+at 0.085 fF/um to substrate, from 25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge (nominal figures of
+the kit's Magic extraction rules, sky130A.tech).
+The output-stage nets drive and vout are 1 um wide, at 0.107 fF/um. Coupling to neighbouring routes is left out, and
+the supplies are wide rails and carry none.} -600 1100 0 0 0.2 0.2 {}
+C {capa.sym} -400 1250 0 0 {name=Cwire_vin value=1.7f m=1}
+C {lab_pin.sym} -400 1220 0 0 {name=lw1 lab=vin}
+C {lab_pin.sym} -400 1280 0 0 {name=lw2 lab=vss}
+T {20 um} -385 1290 0 0 0.2 0.2 {}
+C {capa.sym} -220 1250 0 0 {name=Cwire_vfb value=3.4f m=1}
+C {lab_pin.sym} -220 1220 0 0 {name=lw3 lab=vfb}
+C {lab_pin.sym} -220 1280 0 0 {name=lw4 lab=vss}
+T {40 um} -205 1290 0 0 0.2 0.2 {}
+C {capa.sym} -40 1250 0 0 {name=Cwire_mirror value=2.5f m=1}
+C {lab_pin.sym} -40 1220 0 0 {name=lw5 lab=mirror}
+C {lab_pin.sym} -40 1280 0 0 {name=lw6 lab=vss}
+T {30 um} -25 1290 0 0 0.2 0.2 {}
+C {capa.sym} 140 1250 0 0 {name=Cwire_first value=10f m=1}
+C {lab_pin.sym} 140 1220 0 0 {name=lw7 lab=first}
+C {lab_pin.sym} 140 1280 0 0 {name=lw8 lab=vss}
+T {120 um} 155 1290 0 0 0.2 0.2 {}
+C {capa.sym} 320 1250 0 0 {name=Cwire_tail value=1.7f m=1}
+C {lab_pin.sym} 320 1220 0 0 {name=lw9 lab=tail}
+C {lab_pin.sym} 320 1280 0 0 {name=lw10 lab=vss}
+T {20 um} 335 1290 0 0 0.2 0.2 {}
+C {capa.sym} 500 1250 0 0 {name=Cwire_ibias value=13f m=1}
+C {lab_pin.sym} 500 1220 0 0 {name=lw11 lab=ibias}
+C {lab_pin.sym} 500 1280 0 0 {name=lw12 lab=vss}
+T {150 um} 515 1290 0 0 0.2 0.2 {}
+C {capa.sym} 680 1250 0 0 {name=Cwire_cascode value=8.5f m=1}
+C {lab_pin.sym} 680 1220 0 0 {name=lw13 lab=cascode}
+C {lab_pin.sym} 680 1280 0 0 {name=lw14 lab=vss}
+T {100 um} 695 1290 0 0 0.2 0.2 {}
+C {capa.sym} 860 1250 0 0 {name=Cwire_zero value=3.4f m=1}
+C {lab_pin.sym} 860 1220 0 0 {name=lw15 lab=zero}
+C {lab_pin.sym} 860 1280 0 0 {name=lw16 lab=vss}
+T {40 um} 875 1290 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1250 0 0 {name=Cwire_drive value=11f m=1}
+C {lab_pin.sym} 1040 1220 0 0 {name=lw17 lab=drive}
+C {lab_pin.sym} 1040 1280 0 0 {name=lw18 lab=vss}
+T {100 um} 1055 1290 0 0 0.2 0.2 {}
+C {capa.sym} 1220 1250 0 0 {name=Cwire_vout value=27f m=1}
+C {lab_pin.sym} 1220 1220 0 0 {name=lw19 lab=vout}
+C {lab_pin.sym} 1220 1280 0 0 {name=lw20 lab=vss}
+T {250 um} 1235 1290 0 0 0.2 0.2 {}

@@ -395,6 +395,76 @@ def test_refbuf_loop_refuses_a_missing_output(tmp_path):
     assert refused(log, "a0_db")
 
 
+# ---------------------------------------------------------------- refbuf_loop output impedance
+# A current source drives vref through the ammeter vprobe into a series R-L
+# (the closed loop's rising impedance) beside a capacitor (the decap), or
+# into a parallel RLC, whose peak is R at its resonance exactly.
+def impedance_circuit(network, probe_amps=1.0, node="vref"):
+    return f"""
+iprobe 0 vref_probe dc 0 ac {probe_amps}
+vprobe vref_probe {node} 0
+{network}
+"""
+
+
+def series_rl_parallel_c(ohms, henry, farad):
+    return f"rs vref mid {ohms}\nls mid 0 {henry:.9g}\ncd vref 0 {farad:.9g}"
+
+
+def parallel_rlc(ohms, hertz, farad):
+    henry = 1 / ((2 * math.pi * hertz) ** 2 * farad)
+    return f"rp vref 0 {ohms}\nlp vref 0 {henry:.9g}\ncp vref 0 {farad:.9g}"
+
+
+def impedance_peak(ohms, henry, farad):
+    """Peak of |(R + sL) || 1/(sC)| and its frequency, by a fine search."""
+    def magnitude(hertz):
+        s = 2j * math.pi * hertz
+        series = ohms + s * henry
+        return abs(series / (1 + s * farad * series))
+
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        first, second = low * (high / low) ** (1 / 3), low * (high / low) ** (2 / 3)
+        low, high = (first, high) if magnitude(first) < magnitude(second) else (low, second)
+    return magnitude(low), low
+
+
+def run_impedance(folder, *args, **kwargs):
+    return simulate(folder, "refbuf_loop", impedance_circuit(*args, **kwargs), "ac dec 40 10 1g",
+                    BENCHES / "refbuf_zout.meas")
+
+
+@pytest.mark.parametrize("ohms, henry, farad", [(300.0, 12e-6, 47.7e-12), (100.0, 3e-6, 40e-12)])
+def test_refbuf_zout_peak_of_a_known_network(tmp_path, ohms, henry, farad):
+    peak, hertz = impedance_peak(ohms, henry, farad)
+    log = run_impedance(tmp_path, series_rl_parallel_c(ohms, henry, farad))
+    assert figure(log, "zout_peak_ohm") == pytest.approx(peak, rel=0.003)
+    assert figure(log, "zout_peak_mhz") == pytest.approx(hertz / 1e6, rel=0.003)
+
+
+def test_refbuf_zout_reads_the_probe_current(tmp_path):
+    log = run_impedance(tmp_path, parallel_rlc(411, 5.25e6, 40e-12), probe_amps=2.0)
+    assert figure(log, "zout_peak_ohm") == pytest.approx(411, rel=0.002)
+    assert figure(log, "zout_peak_mhz") == pytest.approx(5.25, rel=0.002)
+
+
+def test_refbuf_zout_refuses_a_peak_at_the_end_of_the_sweep(tmp_path):
+    log = run_impedance(tmp_path, "rs vref mid 10\nls mid 0 1u")
+    assert "no peak of the output impedance inside the sweep" in log
+    assert refused(log, "zout_peak_ohm")
+    assert refused(log, "zout_peak_mhz")
+
+
+@pytest.mark.parametrize("probe_amps, node", [(0.0, "vref"), (1.0, "elsewhere")], ids=["probe off", "no vref"])
+def test_refbuf_zout_refuses_a_missing_input(tmp_path, probe_amps, node):
+    network = parallel_rlc(411, 5.25e6, 40e-12).replace("vref", node)
+    log = run_impedance(tmp_path, network, probe_amps=probe_amps, node=node)
+    assert "output impedance not measured" in log
+    assert refused(log, "zout_peak_ohm")
+    assert refused(log, "zout_peak_mhz")
+
+
 # ---------------------------------------------------------------- comp_offset
 # An ideal comparator whose outp goes high once inp - inn exceeds its offset,
 # fed from the deck's own vd sources, so the search runs exactly as on the
@@ -452,6 +522,12 @@ def test_comp_offset_refuses_a_failed_transient(tmp_path, offset, failing):
     log = run_offset(tmp_path, offset, extra=f"bfail fail 0 v = ln({failing})\nrfail fail 0 1k")
     assert "Transient op failed" in log or "Timestep too small" in log
     assert "no clean decision" in log
+    assert refused(log, "offset_mv")
+
+
+def test_comp_offset_prints_under_the_name_a_deck_sets(tmp_path):
+    log = simulate(tmp_path, "comp_offset", comparator_circuit(-0.0016), "set offset_figure = systematic_offset_mv")
+    assert figure(log, "systematic_offset_mv") == pytest.approx(-1.6, abs=0.04)
     assert refused(log, "offset_mv")
 
 
@@ -557,6 +633,40 @@ def test_comp_noise_refuses_a_latch_that_never_decides(tmp_path):
 def test_comp_noise_refuses_a_missing_output(tmp_path):
     log = run_noise(tmp_path, sense="elsewhere")
     assert refused(log, "comp_noise_uv")
+
+
+# The whole control section of comp_noise.sp on a stand-in that holds both
+# the noise stand-in and an ideal comparator behind the deck's vd sources.
+def control_section(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    section = re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)[1]
+    return re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {BENCHES / match[1]}", section).strip()
+
+
+def run_noise_deck(folder, offset, outp="outp"):
+    circuit = noise_circuit() + comparator_circuit(offset, outp=outp)
+    deck = folder / "comp_noise.sp"
+    lines = ["comp_noise stand-in", f".param vdd={VDD}", ".param vref=0.9", *deck_params("comp_noise"), circuit,
+             ".control", control_section("comp_noise"), ".endc", ".end", ""]
+    deck.write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                          capture_output=True, text=True, timeout=120)
+    return done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("offset_mv", [1.6, -2.7])
+def test_comp_noise_prints_the_systematic_offset_with_its_sign(tmp_path, offset_mv):
+    log = run_noise_deck(tmp_path, offset_mv / 1e3)
+    assert figure(log, "systematic_offset_mv") == pytest.approx(offset_mv, abs=0.04)
+    assert figure(log, "comp_noise_uv") == pytest.approx(noise_answer(1e-9), rel=0.01)
+    assert refused(log, "offset_mv")
+
+
+def test_comp_noise_refuses_a_systematic_offset_without_its_output(tmp_path):
+    log = run_noise_deck(tmp_path, 0.0016, outp="outq")
+    assert "no clean decision" in log
+    assert refused(log, "systematic_offset_mv")
+    assert figure(log, "comp_noise_uv") == pytest.approx(noise_answer(1e-9), rel=0.01)
 
 
 # ---------------------------------------------------------------- refbuf_offset

@@ -27,6 +27,7 @@ KICK_DECK = BENCHES / "refbuf_kick.sp"
 KICK_MEASURES = BENCHES / "refbuf_kick.meas"
 COMPARATOR_DECK = BENCHES / "comp_noise.sp"
 COMPARATOR_MEASURES = BENCHES / "comp_noise.meas"
+OFFSET_MEASURES = BENCHES / "comp_offset.meas"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -102,8 +103,9 @@ def comparator_deck(corner):
     for line in COMPARATOR_PROBE:
         if line not in circuit_text:
             raise ModelError(f"{COMPARATOR_DECK} no longer holds the probe input '{line}'")
-    # The preamp's offset and transconductance from the held instance x2, its
-    # gain at the latch trigger from x1, then the deck's own noise estimate.
+    # The preamp's transconductance from the held instance x2, its gain at the
+    # latch trigger from x1, then the deck's own noise estimate and the
+    # offset search on x3.
     # destroy all keeps the plot names that comp_noise.meas expects.
     control = f"""
 op
@@ -125,6 +127,8 @@ echo "cmp_tint_s = $&cmp_tint_s"
 destroy all
 delete all
 .include {COMPARATOR_MEASURES}
+set offset_figure = systematic_offset_mv
+.include {OFFSET_MEASURES}
 """
     return compose("comp_noise, model block run", corner, circuit_text, control)
 

@@ -382,18 +382,18 @@ def recovery_residual(fit, time, error, start, end):
 def comparator(values, vdd, probe_v):
     """Offset, noise, gain and latch time constant of the comparator.
 
-    The offset is the preamp's, from the held operating point: the input
-    difference (topn - topp) at which its differential current is zero, which
-    is the sign the converter's decision D = 1 (topn above topp) needs. The
+    The offset is the input difference (topn - topp) at which the
+    mismatch-free comparator flips in the transient search of comp_offset,
+    which is the sign the converter's decision D = 1 (topn above topp) needs.
+    The search prints it as inp - inn, and it holds the stated imbalance of
+    the integration nodes, which the held operating point can't see. The
     gain is the preamp's differential integration-node voltage at the latch
     trigger over the probe input, and the latch time constant follows from
     the decision time of the same probe."""
     transconductance = values["cmp_sense_gain"]
     if abs(transconductance) < 1e-9:
         raise ModelError(f"the preamp's transconductance reads {transconductance:.3g} S")
-    # sense = i(inp side) - i(inn side); zero at inp - inn = -sense_dc / gm,
-    # so zero at topn - topp = sense_dc / gm.
-    offset = values["cmp_sense_dc"] / transconductance
+    offset = -values["systematic_offset_mv"] * 1e-3
     gain = abs(values["cmp_int_diff"]) / probe_v
     integration = values["cmp_tint_s"]
     decision = values["comp_decision_ns"] * 1e-9

@@ -211,7 +211,8 @@ def measure(corner, width=2, log=print):
                           extract.bottom_coupling(corner.netlist))
     comparator = extract.comparator(
         blocks.read_values(logs["comparator"], ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_tint_s",
-                                                "comp_noise_uv", "comp_decision_ns"], "the comparator run"),
+                                                "comp_noise_uv", "comp_decision_ns", "systematic_offset_mv"],
+                           "the comparator run"),
         corner.vdd, blocks.COMPARATOR_PROBE_V)
 
     # Reference: DC value with the logic in reset, the kick's recovery, and

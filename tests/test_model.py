@@ -269,25 +269,38 @@ def test_read_values_takes_each_name_once():
             blocks.read_values(garbled, ["a"])
 
 
+COMPARATOR_NAMES = ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_tint_s", "comp_noise_uv",
+                    "comp_decision_ns", "systematic_offset_mv"]
+
+
 def test_missing_comparator_noise_estimate_stops_the_model():
     log = ("cmp_sense_dc = 0\ncmp_sense_gain = -1.2e-4\ncmp_int_diff = -4e-3\ncmp_tint_s = 6.4e-9\n"
-           "comp_decision_ns = 7.3\nno integration window: the clock edge and a latch node were not seen in order\n")
-    names = ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_tint_s", "comp_noise_uv", "comp_decision_ns"]
+           "comp_decision_ns = 7.3\nsystematic_offset_mv = 0\n"
+           "no integration window: the clock edge and a latch node were not seen in order\n")
     with pytest.raises(ModelError, match="comp_noise_uv"):
-        blocks.read_values(log, names)
-    figures = blocks.read_values(log + "comp_noise_uv = 211\n", names)
+        blocks.read_values(log, COMPARATOR_NAMES)
+    figures = blocks.read_values(log + "comp_noise_uv = 211\n", COMPARATOR_NAMES)
     found = extract.comparator(figures, 1.8, 0.2e-3)
     assert found["comparator_noise_v"] == pytest.approx(211e-6)
     assert found["comparator_gain"] == pytest.approx(20)
     assert found["comparator_offset_v"] == 0
 
 
+def test_missing_offset_search_stops_the_model():
+    log = ("cmp_sense_dc = 0\ncmp_sense_gain = -1.2e-4\ncmp_int_diff = -4e-3\ncmp_tint_s = 6.4e-9\n"
+           "comp_decision_ns = 7.3\ncomp_noise_uv = 211\n")
+    with pytest.raises(ModelError, match="systematic_offset_mv"):
+        blocks.read_values(log, COMPARATOR_NAMES)
+
+
 def test_comparator_offset_sign():
-    # Current on the inp side larger by 1 uA with gm = -100 uS (sense falls
-    # as inp rises): balanced at inp - inn = +10 mV, so topn - topp = -10 mV.
+    # The search flips the comparator at inp - inn = +1.6 mV, that is at
+    # topn - topp = -1.6 mV, and the held operating point plays no part.
     figures = {"cmp_sense_dc": 1e-6, "cmp_sense_gain": -1e-4, "cmp_int_diff": -4e-3, "cmp_tint_s": 6e-9,
-               "comp_decision_ns": 7, "comp_noise_uv": 200}
-    assert extract.comparator(figures, 1.8, 0.2e-3)["comparator_offset_v"] == pytest.approx(-10e-3)
+               "comp_decision_ns": 7, "comp_noise_uv": 200, "systematic_offset_mv": 1.6}
+    assert extract.comparator(figures, 1.8, 0.2e-3)["comparator_offset_v"] == pytest.approx(-1.6e-3)
+    figures["systematic_offset_mv"] = -0.4
+    assert extract.comparator(figures, 1.8, 0.2e-3)["comparator_offset_v"] == pytest.approx(0.4e-3)
 
 
 def test_waveform_reader_refuses_garbled_files(tmp_path):

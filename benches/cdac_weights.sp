@@ -3,12 +3,6 @@
 * cdac_weights.sp
 * Top-plate steps of every decision and of the whole array
 * ----------------------------------------------------------------------------
-* The array tracks with its top plates reset to vref, then the top plates float
-* and the input steps on every unit (the whole array's step). The sampling
-* switches open, the drivers take the start pattern, and each decision is
-* switched up and down in turn. benches/cdac_weights.py turns the settled
-* top-plate voltages into weights and the largest code-transition error.
-* vref comes from the bench through 20 ohm onto a 40 pF kit decap.
 
 * ---------------------------------------------------------------- supplies
 vsup   vdd    0 {vdd}

@@ -103,14 +103,22 @@ def comparator_deck(corner):
     for line in COMPARATOR_PROBE:
         if line not in circuit_text:
             raise ModelError(f"{COMPARATOR_DECK} no longer holds the probe input '{line}'")
-    # The preamp's transconductance from the held instance x2, its gain at the
-    # latch trigger from x1, then the deck's own noise estimate and the
-    # offset search on x3.
-    # destroy all keeps the plot names that comp_noise.meas expects.
+    # The preamp's transconductance from the held instance x2, the
+    # integration-node difference at the latch trigger of x1 for the probe
+    # and for the probe reversed, then the deck's own noise estimate and the
+    # offset search on x3. The imbalance of the integration nodes adds the
+    # same difference to both probe runs, so the gain is read from their
+    # difference. destroy all keeps the plot names that comp_noise.meas expects.
     control = f"""
 op
 let cmp_sense_dc = v(sense)
 echo "cmp_sense_dc = $&cmp_sense_dc"
+let probe_mid = (v(tinp) + v(tinn))/2
+set probe_high = "$&probe_mid"
+let probe_low = probe_mid - {COMPARATOR_PROBE_V / 2:g}
+let probe_mid = probe_mid + {COMPARATOR_PROBE_V / 2:g}
+set probe_low = "$&probe_low"
+set probe_high = "$&probe_mid"
 ac lin 1 1k 1k
 let cmp_sense_gain = real(v(sense))
 echo "cmp_sense_gain = $&cmp_sense_gain"
@@ -124,6 +132,15 @@ let intdiff = v(x1.intp) - v(x1.intn)
 meas tran cmp_int_diff find intdiff at=$&tfire
 let cmp_tint_s = tfire - tedge
 echo "cmp_tint_s = $&cmp_tint_s"
+alter vtp dc = $probe_low
+alter vtn dc = $probe_high
+tran 0.02n 60n
+let trig    = ((v(x1.latp) gt $&vtrig_c) + (v(x1.latn) gt $&vtrig_c)) gt 0
+let tfire   = vecmin(time + (1 - trig)*1)
+let intdiff = v(x1.intp) - v(x1.intn)
+meas tran cmp_int_diff_reversed find intdiff at=$&tfire
+alter vtp dc = $probe_high
+alter vtn dc = $probe_low
 destroy all
 delete all
 .include {COMPARATOR_MEASURES}

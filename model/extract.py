@@ -387,21 +387,25 @@ def comparator(values, vdd, probe_v):
     which is the sign the converter's decision D = 1 (topn above topp) needs.
     The search prints it as inp - inn, and it holds the stated imbalance of
     the integration nodes, which the held operating point can't see. The
-    gain is the preamp's differential integration-node voltage at the latch
-    trigger over the probe input, and the latch time constant follows from
-    the decision time of the same probe."""
+    gain is the change of the preamp's differential integration-node voltage
+    at the latch trigger between the probe and the probe reversed, over twice
+    the probe, and the latch time constant follows from the decision time of
+    the probe and the difference that the latch starts from."""
     transconductance = values["cmp_sense_gain"]
     if abs(transconductance) < 1e-9:
         raise ModelError(f"the preamp's transconductance reads {transconductance:.3g} S")
     offset = -values["systematic_offset_mv"] * 1e-3
-    gain = abs(values["cmp_int_diff"]) / probe_v
+    gain = abs(values["cmp_int_diff"] - values["cmp_int_diff_reversed"]) / (2 * probe_v)
     integration = values["cmp_tint_s"]
     decision = values["comp_decision_ns"] * 1e-9
     if not 1 < gain < 1e4:
         raise ModelError(f"the preamp gain reads {gain:.4g}")
     if not 0 < integration < decision:
         raise ModelError(f"integration time {integration:.3g} s and decision time {decision:.3g} s are out of order")
-    latch = (decision - integration) / math.log(vdd / (gain * probe_v))
+    start = abs(values["cmp_int_diff"])
+    if not 0 < start < vdd:
+        raise ModelError(f"the integration nodes differ by {start:.3g} V at the latch trigger")
+    latch = (decision - integration) / math.log(vdd / start)
     noise = values["comp_noise_uv"] * 1e-6
     if not 0 < noise < 0.01:
         raise ModelError(f"the comparator noise estimate reads {noise:.3g} V")

@@ -29,6 +29,8 @@ KIT_MATCHING = 4.7e-3        # sw_mm_cmim of sky130A, relative sigma times sqrt(
 UNIT_AREA_UM2 = 4.0          # cap_mim_m3_1, 2 um x 2 um
 MOST_MISFIT_LSB = 0.1        # rms misfit of the kick fit
 TAIL_S = (700e-9, 900e-9)    # after the kick, where a slow tail would show
+COMPARATOR_FIGURES = ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_int_diff_reversed", "cmp_tint_s",
+                      "comp_noise_uv", "comp_decision_ns", "systematic_offset_mv"]
 INPUT_COMMON_MODE_V = 0.45
 
 
@@ -210,9 +212,7 @@ def measure(corner, width=2, log=print):
     array = extract.array(blocks.read_values(logs["array"], extract.array_names(), "the array run"),
                           extract.bottom_coupling(corner.netlist))
     comparator = extract.comparator(
-        blocks.read_values(logs["comparator"], ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_tint_s",
-                                                "comp_noise_uv", "comp_decision_ns", "systematic_offset_mv"],
-                           "the comparator run"),
+        blocks.read_values(logs["comparator"], COMPARATOR_FIGURES, "the comparator run"),
         corner.vdd, blocks.COMPARATOR_PROBE_V)
 
     # Reference: DC value with the logic in reset, the kick's recovery, and

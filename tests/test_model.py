@@ -269,13 +269,13 @@ def test_read_values_takes_each_name_once():
             blocks.read_values(garbled, ["a"])
 
 
-COMPARATOR_NAMES = ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_tint_s", "comp_noise_uv",
-                    "comp_decision_ns", "systematic_offset_mv"]
+COMPARATOR_NAMES = ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_int_diff_reversed", "cmp_tint_s",
+                    "comp_noise_uv", "comp_decision_ns", "systematic_offset_mv"]
 
 
 def test_missing_comparator_noise_estimate_stops_the_model():
-    log = ("cmp_sense_dc = 0\ncmp_sense_gain = -1.2e-4\ncmp_int_diff = -4e-3\ncmp_tint_s = 6.4e-9\n"
-           "comp_decision_ns = 7.3\nsystematic_offset_mv = 0\n"
+    log = ("cmp_sense_dc = 0\ncmp_sense_gain = -1.2e-4\ncmp_int_diff = -4e-3\ncmp_int_diff_reversed = 4e-3\n"
+           "cmp_tint_s = 6.4e-9\ncomp_decision_ns = 7.3\nsystematic_offset_mv = 0\n"
            "no integration window: the clock edge and a latch node were not seen in order\n")
     with pytest.raises(ModelError, match="comp_noise_uv"):
         blocks.read_values(log, COMPARATOR_NAMES)
@@ -287,17 +287,29 @@ def test_missing_comparator_noise_estimate_stops_the_model():
 
 
 def test_missing_offset_search_stops_the_model():
-    log = ("cmp_sense_dc = 0\ncmp_sense_gain = -1.2e-4\ncmp_int_diff = -4e-3\ncmp_tint_s = 6.4e-9\n"
-           "comp_decision_ns = 7.3\ncomp_noise_uv = 211\n")
+    log = ("cmp_sense_dc = 0\ncmp_sense_gain = -1.2e-4\ncmp_int_diff = -4e-3\ncmp_int_diff_reversed = 4e-3\n"
+           "cmp_tint_s = 6.4e-9\ncomp_decision_ns = 7.3\ncomp_noise_uv = 211\n")
     with pytest.raises(ModelError, match="systematic_offset_mv"):
         blocks.read_values(log, COMPARATOR_NAMES)
+
+
+def test_comparator_gain_is_read_across_the_imbalance():
+    # An imbalance adds -24 mV to both probe runs, which differ by 8 mV for
+    # a probe of 0.2 mV each way: gain 20, and the latch starts from 28 mV.
+    figures = {"cmp_sense_dc": 0, "cmp_sense_gain": -1e-4, "cmp_int_diff": -28e-3, "cmp_int_diff_reversed": -20e-3,
+               "cmp_tint_s": 6e-9, "comp_decision_ns": 7, "comp_noise_uv": 200, "systematic_offset_mv": 1.6}
+    found = extract.comparator(figures, 1.8, 0.2e-3)
+    assert found["comparator_gain"] == pytest.approx(20)
+    assert found["comparator_latch_s"] == pytest.approx(1e-9 / math.log(1.8 / 28e-3))
+    swapped = dict(figures, cmp_int_diff=-20e-3, cmp_int_diff_reversed=-28e-3)
+    assert extract.comparator(swapped, 1.8, 0.2e-3)["comparator_gain"] == pytest.approx(20)
 
 
 def test_comparator_offset_sign():
     # The search flips the comparator at inp - inn = +1.6 mV, that is at
     # topn - topp = -1.6 mV, and the held operating point plays no part.
-    figures = {"cmp_sense_dc": 1e-6, "cmp_sense_gain": -1e-4, "cmp_int_diff": -4e-3, "cmp_tint_s": 6e-9,
-               "comp_decision_ns": 7, "comp_noise_uv": 200, "systematic_offset_mv": 1.6}
+    figures = {"cmp_sense_dc": 1e-6, "cmp_sense_gain": -1e-4, "cmp_int_diff": -4e-3, "cmp_int_diff_reversed": 4e-3,
+               "cmp_tint_s": 6e-9, "comp_decision_ns": 7, "comp_noise_uv": 200, "systematic_offset_mv": 1.6}
     assert extract.comparator(figures, 1.8, 0.2e-3)["comparator_offset_v"] == pytest.approx(-1.6e-3)
     figures["systematic_offset_mv"] = -0.4
     assert extract.comparator(figures, 1.8, 0.2e-3)["comparator_offset_v"] == pytest.approx(0.4e-3)

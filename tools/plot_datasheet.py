@@ -11,6 +11,8 @@ dc_error.png takes the code error of every DC input from the conversion
 bench's log at each corner. vref_kick.png runs the refbuf_kick deck of each
 corner again in a temporary folder, with a line added that writes vref out,
 and puts time zero at the kick instant that the deck's own log gives.
+vref_zout.png runs the refbuf_loop deck of each corner again the same way and
+writes out the closed-loop output impedance that its last sweep computes.
 """
 
 import re
@@ -115,6 +117,36 @@ def plot_kick(run, out):
            "Reference recovery from the start-pattern kick, extracted array", out / "vref_kick.png")
 
 
+# ---------------------------------------------------------------- output impedance
+ZOUT_END = 'echo "output impedance not measured: no probe current or no vref"\nend\n'
+
+
+def zout_curve(deck):
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        for name in ("run.sp", "cells.spice"):
+            shutil.copy(deck.parent / name, folder / name)
+        text = (folder / "run.sp").read_text()
+        if text.count(ZOUT_END) != 1:
+            raise PlotError(f"{deck} does not end its impedance measure as refbuf_zout.meas does")
+        text = text.replace(ZOUT_END, ZOUT_END + "wrdata zout.txt zout\n")
+        (folder / "run.sp").write_text(text)
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
+        rows = [line.split() for line in (folder / "zout.txt").read_text().splitlines() if line.strip()]
+    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+
+
+def plot_zout(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        frequency, impedance = zout_curve(find_one(run, f"**/refbuf_loop/{corner}/run.sp"))
+        axes.loglog(frequency, impedance, STYLE[corner][:2], label=corner, lw=1)
+    axes.set_xlim(1e4, 1e9)
+    finish(figure, axes, ("frequency (Hz)", "output impedance (ohm)"),
+           "Closed-loop output impedance of vref at the array", out / "vref_zout.png")
+
+
 def main():
     if len(sys.argv) != 3:
         raise PlotError("usage: plot_datasheet.py RUN_FOLDER OUT_FOLDER")
@@ -122,6 +154,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     plot_dc_error(run, out)
     plot_kick(run, out)
+    plot_zout(run, out)
 
 
 if __name__ == "__main__":

@@ -71,9 +71,12 @@ rinns  vin_s vinns 500
 .options method=gear
 .save v(vreff) v(vrefs) v(toppf) v(topnf) v(topps) v(topns) v(vgtf) v(vgts)
 
+* A 50 ns step limit gave vref settled 0.14 us later than a 5 ns one and a
+* reset switch headroom 6.5 mV lower, both on the safe side, in a third of
+* the time of the 10 ns limit.
 .control
 set num_threads=1
-tran 10n 106.6u 0 10n
+tran 10n 106.6u 0 50n
 .include powerup.meas
 .endc
 .end

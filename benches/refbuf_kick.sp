@@ -28,17 +28,17 @@ cwire_vref   vref  vss   15f
 
 * ---------------------------------------------------------------- phases
 * One sampling phase of the converter with T = 62.5 ns, after reset:
-* rst_n rises at 100 ns, P0 falls at 531.25 ns (phi_s and phi_top high),
-* P3 rises at 687.5 ns (phi_top low), P3 falls at 718.75 ns (phi_s low) and
-* P4 rises at 750 ns, where drv_en switches the start pattern onto the
+* rst_n rises at 100 ns, P0 falls at 281.25 ns (phi_s and phi_top high),
+* P3 rises at 437.5 ns (phi_top low), P3 falls at 468.75 ns (phi_s low) and
+* P4 rises at 500 ns, where drv_en switches the start pattern onto the
 * bottom plates that have just tracked the input.
 vlogic_supply  logic_supply_source  0  {vdd}
 rlogic_supply  logic_supply_source  vdd  1
 vss  vss  0  0
 vrst_source  rst_source  0  pwl(0 0 100n 0 100.5n {vdd})
-vphs_source  phs_source  0  pwl(0 0 531.25n 0 531.75n {vdd} 718.75n {vdd} 719.25n 0)
-vpht_source  pht_source  0  pwl(0 0 531.25n 0 531.75n {vdd} 687.5n {vdd} 688n 0)
-ven_source   en_source   0  pwl(0 0 750n 0 750.5n {vdd})
+vphs_source  phs_source  0  pwl(0 0 281.25n 0 281.75n {vdd} 468.75n {vdd} 469.25n 0)
+vpht_source  pht_source  0  pwl(0 0 281.25n 0 281.75n {vdd} 437.5n {vdd} 438n 0)
+ven_source   en_source   0  pwl(0 0 500n 0 500.5n {vdd})
 rrst  rst_source  rst_n   100
 rphs  phs_source  phi_s   100
 rpht  pht_source  phi_top 100
@@ -69,7 +69,7 @@ xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 .control
 set num_threads=1
-tran 0.1n 1.7u 0 0.2n
+tran 0.1n 1.45u 0 0.2n
 .include refbuf_kick.meas
 .endc
 .end

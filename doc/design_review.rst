@@ -304,7 +304,119 @@ the cost of the CI run was being cut. Table 3 lists them.
      - ref_settling at every corner. tests/test_history.py finds a planted worst input and history on a stub
        converter.
 
-5. Cases that held
+5. Review of the landed converter
+=================================
+
+The landed converter, with its drawn array, co-simulated logic, model and logic flow, was run from a clean
+clone with an empty HOME, and its netlists, benches, model and layout script were read in three
+independent reviews, one each for the circuit, the verification and the layout. The converter was also
+run on ten DC inputs outside its benches and on a 490 kHz sine of 32 samples at every corner. Table 4
+lists the cases that held when checked.
+
+.. list-table:: Table 4. Findings of the review of the landed converter
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - bootstrap_stress was listed as out of reach because the driving flip-flop overshoots the supply.
+       At fast MEN (gate on phi_s) conducts for about 1 ns while MBOT (gate on the delayed phase) is
+       still on, so ctop reaches 2.006 V and MCHG and MTOP see 2.012 V. With an ideal phi_s the row
+       still missed by 32 to 36 mV, so the stated cause was false.
+     - minor
+     - BOOTSTRAP_FIX
+     - bootstrap_track at every corner and at the four crossings (row bootstrap_stress). The design note
+       on bootstrap device stress keeps the earlier cause and why it was wrong.
+   * - 35
+     - Only the drawn array carried parasitics. A 1 fF routing imbalance on the comparator's integration
+       nodes, about 25 fF each, gives about 2.7 mV of offset against the 0.25 LSB that the DC split gives
+       systematic offset.
+     - serious
+     - Every routed net of the comparator, buffer, bootstrap and bias schematics and of the top level
+       carries an estimated capacitance with its length and the kit's capacitance per length. The vref
+       route is a metal-3 resistor of the kit. The comparator's integration nodes carry a stated 1 fF
+       imbalance, whose offset (1.60, 1.21 and 2.23 mV at tt, slow and fast) is above that budget, so the
+       drawn comparator must hold the imbalance to about 0.2 fF. The model takes the comparator's offset
+       from the transient search that finds it.
+     - comp_noise prints systematic_offset_mv at every corner. comp_offset, refbuf_loop, refbuf_kick and
+       conversion at every corner on the loaded netlists. Design note on the wire-load estimates.
+   * - 36
+     - bootstrap_track loaded the cell with one 40 um switch, four times the real load of about 10.7 um of
+       sampling switches a side, so its boost, droop and stress belonged to another circuit.
+     - minor
+     - bootstrap_track drives the extracted array with all three bootstrap cells.
+     - bootstrap_track at every corner and at the four crossings.
+   * - 37
+     - The buffer's phase margin is 69 degrees at slow, yet a 0.1 pC kick overshoots by 19% and the
+       closed-loop output impedance peaks at 411 ohm at 5.25 MHz. The margin row does not show the
+       ringing that ref_settling depends on.
+     - minor
+     - refbuf_loop closes the loop, drives a current into the array end of vref and prints the peak of
+       the output impedance and its frequency.
+     - refbuf_loop at every corner (zout_peak_ohm, zout_peak_mhz), Figure 7 of the datasheet, stand-in
+       tests of the impedance measure in tests/test_deck_measures.py.
+   * - 38
+     - ref_settling converted only the history that is worst before D8. At fast the model's worst before
+       D9 (0.379 LSB) was never simulated on transistors.
+     - minor
+     - The worst history of every one of D8 to D11 is converted, in one job, and the model converts the
+       same sequence. The cases within 0.1 LSB of each decision's worst are counted and printed but not
+       converted (765 to 4096 of the 4096 grid inputs at tt, because the errors before D10 and D11 hardly
+       depend on the input), and stay in signoff/pending.
+     - ref_settling at every corner. A unit test of the job's sequence in tests/test_measure.py.
+   * - 39
+     - The model accepted a two-pole fit of the kick with up to 2% rms misfit, about 1 LSB. At tt it left
+       0.17 LSB rms, as much as the model read above the transistors before D8. A slow tail beyond the
+       poles, the one way a history could matter, would pass unseen, and the stated reason for the history
+       not mattering was not what the model shows.
+     - minor
+     - The fit is a complex pair and two real poles, held to 0.1 LSB rms (0.0057 LSB at tt). The kick run
+       lasts 950 ns past the kick, and the misfit and mean error from 700 to 900 ns are printed. The
+       spread that the history makes is printed for each decision in full.
+     - The model's block runs in conversion, ref_settling and sndr at every corner. Tests of the fit on
+       known poles and of the tail residual in tests/test_model.py. Design note on the kick fit.
+   * - 40
+     - The conversion bench printed how many codes of the two logic forms agree, and passed when they
+       differed.
+     - minor
+     - The bench fails when the transistor-logic and co-simulated codes differ on the same input.
+     - conversion at every corner. tests/test_measure.py feeds equal and unequal codes in both orders.
+   * - 41
+     - tools/merge_fingers.py summed drain and source areas by position, so a finger listed source first
+       moved junction area between nets.
+     - minor
+     - Areas and perimeters follow their nets, and fingers with any other differing parameter stay apart.
+     - Reversed-finger tests in both orders in tests/test_merge_fingers.py.
+   * - 42
+     - The clean-clone CI run took 29.3 minutes and 163.7 CPU-minutes, over the 150 CPU-minute budget,
+       before any further block is drawn. The three transistor-logic jobs took 70 of them.
+     - serious for every later drawn block
+     - The transistor-logic job converts one input, which its co-simulated twin converts first. The
+       co-simulated jobs take a 2 ns step limit, powerup 50 ns and refbuf_kick starts its phases 250 ns
+       earlier, each from recorded runs that leave the figures within a tenth of their limits.
+     - Wall, CPU and peak memory of the clean-clone run in the README. Design note on the CI budget.
+   * - 43
+     - On a 490 kHz sine the transistor codes match an ideal quantiser of the input 6.3 to 8.5 ns before
+       phi_top falls, while the model lagged by under 1 ns, so its codes were 8 to 10 LSB off on the input
+       that the SNDR row rests on. The agreement row was held on DC inputs only.
+     - serious
+     - SINE_FIX
+     - SINE_RUN
+   * - 44
+     - Layout: nothing in layout/cdac.tcl checks the common centroid, the N top plate runs beside
+       switching driver columns, the two top-plate routes differ (170 against 30 um), every bottom-plate
+       trunk runs the full column height, and the layout figure has no labels.
+     - minor
+     - Open. The array is redrawn with a first-moment check of every switched pair, a grounded column
+       between each top plate and the drivers, routes of equal length, trunks that end at their last
+       unit, and an annotated floor plan.
+     - Not yet run. cdac_weights and dc_error will cover the redrawn array.
+
+6. Cases that held
 ==================
 
 These cases were worked through and held for the plan: the start kick is common mode at D1, every switching

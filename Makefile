@@ -15,7 +15,7 @@ BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise boo
 # benches at once, with two jobs in each conversion bench, stay within 16 GB.
 SIGNOFF_JOBS := 5
 
-.PHONY: all build netlists logic layout extracted typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram clean
+.PHONY: all build netlists logic layout extracted typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram sine clean
 
 all: build
 
@@ -131,6 +131,14 @@ sweep-fs: build
 
 histogram: build
 	signoff sim $(MODEL_CONFIG) model_histogram --corner $(CORNER) --out build/model/histogram
+
+# ---------------------------------------------------------------- sine record
+# At least 128 samples of a near-Nyquist sine on the whole converter, against
+# the model on the same samples, at one corner (CORNER, tt unless given). The
+# bench runs three ngspice jobs at once, takes about an hour of CPU time a
+# corner and is never run in CI.
+sine: build
+	signoff sim benches/sine.toml sine --corner $(CORNER) --out build/sine/$(CORNER)
 
 clean:
 	rm -rf build

@@ -13,10 +13,19 @@ cdac_halves: top-plate step and reference charge of every half of the drawn arra
 * halves b and the unit of decision 10 up and down. Each step prints both top
 * plates before and after it and the charge that vref gave. vref comes from
 * the bench through 20 ohm onto 40 pF, so that its charge is read at its source.
+*
+* The array then tracks again for the input network. Test currents give the
+* top-plate switches' and two smaller bottom-plate switches' on-resistance, a
+* differential step gives the capacitance that each input drives, and two
+* differential ramps (up, then down) run through a fall of phi_top, after
+* which the inputs stop and the floating top plates give the sampled input.
+* Two ramps of vref, with the inputs still, time the opening of the top-plate
+* switches. Each ramp is steady for 60 ns before its level is read.
 
 * ---------------------------------------------------------------- supplies
 vsup   vdd    0 {vdd}
-vrefs  vref_s 0 {vref}
+vrefs  vref_s 0 pwl(0 {vref} 3420n {vref} 3420.5n {vref-0.06} 3500n {vref-0.06} 3630n {vref+0.0375}
++ 3720n {vref+0.0375} 3720.5n {vref+0.06} 3800n {vref+0.06} 3930n {vref-0.0375})
 rref   vref_s vref 20
 xdecap1 vref 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 xdecap2 vref 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
@@ -25,20 +34,37 @@ xdecap2 vref 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 * vinp: 0.45 V, 0.85 V at 220 ns, 0.05 V at 350 ns, 0.45 V at 480 ns, then
 * 0.65 V from 740 to 800 ns with the top plates floating.
 * vinn: 0.45 V, 0.85 V from 560 to 640 ns, 0.65 V from 860 to 920 ns.
-vinp   vinp_s 0 pwl(0 0.45 220n 0.45 221n 0.85 350n 0.85 351n 0.05 480n 0.05 481n 0.45 740n 0.45 741n 0.65 800n 0.65 801n 0.45)
-vinn   vinn_s 0 pwl(0 0.45 560n 0.45 561n 0.85 640n 0.85 641n 0.45 860n 0.45 861n 0.65 920n 0.65 921n 0.45)
+* Input network, vinn the mirror of vinp about 0.45 V: 0.40 V at 2700 ns and
+* 0.50 V at 2760 ns, then ramps of 1.5 mV/ns that cross 0.45 V 20 ns before
+* phi_top falls, up from 2900 to 3030 ns and down from 3200 to 3330 ns.
+vinp   vinp_s 0 pwl(0 0.45 220n 0.45 221n 0.85 350n 0.85 351n 0.05 480n 0.05 481n 0.45 740n 0.45 741n 0.65 800n 0.65 801n 0.45
++ 2700n 0.45 2700.5n 0.40 2760n 0.40 2760.5n 0.50 2840n 0.50 2840.5n 0.33 2900n 0.33 3030n 0.525
++ 3120n 0.525 3120.5n 0.57 3200n 0.57 3330n 0.375 3405n 0.375 3405.5n 0.45)
+vinn   vinn_s 0 pwl(0 0.45 560n 0.45 561n 0.85 640n 0.85 641n 0.45 860n 0.45 861n 0.65 920n 0.65 921n 0.45
++ 2700n 0.45 2700.5n 0.50 2760n 0.50 2760.5n 0.40 2840n 0.40 2840.5n 0.57 2900n 0.57 3030n 0.375
++ 3120n 0.375 3120.5n 0.33 3200n 0.33 3330n 0.525 3405n 0.525 3405.5n 0.45)
 rinp   vinp_s vinp 500
 rinn   vinn_s vinn 500
 * 20 uA out of the bottom plates of decision 1 half a (P), at each input level
 itest  xdut.bp_d1a 0 pwl(0 0 170n 0 170.5n 20u 210n 20u 210.5n 0 300n 0 300.5n 20u 340n 20u 340.5n 0 430n 0 430.5n 20u 470n 20u 470.5n 0)
+* 20 uA out of each top plate and of the bottom plates of decisions 2 and 3
+* half a (P), at 0.45 V, from 2640 to 2680 ns
+itopp  topp 0 pwl(0 0 2640n 0 2640.5n 20u 2680n 20u 2680.5n 0)
+itopn  topn 0 pwl(0 0 2640n 0 2640.5n 20u 2680n 20u 2680.5n 0)
+itest2 xdut.bp_d2a 0 pwl(0 0 2640n 0 2640.5n 20u 2680n 20u 2680.5n 0)
+itest3 xdut.bp_d3a 0 pwl(0 0 2640n 0 2640.5n 20u 2680n 20u 2680.5n 0)
 
 * ---------------------------------------------------------------- phases
 * rst_n rises at 100 ns, phi_s and phi_top at 125 ns. phi_top falls at 720 ns
-* (top plates float), phi_s at 980 ns and drv_en rises at 1000 ns.
+* (top plates float), phi_s at 980 ns and drv_en rises at 1000 ns. drv_en
+* falls at 2560 ns and phi_s rises again at 2580 ns with phi_top, which falls
+* at 3000, 3300, 3600 and 3900 ns and rises 110 ns after each fall.
 vrst   rst_s  0 pwl(0 0 100n 0 100.5n {vdd})
-vphs   phs_s  0 pwl(0 0 125n 0 125.5n {vdd} 980n {vdd} 980.5n 0)
-vpht   pht_s  0 pwl(0 0 125n 0 125.5n {vdd} 720n {vdd} 720.5n 0)
-ven    en_s   0 pwl(0 0 1000n 0 1000.5n {vdd})
+vphs   phs_s  0 pwl(0 0 125n 0 125.5n {vdd} 980n {vdd} 980.5n 0 2580n 0 2580.5n {vdd})
+vpht   pht_s  0 pwl(0 0 125n 0 125.5n {vdd} 720n {vdd} 720.5n 0 2580n 0 2580.5n {vdd}
++ 3000n {vdd} 3000.5n 0 3110n 0 3110.5n {vdd} 3300n {vdd} 3300.5n 0 3410n 0 3410.5n {vdd}
++ 3600n {vdd} 3600.5n 0 3710n 0 3710.5n {vdd} 3900n {vdd} 3900.5n 0)
+ven    en_s   0 pwl(0 0 1000n 0 1000.5n {vdd} 2560n {vdd} 2560.5n 0)
 rrst   rst_s  rst_n   100
 rphs   phs_s  phi_s   100
 rpht   pht_s  phi_top 100
@@ -140,8 +166,9 @@ xloadn compn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * ---------------------------------------------------------------- analysis
 .options method=gear reltol=1e-4 vntol=1e-6 abstol=1e-13
-.save v(topp) v(topn) v(vinp) v(vinn) v(vref) v(xdut.bp_d1a) v(xdut.bn_d1a) i(vrefs)
-.tran 0.5n 2540n
+.save v(topp) v(topn) v(vinp) v(vinn) v(vinp_s) v(vinn_s) v(vref) v(phi_top)
++ v(xdut.bp_d1a) v(xdut.bn_d1a) v(xdut.bp_d2a) v(xdut.bp_d3a) i(vrefs) i(vinp) i(vinn)
+.tran 0.5n 4000n
 
 * charge from vref when the phases move
 .meas tran q_phi_on   integ i(vrefs) from=124n to=160n
@@ -525,4 +552,81 @@ xloadn compn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 .meas tran dn18_down_vref find v(vref) at=2539n
 .meas tran end_topp find v(topp) at=2539n
 .meas tran end_topn find v(topn) at=2539n
+
+* ---------------------------------------------------------------- input network
+* switch drops for 20 uA, off and on
+.meas tran rtop_p_off find par('v(vref)-v(topp)') at=2638n
+.meas tran rtop_p_on find par('v(vref)-v(topp)') at=2678n
+.meas tran rtop_n_off find par('v(vref)-v(topn)') at=2638n
+.meas tran rtop_n_on find par('v(vref)-v(topn)') at=2678n
+.meas tran ron_d2a_off find par('v(vinp)-v(xdut.bp_d2a)') at=2638n
+.meas tran ron_d2a_on find par('v(vinp)-v(xdut.bp_d2a)') at=2678n
+.meas tran ron_d3a_off find par('v(vinp)-v(xdut.bp_d3a)') at=2638n
+.meas tran ron_d3a_on find par('v(vinp)-v(xdut.bp_d3a)') at=2678n
+.meas tran ron_small_level find v(vinp) at=2678n
+
+* charge that each input gives for the differential step
+.meas tran q_in_p integ i(vinp) from=2759n to=2830n
+.meas tran q_in_n integ i(vinn) from=2759n to=2830n
+.meas tran step_in_p_before find v(vinp_s) at=2758n
+.meas tran step_in_p_after find v(vinp_s) at=2830n
+.meas tran step_in_n_before find v(vinn_s) at=2758n
+.meas tran step_in_n_after find v(vinn_s) at=2830n
+
+* input ramps: mid-scale crossings, each source's slope and its value at the
+* fall of phi_top, tops still before the ramp and floating after it
+.meas tran up_src_p when v(vinp_s)=0.45 rise=1 td=2950n
+.meas tran up_vin_p when v(vinp)=0.45 rise=1 td=2950n
+.meas tran up_bottom_p when v(xdut.bp_d1a)=0.45 rise=1 td=2950n
+.meas tran up_src_p_early find v(vinp_s) at=2940n
+.meas tran up_src_p_late find v(vinp_s) at=2990n
+.meas tran up_slope_p param='(up_src_p_late-up_src_p_early)/50e-9'
+.meas tran up_src_p_phi find v(vinp_s) when v(phi_top)='vdd/2' fall=1 td=2990n
+.meas tran up_src_p_final find v(vinp_s) at=3100n
+.meas tran up_topp_still find v(topp) at=2898n
+.meas tran up_topp_final find v(topp) at=3100n
+.meas tran up_src_n when v(vinn_s)=0.45 fall=1 td=2950n
+.meas tran up_vin_n when v(vinn)=0.45 fall=1 td=2950n
+.meas tran up_bottom_n when v(xdut.bn_d1a)=0.45 fall=1 td=2950n
+.meas tran up_src_n_early find v(vinn_s) at=2940n
+.meas tran up_src_n_late find v(vinn_s) at=2990n
+.meas tran up_slope_n param='(up_src_n_late-up_src_n_early)/50e-9'
+.meas tran up_src_n_phi find v(vinn_s) when v(phi_top)='vdd/2' fall=1 td=2990n
+.meas tran up_src_n_final find v(vinn_s) at=3100n
+.meas tran up_topn_still find v(topn) at=2898n
+.meas tran up_topn_final find v(topn) at=3100n
+.meas tran down_src_p when v(vinp_s)=0.45 fall=1 td=3250n
+.meas tran down_vin_p when v(vinp)=0.45 fall=1 td=3250n
+.meas tran down_bottom_p when v(xdut.bp_d1a)=0.45 fall=1 td=3250n
+.meas tran down_src_p_early find v(vinp_s) at=3240n
+.meas tran down_src_p_late find v(vinp_s) at=3290n
+.meas tran down_slope_p param='(down_src_p_late-down_src_p_early)/50e-9'
+.meas tran down_src_p_phi find v(vinp_s) when v(phi_top)='vdd/2' fall=1 td=3290n
+.meas tran down_src_p_final find v(vinp_s) at=3400n
+.meas tran down_topp_still find v(topp) at=3198n
+.meas tran down_topp_final find v(topp) at=3400n
+.meas tran down_src_n when v(vinn_s)=0.45 rise=1 td=3250n
+.meas tran down_vin_n when v(vinn)=0.45 rise=1 td=3250n
+.meas tran down_bottom_n when v(xdut.bn_d1a)=0.45 rise=1 td=3250n
+.meas tran down_src_n_early find v(vinn_s) at=3240n
+.meas tran down_src_n_late find v(vinn_s) at=3290n
+.meas tran down_slope_n param='(down_src_n_late-down_src_n_early)/50e-9'
+.meas tran down_src_n_phi find v(vinn_s) when v(phi_top)='vdd/2' fall=1 td=3290n
+.meas tran down_src_n_final find v(vinn_s) at=3400n
+.meas tran down_topn_still find v(topn) at=3198n
+.meas tran down_topn_final find v(topn) at=3400n
+
+* vref ramps: vref's slope and its value at the fall of phi_top, tops after
+.meas tran rise_vref_early find v(vref) at=3560n
+.meas tran rise_vref_late find v(vref) at=3590n
+.meas tran rise_vref_slope param='(rise_vref_late-rise_vref_early)/30e-9'
+.meas tran rise_vref_phi find v(vref) when v(phi_top)='vdd/2' fall=1 td=3590n
+.meas tran rise_topp_final find v(topp) at=3650n
+.meas tran rise_topn_final find v(topn) at=3650n
+.meas tran fall_vref_early find v(vref) at=3860n
+.meas tran fall_vref_late find v(vref) at=3890n
+.meas tran fall_vref_slope param='(fall_vref_late-fall_vref_early)/30e-9'
+.meas tran fall_vref_phi find v(vref) when v(phi_top)='vdd/2' fall=1 td=3890n
+.meas tran fall_topp_final find v(topp) at=3950n
+.meas tran fall_topn_final find v(topn) at=3950n
 .end

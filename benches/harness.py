@@ -135,15 +135,42 @@ def active_tolerance(logic=COSIMULATED):
     return TOLERANCES[logic].tighter(factor) if factor > 1 else TOLERANCES[logic]
 
 
+@dataclasses.dataclass(frozen=True)
+class Sine:
+    """A differential sine at the bench's sources: amplitude in volts peak,
+    frequency in Hz, and one instant (s) at which it rises through zero."""
+
+    amplitude: float
+    frequency: float
+    zero: float
+
+    def __post_init__(self):
+        for name in ("amplitude", "frequency", "zero"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SimulationError(f"the sine's {name} is {value!r}")
+        if not (self.amplitude > 0 and self.frequency > 0):
+            raise SimulationError(f"the sine needs a positive amplitude and frequency, not {self}")
+
+    def value(self, time):
+        return self.amplitude * math.sin(2 * math.pi * self.frequency * (time - self.zero))
+
+    def slope(self, time):
+        return 2 * math.pi * self.frequency * self.amplitude * math.cos(2 * math.pi * self.frequency * (time - self.zero))
+
+
 @dataclasses.dataclass
 class Job:
-    """One ngspice run converting len(inputs) times; inputs are differential volts."""
+    """One ngspice run converting len(inputs) times; inputs are differential
+    volts. A job with a sine converts that waveform instead, and its inputs
+    are the sine at each nominal sampling instant."""
 
     name: str
     inputs: list
     probes: list = dataclasses.field(default_factory=list)  # (name, expression, seconds)
     logic: str = COSIMULATED
     tolerance: Tolerance = None
+    sine: Sine = None
 
     def __post_init__(self):
         if self.tolerance is None:
@@ -157,11 +184,25 @@ class Result:
     probes: dict
     cpu_seconds: float
     peak_mb: float
+    sampling_instants: list = dataclasses.field(default_factory=list)  # fall of phi_top, each conversion
 
 
 def conversion_start(index):
     """The P0 rise that starts conversion index (0 is the first after reset)."""
     return FIRST_P0 + index * CONVERSION
+
+
+def nominal_sample(index):
+    """The P3 rise of conversion index, at which phi_top is registered low."""
+    return conversion_start(index) + 3 * PERIOD
+
+
+def sine_job(name, sine, count, first=0):
+    """A co-simulated job converting samples first to first + count - 1 of
+    sine, with its source moved so that its conversion 0 takes sample first.
+    Its inputs are the sine at the nominal sampling instants."""
+    moved = Sine(sine.amplitude, sine.frequency, sine.zero - first * CONVERSION)
+    return Job(name, [moved.value(nominal_sample(index)) for index in range(count)], sine=moved)
 
 
 # ---------------------------------------------------------------- top level
@@ -416,8 +457,14 @@ def write_cosim_logic(corner, folder):
 
 
 # ---------------------------------------------------------------- deck
-def input_source(name, sign, inputs):
-    """A PWL source that holds each input from the conversion phase before its sampling instant."""
+def input_source(name, sign, inputs, sine=None):
+    """A PWL source that holds each input from the conversion phase before its
+    sampling instant, or one side of a sine about the common mode."""
+    if sine is not None:
+        # ngspice's SIN gives vo + va sin(2 pi f t + phase), phase in degrees
+        phase = (-360.0 * sine.frequency * sine.zero) % 360.0
+        return (f"{name} {name}_s 0 sin({COMMON_MODE:g} {sign * sine.amplitude / 2:.9g} {sine.frequency:.9g} 0 0 "
+                f"{phase:.9g})")
     points = [(0.0, COMMON_MODE + sign * inputs[0] / 2)]
     for index, vid in enumerate(inputs[1:], start=1):
         change = conversion_start(index - 1) + 8 * PERIOD
@@ -449,8 +496,8 @@ def deck(corner, job, folder, logic_files):
         f"rrst rst_s rst_n {CLOCK_OHMS}",
         "",
         "* inputs through their source resistance",
-        input_source("vinp", +1, job.inputs),
-        input_source("vinn", -1, job.inputs),
+        input_source("vinp", +1, job.inputs, job.sine),
+        input_source("vinn", -1, job.inputs, job.sine),
         f"rinp vinp_s vinp {SOURCE_OHMS}",
         f"rinn vinn_s vinn {SOURCE_OHMS}",
         "",
@@ -458,13 +505,15 @@ def deck(corner, job, folder, logic_files):
         *(f"cout{bit} dout{bit} 0 {OUTPUT_LOAD}" for bit in range(10)),
         "",
         job.tolerance.options(),
-        ".save " + " ".join(f"v(dout{bit})" for bit in range(10)) + " i(vsup) "
+        ".save " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(xdut.phi_top) i(vsup) "
         + " ".join(f"i(vam_{block})" for block in BLOCKS) + " " + " ".join(expression for _, expression, _ in job.probes),
         f".tran 0.1n {stop:.4e} 0 {job.tolerance.max_step:.2e}",
     ]
     for index in range(count):
         read = conversion_start(index + 1) + READ_DELAY
         lines += [f".meas tran c{index}_b{bit} find v(dout{bit}) at={read:.4e}" for bit in range(10)]
+        lines.append(f".meas tran c{index}_sample when v(xdut.phi_top)={corner.vdd / 2:g} fall=1 "
+                     f"td={conversion_start(index) + 2 * PERIOD:.4e}")
     start, end = conversion_start(0), conversion_start(count)
     lines.append(f".meas tran idd_total avg i(vsup) from={start:.4e} to={end:.4e}")
     lines += [f".meas tran idd_{block} avg i(vam_{block}) from={start:.4e} to={end:.4e}" for block in BLOCKS]
@@ -541,6 +590,7 @@ def run_one(corner, job):
 
     count = len(job.inputs)
     names = [f"c{index}_b{bit}" for index in range(count) for bit in range(10)]
+    names += [f"c{index}_sample" for index in range(count)]
     names += ["idd_total"] + [f"idd_{block}" for block in BLOCKS] + [name for name, _, _ in job.probes]
     try:
         figures = read_figures(text, names)
@@ -553,11 +603,17 @@ def run_one(corner, job):
     currents = {"total": -figures["idd_total"] * 1e6} | {block: figures[f"idd_{block}"] * 1e6 for block in BLOCKS}
     if job.logic == COSIMULATED:
         del currents["logic"]
-    return Result(codes, currents, {name: figures[name] for name, _, _ in job.probes}, cpu, peak)
+    instants = [figures[f"c{index}_sample"] for index in range(count)]
+    for index, instant in enumerate(instants):
+        if not conversion_start(index) + 2 * PERIOD < instant < conversion_start(index) + 4 * PERIOD:
+            raise MeasureError(f"job {job.name}: phi_top falls at {instant:.4e} s in conversion {index + 1}, "
+                               f"not near its P3 rise at {nominal_sample(index):.4e} s")
+    return Result(codes, currents, {name: figures[name] for name, _, _ in job.probes}, cpu, peak, instants)
 
 
-def run_all(corner, jobs):
-    """Run the jobs side by side, at most BETSAR_JOBS at once (default 2)."""
-    width = max(1, int(os.environ.get("BETSAR_JOBS", "2")))
+def run_all(corner, jobs, width=None):
+    """Run the jobs side by side, at most width at once, or BETSAR_JOBS
+    (default 2) if width is not given."""
+    width = max(1, int(os.environ.get("BETSAR_JOBS", "2")) if width is None else width)
     with concurrent.futures.ThreadPoolExecutor(width) as pool:
         return list(pool.map(lambda job: run_one(corner, job), jobs))

@@ -70,6 +70,21 @@ def array_deck(corner):
     return compose("cdac_halves, model block run", corner, circuit(ARRAY_DECK))
 
 
+def source_resistance(path):
+    """The resistance in front of both inputs of a deck (rinp and rinn),
+    which must be equal."""
+    text = circuit(path)
+    values = []
+    for name in ("rinp", "rinn"):
+        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+({NUMBER})\s*$", text)
+        if not found:
+            raise ModelError(f"the deck {path} has no plain resistor {name}")
+        values.append(float(found[1]))
+    if values[0] != values[1] or not values[0] > 0:
+        raise ModelError(f"the deck {path} puts {values[0]:g} and {values[1]:g} ohm in front of its inputs")
+    return values[0]
+
+
 def control_line(path, command):
     """The first line of a deck's control section that starts with command."""
     text = Path(path).read_text()

@@ -19,8 +19,10 @@ recovers, so every decision sees the reference of its own instant
 (equation 19).
 
 Switches (Section IV): the top-plate switch's step at the sampling instant,
-the bottom-plate switches' step when they open, their on-resistance during
-tracking, and the charge that the phases draw from vref.
+the bottom-plate switches' step when they open, and the charge that the
+phases draw from vref. While tracking, every bottom plate lags the bench's
+source through the input network, and the charge is frozen an aperture
+delay after phi_top falls (model/sampling.py).
 """
 
 import cmath
@@ -28,7 +30,7 @@ import math
 
 import numpy as np
 
-from model import extract
+from model import extract, sampling
 from model.code_sum import WEIGHTS, code_sum
 from model.errors import ModelError
 
@@ -134,19 +136,19 @@ class Converter:
         return (sum(self.gain_p[k] for k in chosen), sum(self.gain_n[k] for k in chosen))
 
     # ------------------------------------------------------------ sampling
-    def _tracking(self, level):
-        """Time constant of the bottom plates on the input at level: the
-        bottom-plate switch's on-resistance with its own plate's capacitance."""
+    def _track(self, vinp, vinn, slope, before, span):
+        """Every bottom plate when the top plates open, after span seconds of
+        tracking from before: the settled remainder of before, decaying with
+        the node's own lag, and the node's lag behind a moving input less the
+        aperture delay."""
         p = self.parameters
-        return float(np.interp(level, p.switch_levels_v, p.switch_resistance_ohm)) * p.switch_load_f
-
-    @staticmethod
-    def _track(level, slope, before, span, tau):
-        """A bottom plate at the sampling instant, first order, after span
-        seconds of tracking from before, lagging a moving input by tau."""
-        if tau <= 0:
-            return level
-        return level + (before - level) * math.exp(-span / tau) - tau * slope
+        lags = sampling.bottom_lags(p, vinp, vinn)
+        sampled = sampling.sampled_bottoms(p, vinp, vinn, slope)
+        levels = np.where(sampling.sides() == 0, vinp, vinn)
+        remainder = np.zeros(self.nodes)
+        settling = lags > 0
+        remainder[settling] = (np.asarray(before)[settling] - levels[settling]) * np.exp(-span / lags[settling])
+        return sampled + remainder
 
     # ------------------------------------------------------------ one conversion
     def _convert(self, vid, slope, period, record):
@@ -186,19 +188,18 @@ class Converter:
         sample = start + 3 * period
         noise = self.rng.standard_normal(2 + DECISIONS) if self.noise else np.zeros(2 + DECISIONS)
         level = self.vref(sample)
-        tops = [level + p.top_injection_v[side] + p.top_noise_v[side] * noise[side] for side in (0, 1)]
-        span = 2.5 * period
-        tau_p, tau_n = self._tracking(vinp), self._tracking(vinn)
-        sampled = ([self._track(vinp, slope / 2, bottoms[k], span, tau_p) for k in range(per_side)]
-                   + [self._track(vinn, -slope / 2, bottoms[k], span, tau_n) for k in range(per_side, self.nodes)])
+        drop = sampling.top_offsets(p, sampling.node_slopes(slope))
+        tops = [level + p.top_injection_v[side] + drop[side] + p.top_noise_v[side] * noise[side] for side in (0, 1)]
+        sampled = [float(value) for value in self._track(vinp, vinn, slope, bottoms, 2.5 * period)]
         held = self._sum_gain_weighted(sampled)
         self.base = [tops[0] - held[0], tops[1] - held[1]]
         if not self.instant and p.phase_charge_c[1]:
             self._kick(sample + self.delay, -p.phase_charge_c[1] / self.decap)
 
         # P3 fall: bottom plates float, with the switches' step on them
-        bottoms = [value + p.bottom_injection_v[0] + slope / 2 * period / 2 for value in sampled[:per_side]] + \
-                  [value + p.bottom_injection_v[1] - slope / 2 * period / 2 for value in sampled[per_side:]]
+        tracked = period / 2 - p.aperture_s
+        bottoms = [value + p.bottom_injection_v[0] + slope / 2 * tracked[0] for value in sampled[:per_side]] + \
+                  [value + p.bottom_injection_v[1] - slope / 2 * tracked[1] for value in sampled[per_side:]]
 
         # P4 rise: the start pattern, halves a onto vref and the rest to ground
         chosen = set(extract.START_PATTERN)
@@ -306,12 +307,12 @@ class Converter:
         return codes, errors
 
     def convert(self, inputs, rate=1e6, slopes=None):
-        """Codes of the differential inputs (volts at the sampling instant),
-        converted in order at rate from the state after reset, with the
-        reference carried from each conversion to the next. slopes (V/s) of a
-        moving input give the tracking lag of the bottom-plate switches. The
-        mismatch draw stays with the converter, and the noise stream goes on
-        from call to call."""
+        """Codes of the differential inputs (volts of the bench's source at
+        the fall of phi_top), converted in order at rate from the state after
+        reset, with the reference carried from each conversion to the next.
+        slopes (V/s) of a moving input give the lag of the input network and
+        the aperture delay. The mismatch draw stays with the converter, and
+        the noise stream goes on from call to call."""
         return self._run(inputs, rate, slopes, False)[0]
 
     def reference_errors(self, inputs, rate=1e6):

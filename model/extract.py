@@ -236,7 +236,6 @@ def array(values, direct):
         "start_charge_c": -values["q_start"],
         "switch_levels_v": np.array(levels)[order],
         "switch_resistance_ohm": np.array(ohms)[order],
-        "switch_load_f": float(self_capacitance[node("p", 0)]),
     }
 
 
@@ -368,4 +367,148 @@ def comparator(values, vdd, probe_v):
         "comparator_gain": gain,
         "comparator_integration_s": integration,
         "comparator_latch_s": latch,
+    }
+
+
+# ---------------------------------------------------------------- input network
+INPUT_RAMPS = ("up", "down")
+VREF_RAMPS = ("rise", "fall")
+SMALL_SWITCHES = ("d2a", "d3a")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SWITCH_DEVICE = re.compile(r"(?i)^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__nfet_01v8\s(.*)$")
+
+
+def input_network_names():
+    names = ["rtop_p_off", "rtop_p_on", "rtop_n_off", "rtop_n_on", "ron_small_level", "q_in_p", "q_in_n"]
+    names += [f"ron_{half}_{state}" for half in SMALL_SWITCHES for state in ("off", "on")]
+    names += [f"step_in_{side}_{when}" for side in SIDES for when in ("before", "after")]
+    for ramp in INPUT_RAMPS:
+        for side in SIDES:
+            names += [f"{ramp}_{what}_{side}" for what in ("src", "vin", "bottom", "slope")]
+            names += [f"{ramp}_src_{side}_{when}" for when in ("phi", "final")]
+            names += [f"{ramp}_top{side}_{when}" for when in ("still", "final")]
+    for ramp in VREF_RAMPS:
+        names += [f"{ramp}_vref_slope", f"{ramp}_vref_phi"] + [f"{ramp}_top{side}_final" for side in SIDES]
+    return names
+
+
+def switch_widths(netlist):
+    """Width of the bottom-plate switch of every node, from the nfet between
+    each input and its bottom-plate nets in the cdac of the netlist, with
+    its copies (m) counted."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError:
+        raise ModelError(f"the netlist {netlist} is missing") from None
+    body = re.search(r"(?ims)^\.subckt\s+cdac\s.*?^\.ends", text)
+    if not body:
+        raise ModelError(f"the netlist {netlist} holds no .subckt cdac")
+    widths = np.zeros(len(NODE_NAMES))
+    for line in re.sub(r"\n\+", " ", body[0]).split("\n"):
+        found = SWITCH_DEVICE.match(line.strip())
+        if not found:
+            continue
+        drain, gate, source, settings = found.groups()
+        for side in SIDES:
+            if gate != f"vg{side}" or f"vin{side}" not in (drain, source):
+                continue
+            bottom = BOTTOM_NET.match(source if drain == f"vin{side}" else drain)
+            if not bottom or bottom[1] != side:
+                raise ModelError(f"the switch '{line.strip()}' does not reach a bottom plate of side {side}")
+            values = dict(re.findall(r"(?i)\b(w|m)\s*=\s*(" + NUMBER + ")", settings))
+            values = {key.lower(): float(value) for key, value in values.items()}
+            if "w" not in values:
+                raise ModelError(f"the switch '{line.strip()}' has no width")
+            widths[NODE_NAMES.index(f"{side}_{bottom[2]}")] += values["w"] * values.get("m", 1.0)
+    if not np.all(widths > 0):
+        missing = [name for name, width in zip(NODE_NAMES, widths) if width <= 0]
+        raise ModelError(f"no bottom-plate switch found for {', '.join(missing)} in {netlist}")
+    return widths
+
+
+def input_network(values, array, widths):
+    """Switch resistances, input capacitance and the timing figures of the
+    array run's input-network section.
+
+    Each switch's resistance is its drop for the test current. The
+    bottom-plate switches of each width are scaled against decision 1 half a
+    at the same level. The capacitance that an input drives is the charge
+    of its source over its step (ngspice's source current flows into the
+    positive node, so the charge given is its negative integral). Each ramp
+    gives the source voltage that the floating top plates hold: the tops'
+    move after the ramp, through the whole array's gains, taken from the
+    source's final value. The top plates' charge step at opening adds the
+    same voltage to the up and the down ramp, so their mean delay is free
+    of it, and likewise for the two vref ramps."""
+    top_ohms = np.array([(values[f"rtop_{side}_on"] - values[f"rtop_{side}_off"]) / TEST_CURRENT_A for side in SIDES])
+    if not np.all((top_ohms > 10) & (top_ohms < 1e5)):
+        raise ModelError(f"the top-plate switches read {top_ohms} ohm")
+
+    # Bottom-plate switches by width, against decision 1 half a
+    reference = float(np.interp(values["ron_small_level"], array["switch_levels_v"], array["switch_resistance_ohm"]))
+    ratios = {float(widths[node("p", 0)]): 1.0}
+    for half in SMALL_SWITCHES:
+        ohms = (values[f"ron_{half}_on"] - values[f"ron_{half}_off"]) / TEST_CURRENT_A
+        if not 10 < ohms < 1e5:
+            raise ModelError(f"the bottom-plate switch of {half} reads {ohms:.4g} ohm")
+        ratios[float(widths[NODE_NAMES.index(f"p_{half}")])] = ohms / reference
+    scale = np.empty(len(NODE_NAMES))
+    for k, width in enumerate(widths):
+        known = [ratio for measured, ratio in ratios.items() if abs(measured - width) < 1e-6 * measured]
+        if not known:
+            raise ModelError(f"the switch of {NODE_NAMES[k]} is {width:g} um wide, a width that the array run "
+                             f"does not measure ({', '.join(f'{w:g}' for w in ratios)} um)")
+        scale[k] = known[0]
+
+    # Capacitance that each input drives on a differential step
+    capacitance = []
+    for side in SIDES:
+        moved = values[f"step_in_{side}_after"] - values[f"step_in_{side}_before"]
+        if abs(moved) < 0.05:
+            raise ModelError(f"the input vin{side} moved {moved:.4g} V in its step")
+        capacitance.append(-values[f"q_in_{side}"] / moved)
+    capacitance = np.array(capacitance)
+    if not np.all((capacitance > 1e-12) & (capacitance < 1e-10)):
+        raise ModelError(f"the inputs drive {capacitance} F")
+
+    # Input ramps: lags at mid-scale and the instant that the tops sample
+    whole = array["whole_array_gain"]
+    input_lag, bottom_lag, delays = np.zeros((2, 2)), np.zeros((2, 2)), np.zeros((2, 2))
+    for row, ramp in enumerate(INPUT_RAMPS):
+        slopes = np.array([values[f"{ramp}_slope_{side}"] for side in SIDES])
+        expected = 1.0 if ramp == "up" else -1.0
+        if not (slopes[0] * expected > 0 and slopes[1] * expected < 0):
+            raise ModelError(f"the {ramp} ramp moves the inputs by {slopes} V/s, not {ramp} on P and the other way on N")
+        final = np.array([values[f"{ramp}_src_{side}_final"] for side in SIDES])
+        moved = np.array([values[f"{ramp}_top{side}_final"] - values[f"{ramp}_top{side}_still"] for side in SIDES])
+        sampled = final - np.linalg.solve(whole, moved)
+        at_phi = np.array([values[f"{ramp}_src_{side}_phi"] for side in SIDES])
+        delays[row] = (at_phi - sampled) / slopes
+        for column, side in enumerate(SIDES):
+            source = values[f"{ramp}_src_{side}"]
+            input_lag[row, column] = values[f"{ramp}_vin_{side}"] - source
+            bottom_lag[row, column] = values[f"{ramp}_bottom_{side}"] - source
+
+    # vref ramps: the instant that the tops sample, before the fall of phi_top
+    vref_delays = np.zeros((2, 2))
+    for row, ramp in enumerate(VREF_RAMPS):
+        slope = values[f"{ramp}_vref_slope"]
+        if not slope * (1.0 if ramp == "rise" else -1.0) > 0:
+            raise ModelError(f"the vref {ramp} ramp moves vref by {slope:.4g} V/s")
+        for column, side in enumerate(SIDES):
+            vref_delays[row, column] = (values[f"{ramp}_vref_phi"] - values[f"{ramp}_top{side}_final"]) / slope
+
+    for name, figure in (("ramp", delays), ("vref ramp", vref_delays), ("input lag", input_lag),
+                         ("bottom-plate lag", bottom_lag)):
+        if not np.all((figure > -50e-9) & (figure < 50e-9)):
+            raise ModelError(f"the {name} timing reads {figure} s")
+    return {
+        "top_switch_resistance_ohm": top_ohms,
+        "half_switch_scale": scale,
+        "input_capacitance_f": capacitance,
+        "input_lag_s": input_lag.mean(axis=0),
+        "bottom_lag_s": bottom_lag.mean(axis=0),
+        "ramp_delay_s": delays.mean(axis=0),
+        "vref_ramp_delay_s": vref_delays.mean(axis=0),
+        "ramp_delay_spread_s": np.abs(delays[0] - delays[1]) / 2,
     }

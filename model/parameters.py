@@ -20,13 +20,16 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, extract
+from model import blocks, extract, sampling
 from model.errors import ModelError
 
 BOLTZMANN = 1.380649e-23
 KIT_MATCHING = 4.7e-3        # sw_mm_cmim of sky130A, relative sigma times sqrt(area in um2)
 UNIT_AREA_UM2 = 4.0          # cap_mim_m3_1, 2 um x 2 um
 INPUT_COMMON_MODE_V = 0.45
+# The composed input network must give the array run's ramp delay to within
+# this. 0.5 ns is 0.75 LSB on the steepest slope of a full-scale sine at 490 kHz.
+RAMP_DELAY_TOLERANCE_S = 0.5e-9
 
 
 @dataclasses.dataclass
@@ -58,7 +61,11 @@ class Parameters:
     bottom_injection_v: np.ndarray      # bottom-plate step when phi_s falls, each side
     switch_levels_v: np.ndarray
     switch_resistance_ohm: np.ndarray   # bottom-plate switch of decision 1 half a
-    switch_load_f: float                # its bottom plate, tops held
+    half_switch_scale: np.ndarray       # each node's switch against that one
+    top_switch_resistance_ohm: np.ndarray  # top-plate reset switch, each side
+    source_resistance_ohm: float        # the bench's, in front of each input
+    input_capacitance_f: np.ndarray     # all that each input drives while tracking
+    aperture_s: np.ndarray              # fall of phi_top to the opening of each top plate
 
     # comparator, input referred, D = 1 when topn - topp exceeds the offset
     comparator_offset_v: float
@@ -82,6 +89,10 @@ class Parameters:
             "bottom_injection_v": (2,),
             "switch_levels_v": (3,),
             "switch_resistance_ohm": (3,),
+            "half_switch_scale": (len(extract.NODE_NAMES),),
+            "top_switch_resistance_ohm": (2,),
+            "input_capacitance_f": (2,),
+            "aperture_s": (2,),
         }
         for name, shape in shapes.items():
             value = getattr(self, name)
@@ -113,6 +124,9 @@ class Parameters:
             raise ModelError(f"the reference capacitance is {self.reference_capacitance_f} F")
         if self.comparator_noise_v < 0 or self.unit_mismatch < 0 or np.any(self.top_noise_v < 0):
             raise ModelError("a noise or mismatch sigma is negative")
+        if self.source_resistance_ohm < 0 or np.any(self.input_capacitance_f < 0) or \
+                np.any(self.top_switch_resistance_ohm < 0) or np.any(self.half_switch_scale < 0):
+            raise ModelError("a resistance or capacitance of the input network is negative")
 
     @property
     def lsb_v(self):
@@ -138,7 +152,9 @@ class Parameters:
             reference_capacitance_f=math.inf, reference_poles_per_s=(-1e12, -2e12), reference_slope_per_s=0.0,
             reference_delay_s=0.0, phase_charge_c=np.zeros(2),
             top_injection_v=np.zeros(2), top_noise_v=np.zeros(2), bottom_injection_v=np.zeros(2),
-            switch_levels_v=np.array([0.0, vref / 2, vref]), switch_resistance_ohm=np.zeros(3), switch_load_f=0.0,
+            switch_levels_v=np.array([0.0, vref / 2, vref]), switch_resistance_ohm=np.zeros(3),
+            half_switch_scale=np.ones(len(units)), top_switch_resistance_ohm=np.zeros(2),
+            source_resistance_ohm=0.0, input_capacitance_f=np.zeros(2), aperture_s=np.zeros(2),
             comparator_offset_v=0.0, comparator_noise_v=0.0, comparator_gain=math.inf,
             comparator_integration_s=0.0, comparator_latch_s=0.0,
             source="ideal",
@@ -195,8 +211,9 @@ def measure(corner, width=2, log=print):
              "comparator": blocks.comparator_deck(corner)}
     logs, cpu = blocks.run_all(folder, decks, width)
 
-    array = extract.array(blocks.read_values(logs["array"], extract.array_names(), "the array run"),
-                          extract.bottom_coupling(corner.netlist))
+    figures = blocks.read_values(logs["array"], extract.array_names() + extract.input_network_names(), "the array run")
+    array = extract.array(figures, extract.bottom_coupling(corner.netlist))
+    network = extract.input_network(figures, array, extract.switch_widths(corner.netlist))
     comparator = extract.comparator(
         blocks.read_values(logs["comparator"], ["cmp_sense_dc", "cmp_sense_gain", "cmp_int_diff", "cmp_tint_s",
                                                 "comp_noise_uv", "comp_decision_ns"], "the comparator run"),
@@ -231,10 +248,19 @@ def measure(corner, width=2, log=print):
         top_noise_v=np.sqrt(BOLTZMANN * kelvin / np.diag(top)),
         bottom_injection_v=array["bottom_injection_v"],
         switch_levels_v=array["switch_levels_v"], switch_resistance_ohm=array["switch_resistance_ohm"],
-        switch_load_f=array["switch_load_f"],
+        half_switch_scale=network["half_switch_scale"],
+        top_switch_resistance_ohm=network["top_switch_resistance_ohm"],
+        source_resistance_ohm=blocks.source_resistance(blocks.ARRAY_DECK),
+        input_capacitance_f=network["input_capacitance_f"], aperture_s=np.zeros(2),
         source=f"block runs at corner {corner.name} on the extracted cdac, {folder}",
         **comparator,
     )
+
+    # The vref ramps sample vref a known lag before the top plates open, so
+    # the aperture is what is left of their delay.
+    parameters = dataclasses.replace(
+        parameters, aperture_s=sampling.vref_ramp_lags(parameters) - network["vref_ramp_delay_s"])
+    composed = sampling.ramp_delays(parameters)
 
     # Summary for the bench log
     whole = array["whole_array_gain"]
@@ -250,8 +276,26 @@ def measure(corner, width=2, log=print):
         f"{array['top_injection_v'][0] * 1e3:.3f} and {array['top_injection_v'][1] * 1e3:.3f} mV, switch "
         + ", ".join(f"{ohm:.0f} ohm at {level:.2f} V" for level, ohm in
                     zip(array["switch_levels_v"], array["switch_resistance_ohm"])))
+    lags = sampling.bottom_lags(parameters, INPUT_COMMON_MODE_V, INPUT_COMMON_MODE_V)
+    half_a = [extract.node(side, 0) for side in extract.SIDES]
+    log(f"  input network: source {parameters.source_resistance_ohm:.0f} ohm, inputs drive "
+        f"{parameters.input_capacitance_f[0] * 1e12:.3f} (P) and {parameters.input_capacitance_f[1] * 1e12:.3f} (N) pF, "
+        f"top-plate switches {parameters.top_switch_resistance_ohm[0]:.0f} and "
+        f"{parameters.top_switch_resistance_ohm[1]:.0f} ohm, aperture {parameters.aperture_s[0] * 1e9:.3f} (P) and "
+        f"{parameters.aperture_s[1] * 1e9:.3f} (N) ns")
+    log("  lags at mid-scale, model and array run (ns): input "
+        + ", ".join(f"{model * 1e9:.3f} and {run * 1e9:.3f}" for model, run in
+                    zip(parameters.source_resistance_ohm * parameters.input_capacitance_f, network["input_lag_s"]))
+        + "; decision 1 half a " + ", ".join(f"{lags[k] * 1e9:.3f} and {run * 1e9:.3f}" for k, run in
+                                             zip(half_a, network["bottom_lag_s"]))
+        + "; sampled input behind the fall of phi_top " + ", ".join(
+            f"{model * 1e9:.3f} and {run * 1e9:.3f} (up and down ramps {spread * 1e9:.3f} either side)"
+            for model, run, spread in zip(composed, network["ramp_delay_s"], network["ramp_delay_spread_s"])))
     log(f"  comparator: offset {comparator['comparator_offset_v'] * 1e3:.3f} mV, noise (an estimate from .noise) "
         f"{comparator['comparator_noise_v'] * 1e6:.1f} uV rms, gain {comparator['comparator_gain']:.1f}, "
         f"integration {comparator['comparator_integration_s'] * 1e9:.2f} ns")
     log("  block runs, CPU: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items()))
+    if not np.all(np.abs(composed - network["ramp_delay_s"]) < RAMP_DELAY_TOLERANCE_S):
+        raise ModelError(f"the input network gives a delay of {composed * 1e9} ns on the array run's ramps, "
+                         f"which read {network['ramp_delay_s'] * 1e9} ns")
     return parameters

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -251,3 +252,90 @@ def test_benches_fail_outside_signoff():
         done = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], env=environment, capture_output=True, text=True)
         assert done.returncode != 0
         assert "SIGNOFF_" in done.stderr
+
+
+# ---------------------------------------------------------------- sine inputs
+def spice_sine(line, time):
+    """Value of an ngspice SIN source line at time: vo + va sin(2 pi f t + phase in degrees)."""
+    words = line.split("sin(")[1].rstrip(")").split()
+    offset, amplitude, frequency, _, _, phase = map(float, words)
+    return offset + amplitude * math.sin(2 * math.pi * frequency * time + math.radians(phase))
+
+
+def test_sine_source_gives_the_sine_between_its_two_sides():
+    sine = harness.Sine(amplitude=0.8, frequency=464e3, zero=437.5e-9)
+    positive = harness.input_source("vinp", +1, [0.0], sine)
+    negative = harness.input_source("vinn", -1, [0.0], sine)
+    for time in (0.0, 437.5e-9, 437.5e-9 + 0.25 / 464e3, 1.1e-6, 3.3e-6):
+        assert spice_sine(positive, time) - spice_sine(negative, time) == pytest.approx(sine.value(time), abs=1e-7)
+        assert spice_sine(positive, time) + spice_sine(negative, time) == pytest.approx(2 * harness.COMMON_MODE)
+    # rising zero crossing at zero, positive peak a quarter period later
+    assert sine.value(437.5e-9) == pytest.approx(0, abs=1e-12)
+    assert sine.value(437.5e-9 + 0.25 / 464e3) == pytest.approx(0.8)
+    assert sine.slope(437.5e-9) == pytest.approx(2 * math.pi * 464e3 * 0.8)
+    step = 1e-12
+    for time in (0.3e-6, 1.7e-6):
+        assert (sine.value(time + step) - sine.value(time - step)) / (2 * step) == pytest.approx(sine.slope(time), rel=1e-5)
+    with pytest.raises(harness.SimulationError):
+        harness.Sine(amplitude=-0.8, frequency=464e3, zero=0.0)
+    with pytest.raises(harness.SimulationError):
+        harness.Sine(amplitude=0.8, frequency=math.nan, zero=0.0)
+
+
+def test_sine_job_moves_its_source_to_its_first_sample():
+    sine = harness.Sine(amplitude=0.8, frequency=492e3, zero=harness.nominal_sample(0))
+    whole = harness.sine_job("whole", sine, 30)
+    part = harness.sine_job("part", sine, 8, first=22)
+    assert part.inputs == pytest.approx(whole.inputs[22:30])
+    assert part.sine.value(harness.nominal_sample(0)) == pytest.approx(sine.value(harness.nominal_sample(22)))
+    assert part.logic == harness.COSIMULATED
+
+
+def test_conversion_sine_samples_both_slopes_and_both_ends():
+    sine = conversion.SINE
+    assert sine.frequency > 0.45e6 and sine.amplitude == pytest.approx(0.9 * 10 ** (-0.5 / 20))
+    instants = [harness.nominal_sample(index) for index in range(conversion.SINE_CONVERSIONS)]
+    values = np.array([sine.value(time) for time in instants]) / sine.amplitude
+    slopes = np.array([sine.slope(time) for time in instants]) / (2 * math.pi * sine.frequency * sine.amplitude)
+    assert slopes.max() > 0.99 and slopes.min() < -0.97
+    assert values.max() > 0.99 and values.min() < -0.97
+    assert np.min(np.abs(values)) < 0.01
+
+
+def test_model_takes_the_sine_at_each_fall_of_phi_top():
+    job = harness.sine_job("sine", conversion.SINE, 3)
+    instants = [harness.nominal_sample(index) + 2.1e-9 for index in range(3)]
+    result = harness.Result([1, 2, 3], {}, {}, 0.0, 0.0, instants)
+    inputs, slopes = conversion.model_inputs(job, result)
+    assert inputs == pytest.approx([conversion.SINE.value(time) for time in instants])
+    assert slopes == pytest.approx([conversion.SINE.slope(time) for time in instants])
+    assert slopes[0] > 0 and slopes[1] < 0
+    with pytest.raises(MeasureError):
+        conversion.model_inputs(job, harness.Result([1, 2, 3], {}, {}, 0.0, 0.0, instants[:2]))
+    dc = harness.Job("dc", [0.1, -0.2])
+    assert conversion.model_inputs(dc, harness.Result([1, 2], {}, {}, 0.0, 0.0, [])) == ([0.1, -0.2], [0.0, 0.0])
+
+
+def test_deck_reads_every_fall_of_phi_top(tmp_path):
+    sine = harness.Sine(amplitude=0.8, frequency=464e3, zero=0.0)
+    text = harness.deck(corner(tmp_path), harness.sine_job("s", sine, 3), tmp_path, [])
+    for index in range(3):
+        assert (f".meas tran c{index}_sample when v(xdut.phi_top)=0.9 fall=1 "
+                f"td={harness.conversion_start(index) + 2 * harness.PERIOD:.4e}") in text
+    assert "vinp vinp_s 0 sin(0.45 0.4 " in text
+    assert "v(xdut.phi_top)" in text.split(".save")[1].split("\n")[0]
+
+
+def test_sine_record_puts_each_job_in_its_place():
+    import sine as bench
+    listed = bench.jobs()
+    assert len(listed) * bench.CONVERSIONS >= 128 and bench.PARALLEL <= 3
+    instants = [[harness.nominal_sample(index) + 2e-9 for index in range(bench.CONVERSIONS)] for _ in listed]
+    results = [harness.Result([512] * bench.CONVERSIONS, {}, {}, 0.0, 0.0, times) for times in instants]
+    times, inputs, slopes, codes = bench.record(listed, results)
+    assert np.all(np.diff(times) == pytest.approx(harness.CONVERSION))
+    assert inputs == pytest.approx([bench.SINE.value(time) for time in times])
+    assert slopes == pytest.approx([bench.SINE.slope(time) for time in times])
+    results[2].sampling_instants = results[2].sampling_instants[:-1]
+    with pytest.raises(MeasureError):
+        bench.record(listed, results)

@@ -488,3 +488,174 @@ def test_control_line_is_read_from_the_deck(tmp_path):
     deck.write_text("title\nv1 a 0 1\n.tran 1n 1u\n.end\n")
     with pytest.raises(ModelError):
         blocks.control_line(deck, "tran")
+
+
+# ---------------------------------------------------------------- input network
+def ramp_shift(parameters, slope, code=512):
+    """How far a ramp of slope (V/s) moves the transition into code: the
+    delay of the input network times the slope."""
+    def reached(vid, moving):
+        return Converter(parameters, noise=False).convert([vid], slopes=[moving])[0] >= code
+    shifts = []
+    for moving in (0.0, slope):
+        low, high = -0.1, 0.1
+        for _ in range(45):
+            middle = (low + high) / 2
+            low, high = (low, middle) if reached(middle, moving) else (middle, high)
+        shifts.append((low + high) / 2)
+    return shifts[1] - shifts[0]
+
+
+# Each case: changes to the ideal converter and the delay (s) that they give.
+# The ideal array has 10 fF units, 512 a side, and unit gains. A 1000 ohm
+# switch on every node lags by 1000 x 10 fF x sum(units^2) / 512, and
+# sum(units^2) over one side is 2 x 18761 + 2 = 37524, so 0.7329 ns. A
+# 300 ohm top-plate switch carries the whole side's 5.12 pF, 1.536 ns.
+NETWORKS = {
+    "source":   ({"source_resistance_ohm": 500.0, "input_capacitance_f": np.array([8e-12, 8e-12])}, 4.0e-9),
+    "switches": ({"switch_resistance_ohm": np.full(3, 1000.0)}, 0.7329e-9),
+    "top":      ({"top_switch_resistance_ohm": np.array([300.0, 300.0])}, 1.536e-9),
+    "aperture": ({"source_resistance_ohm": 500.0, "input_capacitance_f": np.array([8e-12, 8e-12]),
+                  "aperture_s": np.array([1.5e-9, 1.5e-9])}, 2.5e-9),
+    "all":      ({"source_resistance_ohm": 500.0, "input_capacitance_f": np.array([8e-12, 8e-12]),
+                  "switch_resistance_ohm": np.full(3, 1000.0), "top_switch_resistance_ohm": np.array([300.0, 300.0]),
+                  "aperture_s": np.array([1.5e-9, 1.5e-9])}, 4.769e-9),
+}
+
+
+@pytest.mark.parametrize("case", NETWORKS)
+def test_ramp_through_a_known_network_lags_by_its_time_constants(case):
+    changes, delay = NETWORKS[case]
+    network = dataclasses.replace(IDEAL, **changes)
+    from model import sampling
+    assert sampling.ramp_delays(network) == pytest.approx([delay, delay], rel=2e-3)
+    for slope in (2e6, -2e6):
+        assert ramp_shift(network, slope) == pytest.approx(slope * delay, rel=0.01)
+
+
+def test_ideal_converter_has_no_lag():
+    assert abs(ramp_shift(IDEAL, 2e6)) < 1e-7
+
+
+def test_branch_capacitance_follows_the_wiring():
+    from model import sampling
+    direct = np.zeros((40, 40))
+    same, other = extract.node("p", 1), extract.node("n", 0)
+    first = extract.node("p", 0)
+    direct[first, same] = direct[same, first] = 3e-15
+    direct[first, other] = direct[other, first] = 2e-15
+    wired = dataclasses.replace(IDEAL, half_coupling_f=direct)
+    branch = sampling.branch_capacitance(wired)
+    own = IDEAL.half_self_capacitance_f
+    # wiring on the same side moves with the plate, wiring across sees twice the swing
+    assert branch[first] == pytest.approx(own[first] - 3e-15 + 2e-15)
+    assert branch[same] == pytest.approx(own[same] - 3e-15)
+    assert branch[other] == pytest.approx(own[other] + 2e-15)
+
+
+def synthetic_network_run(delays=(7.0e-9, 7.2e-9), vref_delays=(5.0e-9, 5.1e-9), injection=-0.6e-3,
+                          whole=((0.95, 0.01), (0.012, 0.96))):
+    """Figures of the array run's input-network section for a network whose
+    sampled input lags the fall of phi_top by delays (P, N), whose tops
+    sample vref vref_delays before it, and whose tops step by injection when
+    they open."""
+    whole = np.array(whole)
+    values = {"rtop_p_off": 0.0, "rtop_p_on": 460 * extract.TEST_CURRENT_A,
+              "rtop_n_off": 1e-5, "rtop_n_on": 1e-5 + 455 * extract.TEST_CURRENT_A,
+              "ron_small_level": 0.45, "ron_d2a_off": 0.0, "ron_d2a_on": 1600 * extract.TEST_CURRENT_A,
+              "ron_d3a_off": 0.0, "ron_d3a_on": 2600 * extract.TEST_CURRENT_A,
+              "step_in_p_before": 0.40, "step_in_p_after": 0.50, "step_in_n_before": 0.50, "step_in_n_after": 0.40,
+              "q_in_p": -0.8e-12, "q_in_n": 0.79e-12}
+    for ramp, sign in (("up", 1.0), ("down", -1.0)):
+        slopes = np.array([1.5e6 * sign, -1.5e6 * sign])
+        at_phi = 0.45 + slopes * 20e-9
+        final = 0.45 + slopes * 50e-9
+        sampled = at_phi - slopes * np.array(delays)
+        tops = 0.9 + whole @ (final - sampled) + injection
+        for k, side in enumerate(extract.SIDES):
+            values |= {f"{ramp}_slope_{side}": slopes[k], f"{ramp}_src_{side}_phi": at_phi[k],
+                       f"{ramp}_src_{side}_final": final[k], f"{ramp}_top{side}_still": 0.9,
+                       f"{ramp}_top{side}_final": tops[k], f"{ramp}_src_{side}": 3e-6,
+                       f"{ramp}_vin_{side}": 3e-6 + 4e-9, f"{ramp}_bottom_{side}": 3e-6 + 5.1e-9}
+    for ramp, slope in (("rise", 0.75e6), ("fall", -0.75e6)):
+        values |= {f"{ramp}_vref_slope": slope, f"{ramp}_vref_phi": 0.9 + slope * 20e-9}
+        for k, side in enumerate(extract.SIDES):
+            values[f"{ramp}_top{side}_final"] = values[f"{ramp}_vref_phi"] - slope * vref_delays[k] + injection
+    array = {"switch_levels_v": np.array([0.05, 0.45, 0.85]), "switch_resistance_ohm": np.array([740.0, 800.0, 820.0]),
+             "whole_array_gain": whole}
+    return values, array
+
+
+def switch_widths():
+    widths = np.full(40, 0.42)
+    for side in extract.SIDES:
+        widths[[extract.node(side, 0), extract.node(side, 1)]] = 1.14
+        widths[[extract.node(side, 2), extract.node(side, 3)]] = 0.63
+    return widths
+
+
+def test_input_network_figures_come_back_from_a_known_run():
+    values, array = synthetic_network_run()
+    assert sorted(values) == sorted(extract.input_network_names())
+    found = extract.input_network(values, array, switch_widths())
+    assert found["ramp_delay_s"] == pytest.approx([7.0e-9, 7.2e-9], rel=1e-6)
+    assert found["vref_ramp_delay_s"] == pytest.approx([5.0e-9, 5.1e-9], rel=1e-6)
+    assert found["top_switch_resistance_ohm"] == pytest.approx([460, 455])
+    assert found["input_capacitance_f"] == pytest.approx([8e-12, 7.9e-12])
+    assert found["input_lag_s"] == pytest.approx([4e-9, 4e-9])
+    assert found["bottom_lag_s"] == pytest.approx([5.1e-9, 5.1e-9])
+    scale = found["half_switch_scale"]
+    assert scale[extract.node("p", 0)] == 1.0
+    assert scale[extract.node("n", 3)] == pytest.approx(2.0)
+    assert scale[extract.node("p", 19)] == pytest.approx(3.25)
+    # the injection shifts the two ramps apart by the same time either way
+    spread = found["ramp_delay_spread_s"]
+    assert spread == pytest.approx(0.6e-3 / 1.5e6 / np.diag(np.array(((0.95, 0.01), (0.012, 0.96)))), rel=0.05)
+
+
+def test_input_network_refuses_swapped_ramps_and_unknown_widths():
+    values, array = synthetic_network_run()
+    swapped = values | {"up_slope_p": values["down_slope_p"], "down_slope_p": values["up_slope_p"]}
+    with pytest.raises(ModelError, match="ramp"):
+        extract.input_network(swapped, array, switch_widths())
+    widths = switch_widths()
+    widths[extract.node("n", 8)] = 0.5
+    with pytest.raises(ModelError, match="0.5 um"):
+        extract.input_network(values, array, widths)
+
+
+def test_switch_widths_are_read_from_the_cdac(tmp_path):
+    lines = ["* cdac, extracted by the project", ".subckt cdac topp topn vinp vinn vgp vgn vss"]
+    for k, name in enumerate(extract.NODE_NAMES):
+        side, node_name = name.split("_")
+        ends = (f"vin{side}", f"b{side}_{node_name}")
+        drain, source = ends if k % 2 else ends[::-1]
+        copies = " m=2 mult=2" if name == "n_d9b" else ""
+        lines.append(f"X{k} {drain} vg{side} {source} vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 "
+                     f"w={0.42 + 0.01 * k:g} l=0.15{copies}")
+    lines.append("X99 vinp vgp vinp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(lines[:-1] + [".ends", ""]))
+    widths = extract.switch_widths(netlist)
+    index = extract.NODE_NAMES.index("n_d9b")
+    assert widths[3] == pytest.approx(0.45)
+    assert widths[index] == pytest.approx(2 * (0.42 + 0.01 * index))
+    missing = [line for line in lines[:-1] if " bp_d4a " not in f" {line} "]
+    netlist.write_text("\n".join(missing + [".ends", ""]))
+    with pytest.raises(ModelError, match="p_d4a"):
+        extract.switch_widths(netlist)
+    netlist.write_text("\n".join(lines + [".ends", ""]))
+    with pytest.raises(ModelError, match="does not reach a bottom plate"):
+        extract.switch_widths(netlist)
+
+
+def test_array_run_and_bench_share_the_source_resistance(tmp_path):
+    import harness
+    assert blocks.source_resistance(blocks.ARRAY_DECK) == harness.SOURCE_OHMS
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nrinp a vinp 500\nrinn b vinn 510\n.end\n")
+    with pytest.raises(ModelError):
+        blocks.source_resistance(deck)
+    deck.write_text("title\nrinp a vinp 500\n.end\n")
+    with pytest.raises(ModelError):
+        blocks.source_resistance(deck)

@@ -111,9 +111,10 @@ Table 3 lists the other targets.
 | `make model FS=1e6 FIN=490e3` | one spectrum through the behavioural model with mismatch, figures and a plot in build/model/spectrum |
 | `make sweep-fs` | the model from 0.25 to 1 MS/s, clock scaled, in build/model/sweep_fs |
 | `make histogram` | sine-wave histogram DNL and INL on the model, in build/model/histogram |
+| `make sine CORNER=tt` | 132 samples of a near-Nyquist sine on the whole converter and on the model, sine-fit SINAD of both, in build/sine/CORNER, never in CI |
 
-The three model targets run at tt unless CORNER names another corner, and
-never in CI.
+The three model targets and `make sine` run at tt unless CORNER names another
+corner, and never in CI.
 
 ## 3. Sign-off
 

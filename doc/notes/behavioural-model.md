@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The model in model/ follows the reference "Behavioral Model for High-Speed SAR ADCs With On-Chip References". Each top plate keeps its charge after the sampling instant (Section II, equations 1 and 2), so its voltage is its sampled value plus the gain-weighted change of every bottom plate. The gains of the 40 bottom-plate nodes (halves a and b of decisions 1 to 9, the unit of decision 10 and C0, on each side) on both top plates come from the extracted array and carry the top-plate attenuation. Every switching event shares charge between the decap and the halves that it puts on vref (Section III, equations 17 and 18, and Appendix B), and vref then recovers with the two closed-loop poles fitted to the buffer's kick run. Halves on vref follow vref while it recovers, so each decision sees the reference of its own instant (equation 19). The switches enter as in Section IV: the top-plate switch's step at the sampling instant, the bottom-plate switches' step when they open, their tracking time constant, and the charge that the phases draw from vref.
+The model in model/ follows the reference "Behavioral Model for High-Speed SAR ADCs With On-Chip References". Each top plate keeps its charge after the sampling instant (Section II, equations 1 and 2), so its voltage is its sampled value plus the gain-weighted change of every bottom plate. The gains of the 40 bottom-plate nodes (halves a and b of decisions 1 to 9, the unit of decision 10 and C0, on each side) on both top plates come from the extracted array and carry the top-plate attenuation. Every switching event shares charge between the decap and the halves that it puts on vref (Section III, equations 17 and 18, and Appendix B), and vref then recovers with the two closed-loop poles fitted to the buffer's kick run. Halves on vref follow vref while it recovers, so each decision sees the reference of its own instant (equation 19). The switches enter as in Section IV: the top-plate switch's step at the sampling instant, the bottom-plate switches' step when they open, and the charge that the phases draw from vref. While the array tracks, each bottom plate lags the bench's source through the input network, and the charge is frozen an aperture delay after phi_top falls (design note on the model's input network).
 
 Comparator offset and noise are added to every decision. The noise is the comp_noise estimate from .noise, drawn from a fixed seed. A decision whose input the latch can't resolve within half a period keeps the previous decision, as the output latch does. Each seed also draws capacitor mismatch of every node from sw_mm_cmim over the root of its area.
 
@@ -52,4 +52,4 @@ The conversion bench at tt (run build/runs/conversion_tt) converted its 20 input
 
 The poles are fitted to the start pattern's kick of about 90 mV, during which the buffer slews. Smaller kicks recover faster in the transistors than in the model, so the model's vref error before D8 to D11 errs high. At tt, after the history +0.899, -0.899, +0.899 V, the model gives +0.35, +0.25, +0.16 and +0.10 LSB before D8 to D11 of a -0.400 V conversion (parameters of run build/runs/sndr_tt), where the ref_settling bench on the schematic array gave +0.105, +0.051, +0.053 and +0.033 LSB (note on the reference error against a recovering vref). Both are positive, on the overshoot of the recovery.
 
-convert() takes the input at the sampling instant. The tracking lag of a moving input needs its slope, which the sndr bench passes.
+convert() takes the bench's source voltage at the fall of phi_top and its slope. A bench that converts a moving input must pass the slope, or the model sees the input 6 to 9 ns later than the transistors do.

@@ -12,7 +12,7 @@ measure() runs three decks at the corner through its header and netlist, anew fo
 
 | Run | Deck | Parameters | CPU at tt |
 |---|---|---|---|
-| array | benches/cdac_halves.sp | gains of every half on both top plates, top-plate capacitance matrix, capacitance of every bottom plate, charge of the phases, switch steps and on-resistance | 46 s |
+| array | benches/cdac_halves.sp | gains of every half on both top plates, top-plate capacitance matrix, capacitance of every bottom plate, charge of the phases, switch steps and on-resistance, and the input network (capacitance that each input drives, top-plate switches, ramp delays and aperture) | 46 s, 74 s with the input network (run build/run_sine_conv) |
 | kick | circuit of benches/refbuf_kick.sp | vref's DC value, the two poles, the decap that the start pattern meets | 28 s |
 | comparator | circuit and noise estimate of benches/comp_noise.sp | offset, noise, preamp gain, integration and latch times | 2 s |
 

@@ -404,8 +404,14 @@ lists the cases that held when checked.
        phi_top falls, while the model lagged by under 1 ns, so its codes were 8 to 10 LSB off on the input
        that the SNDR row rests on. The agreement row was held on DC inputs only.
      - serious
-     - SINE_FIX
-     - SINE_RUN
+     - The model holds the input network to first order (bench source, bottom-plate and top-plate
+       switches, every bottom plate with its wiring) and the aperture delay of the top-plate switch, all
+       from the array run at the corner, and stops when its composed lag is more than 0.5 ns from the lag
+       that the same run measures on a ramp. The conversion bench adds a co-simulated job of eight
+       conversions of a 464.3 kHz sine at -0.5 dBFS, whose codes count in model_agreement.
+     - conversion at every corner with the sine job. `make sine` (132 samples, outside CI) at tt and
+       fast. Ramp tests of the model's network in both slope signs in tests/test_model.py. Design notes on
+       the input network and on the transistor sine record.
    * - 44
      - Layout: nothing in layout/cdac.tcl checks the common centroid, the N top plate runs beside
        switching driver columns, the two top-plate routes differ (170 against 30 um), every bottom-plate

@@ -135,96 +135,144 @@ def test_bias_startup_refuses_a_missing_sense(tmp_path):
 
 
 # ---------------------------------------------------------------- bootstrap_track
-# phi_s rises at 100 ns + k us for 187 ns. Within each tracking phase the boost
-# is judged from 40 ns after the rise and the tracking error in the last
-# nanosecond before 185 ns, so the stand-in puts decoys just outside both.
-INNER = ("phib", "phid", "starve", "pre", "ctop", "cbot", "gatep", "mid")
+# phi_s rises at 100 ns + k us for 187 ns and phi_top for 156 ns. Within each
+# phase the boost is judged from 40 ns after the rise to 2 ns before the
+# fall, and the tracking error in the last nanosecond before 185 ns, so the
+# stand-in puts decoys just outside both. The three drivers and the bottom
+# plates of the array are subcircuits of sources under the bench's names.
+INNER = ("lag", "starve", "phidb", "phid", "phidx", "en", "hold", "holdb", "ctop", "cbot", "pre", "gatep", "mid")
+DRIVERS = {"xbootp": ("vinp", "vgp", 187e-9), "xbootn": ("vinn", "vgn", 187e-9), "xboott": ("vref", "vgt", 156e-9)}
+FLAT = (1.7, 1.7, 1.7, 1.7)
 
 
-def bootstrap_circuit(boosts=(1.7, 1.7, 1.7, 1.7), dips=None, errors=(0, 0, 0, 0), nodes=None, inner=INNER):
-    dips, nodes, vin = dips or {}, nodes or {}, 0.45
-    gate, held = [(0, 0)], [(0, vin + 0.1)]
-    for phase, (boost, error) in enumerate(zip(boosts, errors)):
+def gate_wave(vin, boosts, dips, high):
+    gate = [(0, 0)]
+    for phase, boost in enumerate(boosts):
         rise = 100e-9 + phase * 1e-6
         gate += [(rise, 0), (rise + 1e-9, vin + 1.0), (rise + 35e-9, vin + 1.0), (rise + 36e-9, vin + boost)]
-        if phase in dips:
-            gate += [(rise + 100e-9, vin + boost), (rise + 101e-9, vin + dips[phase]), (rise + 102e-9, vin + boost)]
-        gate += [(rise + 186e-9, vin + boost), (rise + 188e-9, 0)]
+        for at, level in sorted(dips.get(phase, {}).items()):
+            gate += [(rise + at, vin + boost), (rise + at + 1e-9, vin + level), (rise + at + 2e-9, vin + boost)]
+        gate += [(rise + high - 1e-9, vin + boost), (rise + high + 1e-9, 0)]
+    return pwl(gate)
+
+
+def plate_wave(vin, errors):
+    held = [(0, vin + 0.1)]
+    for phase, error in enumerate(errors):
+        rise = 100e-9 + phase * 1e-6
         held += [(rise + 183e-9, vin + 0.1), (rise + 183.5e-9, vin + error), (rise + 185e-9, vin + error),
                  (rise + 185.5e-9, vin + 0.1)]
-    sources = {"src": str(vin), "vin": str(vin), "vgate": pwl(gate), "held": pwl(held),
-               "phi_s": "0", "vdd": "0", "vss": "0", **nodes}
+    return pwl(held)
+
+
+def bootstrap_circuit(boosts=None, dips=None, errors=None, nodes=None, inner=None):
+    boosts, dips, errors = boosts or {}, dips or {}, errors or {}
+    nodes, inner, vin = nodes or {}, inner or {}, 0.45
+    sources = {"srcp": str(vin), "srcn": str(vin), "phi_s": "0", "phi_top": "0", "vdd": "0", "vss": "0"}
+    for driver, (input_node, gate, high) in DRIVERS.items():
+        sources[input_node] = str(vin)
+        sources[gate] = gate_wave(vin, boosts.get(driver, FLAT), dips.get(driver, {}), high)
+    sources.update(nodes)
     lines = [f"v{name} {name} 0 {value}" for name, value in sources.items()
-             if value is not None and not name.startswith("x1.")]
-    lines += [".subckt inner"] + [f"v{name} {name} 0 {nodes.get('x1.' + name, '0')}" for name in inner]
-    return "\n".join(lines + [".ends", "x1 inner"])
+             if value is not None and "." not in name]
+    plates = {"bp_d1a": plate_wave(vin, errors.get("p", (0, 0, 0, 0))),
+              "bn_d1a": plate_wave(vin, errors.get("n", (0, 0, 0, 0)))}
+    plates = {name: nodes.get("xdac." + name, wave) for name, wave in plates.items()}
+    lines += [".subckt plates"] + [f"v{name} {name} 0 {wave}" for name, wave in plates.items() if wave is not None]
+    lines += [".ends", "xdac plates"]
+    for driver in DRIVERS:
+        lines.append(f".subckt {driver}_inner")
+        lines += [f"v{name} {name} 0 {nodes.get(driver + '.' + name, '0')}" for name in inner.get(driver, INNER)]
+        lines += [".ends", f"{driver} {driver}_inner"]
+    return "\n".join(lines)
 
 
-QUIET = {"vgate": "0", "vin": "0", "held": "0", "src": "0"}
+QUIET = {name: "0" for name in ("srcp", "srcn", "vinp", "vinn", "vref", "vgp", "vgn", "vgt")}
+QUIET.update({"xdac.bp_d1a": "0", "xdac.bn_d1a": "0"})
 
 
 def run_bootstrap(folder, measure=None, **waves):
     return simulate(folder, "bootstrap_track", bootstrap_circuit(**waves), "tran 0.1n 3.4u 0 0.1n", measure)
 
 
-def test_bootstrap_boost_takes_the_lowest_phase_in_either_order(tmp_path):
-    third = run_bootstrap(tmp_path, boosts=(1.7, 1.68, 1.6, 1.65))
-    assert figure(third, "boost_v") == pytest.approx(1.6, abs=1e-6)
-    assert figure(third, "boost_droop_pct") == pytest.approx(100 * 0.1 / 1.7, rel=1e-5)
-    first = run_bootstrap(tmp_path, boosts=(1.6, 1.68, 1.7, 1.65))
-    assert figure(first, "boost_v") == pytest.approx(1.6, abs=1e-6)
-    assert figure(first, "boost_droop_pct") == pytest.approx(-100 * 0.1 / 1.6, rel=1e-5)
+def test_bootstrap_boost_takes_the_lowest_phase_and_driver_in_either_order(tmp_path):
+    early = run_bootstrap(tmp_path, boosts={"xbootp": (1.7, 1.68, 1.6, 1.65), "xbootn": (1.7, 1.7, 1.65, 1.7)})
+    assert figure(early, "boost_v") == pytest.approx(1.6, abs=1e-6)
+    assert figure(early, "boost_droop_pct") == pytest.approx(100 * 0.1 / 1.7, rel=1e-5)
+    late = run_bootstrap(tmp_path, boosts={"xbootn": (1.7, 1.7, 1.65, 1.7), "xboott": (1.7, 1.68, 1.6, 1.65)})
+    assert figure(late, "boost_v") == pytest.approx(1.6, abs=1e-6)
+    assert figure(late, "boost_droop_pct") == pytest.approx(100 * 0.1 / 1.7, rel=1e-5)
+    rising = run_bootstrap(tmp_path, boosts={"xbootp": (1.6, 1.68, 1.7, 1.65), "xboott": (1.6, 1.68, 1.7, 1.65)})
+    assert figure(rising, "boost_v") == pytest.approx(1.6, abs=1e-6)
+    assert figure(rising, "boost_droop_pct") == pytest.approx(0, abs=1e-6)
 
 
-def test_bootstrap_boost_sees_a_dip_inside_the_window_only(tmp_path):
-    log = run_bootstrap(tmp_path, dips={3: 1.3})
-    assert figure(log, "boost_v") == pytest.approx(1.3, abs=1e-6)
-    assert figure(log, "boost_droop_pct") == pytest.approx(0, abs=1e-6)
+def test_bootstrap_boost_window_follows_each_phase(tmp_path):
+    # 160 ns after the rise lies inside the window of phi_s and outside that of phi_top
+    inside = run_bootstrap(tmp_path, dips={"xbootp": {3: {160e-9: 1.3}}})
+    assert figure(inside, "boost_v") == pytest.approx(1.3, abs=1e-6)
+    assert figure(inside, "boost_droop_pct") == pytest.approx(0, abs=1e-6)
+    outside = run_bootstrap(tmp_path, dips={"xboott": {3: {160e-9: 1.3}}})
+    assert figure(outside, "boost_v") == pytest.approx(1.7, abs=1e-6)
+    reset = run_bootstrap(tmp_path, dips={"xboott": {1: {100e-9: 1.4}}})
+    assert figure(reset, "boost_v") == pytest.approx(1.4, abs=1e-6)
 
 
 def test_bootstrap_tracking_error_takes_the_largest_in_either_order(tmp_path):
-    early = run_bootstrap(tmp_path, errors=(0.3e-3, -0.1e-3, 0, 0.05e-3))
+    early = run_bootstrap(tmp_path, errors={"p": (0.3e-3, -0.1e-3, 0, 0.05e-3), "n": (0.1e-3, 0, 0, 0)})
     assert figure(early, "track_error_mv") == pytest.approx(0.3, rel=1e-4)
-    late = run_bootstrap(tmp_path, errors=(0.05e-3, 0.1e-3, 0, -0.3e-3))
+    late = run_bootstrap(tmp_path, errors={"p": (0.05e-3, 0.1e-3, 0, 0), "n": (0, 0, 0.1e-3, -0.3e-3)})
     assert figure(late, "track_error_mv") == pytest.approx(0.3, rel=1e-4)
 
 
 def test_bootstrap_stress_takes_the_worst_device_in_either_order(tmp_path):
-    early = run_bootstrap(tmp_path, nodes={**QUIET, "x1.phib": pulse_at(500e-9, 1.2),
-                                                "x1.starve": pulse_at(1.5e-6, 0.7)})
-    assert "devices judged: 23" in early
-    assert "largest stress on minvp" in early
+    early = run_bootstrap(tmp_path, nodes={**QUIET, "xbootp.lag": pulse_at(500e-9, 1.2),
+                                                "xboott.starve": pulse_at(1.5e-6, 0.7)})
+    assert "devices judged: 120" in early
+    assert "largest stress on xbootp.mdlyp" in early
     assert figure(early, "stress_max_v") == pytest.approx(1.2, abs=1e-6)
     assert figure(early, "stress_headroom_v") == pytest.approx(0.6, abs=1e-6)
-    late = run_bootstrap(tmp_path, nodes={**QUIET, "x1.phib": pulse_at(500e-9, 0.7),
-                                               "x1.starve": pulse_at(1.5e-6, -1.9)})
-    assert "largest stress on mdlyn" in late
+    late = run_bootstrap(tmp_path, nodes={**QUIET, "xbootp.lag": pulse_at(500e-9, 0.7),
+                                               "xboott.starve": pulse_at(1.5e-6, -1.9)})
+    assert "largest stress on xboott.mdlyn" in late
     assert figure(late, "stress_max_v") == pytest.approx(1.9, abs=1e-6)
     assert figure(late, "stress_headroom_v") == pytest.approx(-0.1, abs=1e-6)
 
 
+def test_bootstrap_stress_sees_the_ports_of_each_driver(tmp_path):
+    # vgt high against a quiet ctop is the gate-source of MCHG and the drain-source of MTOP
+    log = run_bootstrap(tmp_path, nodes={**QUIET, "vgt": pulse_at(800e-9, 2.05), "xbootn.mid": pulse_at(2e-6, 1.0)})
+    assert "largest stress on xboott.mchg" in log
+    assert figure(log, "stress_max_v") == pytest.approx(2.05, abs=1e-6)
+    assert figure(log, "stress_headroom_v") == pytest.approx(-0.25, abs=1e-6)
+
+
 def test_bootstrap_stress_refuses_a_missing_node(tmp_path):
-    log = run_bootstrap(tmp_path, nodes=QUIET, inner=[name for name in INNER if name != "mid"])
-    assert "stress of moff: a node is missing" in log
-    assert "devices judged: 21" in log
+    log = run_bootstrap(tmp_path, nodes=QUIET, inner={"xbootn": [name for name in INNER if name != "mid"]})
+    assert "stress of xbootn.moff: a node is missing" in log
+    assert "devices judged: 117" in log
     assert refused(log, "stress_max_v")
     assert refused(log, "stress_headroom_v")
 
 
 def test_bootstrap_stress_refuses_a_short_device_list(tmp_path):
     short = tmp_path / "short.meas"
-    short.write_text(garbled("bootstrap_track", " cdly x1.phid vss vss vss", ""))
+    short.write_text(garbled("bootstrap_track", "  xboott.cmid xboott.mid vss vss vss", ""))
     log = run_bootstrap(tmp_path, measure=short, nodes=QUIET)
-    assert "devices judged: 22" in log
+    assert "devices judged: 119" in log
     assert refused(log, "stress_max_v")
     assert refused(log, "stress_headroom_v")
 
 
-def test_bootstrap_refuses_a_missing_gate(tmp_path):
-    log = run_bootstrap(tmp_path, nodes={"vgate": None})
+@pytest.mark.parametrize("missing", ["vgt", "xdac.bn_d1a"])
+def test_bootstrap_refuses_a_missing_gate_or_plate(tmp_path, missing):
+    log = run_bootstrap(tmp_path, nodes={missing: None})
     assert "boost and tracking not judged" in log
-    for name in ("boost_v", "boost_droop_pct", "stress_max_v"):
+    for name in ("boost_v", "boost_droop_pct", "track_error_mv"):
         assert refused(log, name), name
+    if missing == "vgt":
+        assert "boost of xboott: a node is missing" in log
+        assert refused(log, "stress_max_v")
 
 
 # ---------------------------------------------------------------- refbuf_kick

@@ -18,13 +18,16 @@ C {opin.sym} -300 -900 0 0 {name=p2 lab=vgate}
 C {ipin.sym} -400 -860 0 0 {name=p3 lab=phi_s}
 C {iopin.sym} -400 -820 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -780 0 0 {name=p5 lab=vss}
-T {Sequence. When phi_s rises, hold falls at once, so MOFF lets go of the gate
-line and MGOFF of gatep, and MGON turns MTOP on while MBOT still holds cbot
-at vss. phid falls 2 to 7 ns later, after the charge of the boost capacitor
-has reached the gates, and only then does en rise and MEN lift cbot. When
+T {Sequence. When phi_s rises, MHN pulls hold down, so MOFF lets go of the
+gate line and holdb turns MGOFF off, and MGON then turns MTOP on while MBOT
+still holds cbot at vss. holdb also starts the delay of phid, which falls
+0.4 to 2 ns later, once the charge of the boost capacitor has reached the
+gates. en rises only as phid turns MBOT off, and MEN then lifts cbot. When
 phi_s falls, en follows it down at once, so MEN is off before phid turns
-MBOT on. cbot, ctop and vgate then fall together through MTOP, and hold rises
-only after phidx, so MOFF and MGOFF act once vgate is back near vdd.} -400 -700 0 0 0.2 0.2 {}
+MBOT on, except for inputs near 0 V, where pre and cbot both sit near vss.
+cbot, ctop and vgate then fall together through MTOP. hold follows phidx
+through MHP and CHOLD, so MOFF and MGOFF act as cbot reaches vss, once
+vgate is back near vdd.} -400 -700 0 0 0.2 0.2 {}
 T {phase input} -400 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -360 -350 0 0 {name=CIN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} -360 -380 0 0 {name=l1 lab=phi_s}
@@ -40,10 +43,11 @@ C {lab_pin.sym} 20 400 0 0 {name=l6 lab=vdd}
 T {smallest, slow rise, so phidb is kicked little} 40 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MDLYN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l7 lab=lag}
-C {lab_pin.sym} -20 600 0 0 {name=l8 lab=phi_s}
+C {lab_pin.sym} -20 600 0 0 {name=l8 lab=holdb}
 C {lab_pin.sym} 20 630 0 0 {name=l9 lab=starve}
 C {lab_pin.sym} 20 600 0 0 {name=l10 lab=vss}
-T {smallest gate, so phi_s barely couples into lag} 40 580 0 0 0.2 0.2 {}
+T {gated by holdb, so the delay starts with the charge
+dump into the gates, smallest gate} 40 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSTV L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l11 lab=starve}
 C {lab_pin.sym} -20 800 0 0 {name=l12 lab=vdd}
@@ -54,22 +58,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=CST model=cap_mim_m3_1 W=3 L
 C {lab_pin.sym} 300 770 0 0 {name=l15 lab=starve}
 C {lab_pin.sym} 300 830 0 0 {name=l16 lab=vss}
 T {keeps starve above vss as phi_s falls} 340 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CDLY model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CDLY model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l17 lab=lag}
 C {lab_pin.sym} 300 630 0 0 {name=l18 lab=vss}
-T {with MSTV sets the 2 to 7 ns of phid} 340 580 0 0 0.2 0.2 {}
+T {with MSTV, phid falls 0.4 to 2 ns after holdb rises} 340 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MLAGP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 580 400 0 0 {name=l20 lab=lag}
 C {lab_pin.sym} 620 430 0 0 {name=l21 lab=phidb}
 C {lab_pin.sym} 620 400 0 0 {name=l22 lab=vdd}
 T {strong, phidb rises sharply once lag is low} 640 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MLAGN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MLAGN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l23 lab=phidb}
 C {lab_pin.sym} 580 600 0 0 {name=l24 lab=lag}
 C {lab_pin.sym} 620 630 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l26 lab=vss}
-T {weak, phidb falls slowly when tracking ends} 640 580 0 0 0.2 0.2 {}
+T {weak, phidb falls slowly when tracking ends,
+yet holds phidb against the fall of lag} 640 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CPHB model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l27 lab=phidb}
 C {lab_pin.sym} 900 630 0 0 {name=l28 lab=vss}
@@ -79,14 +84,14 @@ C {lab_pin.sym} 1220 370 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l30 lab=phidb}
 C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=phid}
 C {lab_pin.sym} 1220 400 0 0 {name=l32 lab=vdd}
-T {weak, MBOT turns on over about 1 ns,
-slow enough for vgate to follow cbot} 1240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MPHDN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, MBOT turns on over 2 to 5 ns,
+slow enough for vgate to follow cbot through MTOP} 1240 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MPHDN L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l33 lab=phid}
 C {lab_pin.sym} 1180 600 0 0 {name=l34 lab=phidb}
 C {lab_pin.sym} 1220 630 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l36 lab=vss}
-T {turns MBOT off within 1 ns} 1240 580 0 0 0.2 0.2 {}
+T {turns MBOT off within 0.5 ns} 1240 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=CPHD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l37 lab=phid}
 C {lab_pin.sym} 1500 630 0 0 {name=l38 lab=vss}
@@ -103,7 +108,7 @@ C {lab_pin.sym} 1780 600 0 0 {name=l44 lab=phidb}
 C {lab_pin.sym} 1820 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l46 lab=vss}
 T {which couple the phase edges into it} 1840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=CPHX model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=CPHX model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l47 lab=phidx}
 C {lab_pin.sym} 2100 630 0 0 {name=l48 lab=vss}
 T {enable and hold} 0 950 0 0 0.3 0.3 {}
@@ -116,10 +121,11 @@ T {fed from phi_s, so en falls with phi_s,
 ahead of phid} 40 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MENN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l53 lab=en}
-C {lab_pin.sym} -20 1300 0 0 {name=l54 lab=phidx}
+C {lab_pin.sym} -20 1300 0 0 {name=l54 lab=phid}
 C {lab_pin.sym} 20 1330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l56 lab=vss}
-T {holds en low until phid has fallen} 40 1280 0 0 0.2 0.2 {}
+T {gated by phid like MBOT, so en rises only
+as MBOT turns off} 40 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=CEN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1270 0 0 {name=l57 lab=en}
 C {lab_pin.sym} 300 1330 0 0 {name=l58 lab=vss}
@@ -130,16 +136,17 @@ C {lab_pin.sym} 580 1100 0 0 {name=l60 lab=phi_s}
 C {lab_pin.sym} 620 1130 0 0 {name=l61 lab=hold}
 C {lab_pin.sym} 620 1100 0 0 {name=l62 lab=phidx}
 T {fed from phidx, so hold rises after phid} 640 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MHN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 0 {name=l63 lab=hold}
 C {lab_pin.sym} 580 1300 0 0 {name=l64 lab=phi_s}
 C {lab_pin.sym} 620 1330 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 620 1300 0 0 {name=l66 lab=vss}
-T {drops hold before MTOP turns on} 640 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=CHOLD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {drops hold, and so starts the boost, within
+1 to 3 ns of the phase} 640 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=CHOLD model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 1270 0 0 {name=l67 lab=hold}
 C {lab_pin.sym} 900 1330 0 0 {name=l68 lab=vss}
-T {delays MOFF about 1 ns after MBOT} 940 1280 0 0 0.2 0.2 {}
+T {MOFF reaches its threshold as cbot reaches vss} 940 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=MHBP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1180 1100 0 0 {name=l70 lab=hold}
@@ -166,7 +173,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=CBOOST model=cap_mim_m3_1 W
 C {lab_pin.sym} 300 -630 0 0 {name=l83 lab=ctop}
 C {lab_pin.sym} 300 -570 0 0 {name=l84 lab=cbot}
 T {12x the switch gates, top plate on ctop} 340 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MBOT L=0.15 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MBOT L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l85 lab=cbot}
 C {lab_pin.sym} 280 -400 0 0 {name=l86 lab=phid}
 C {lab_pin.sym} 320 -370 0 0 {name=l87 lab=vss}

@@ -104,8 +104,8 @@ xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 * made the small nodes of the cell ring by 50 to 70 mV from one point to the
 * next, and gear at the default tolerances still overshot by about 20 mV at
 * the edges. At these tolerances the stress of every device agreed within
-* 0.4 mV with a run held to 10 ps steps over the first 1.4 us at fast, in a
-* twentieth of its time.
+* 0.4 mV with a run held to 10 ps steps over the first 1.4 us at fast, which
+* took 18 times as long.
 .options method=gear reltol=1e-4 trtol=1
 
 .control

@@ -178,7 +178,7 @@ C {lab_pin.sym} 320 -430 0 0 {name=l85 lab=cbot}
 C {lab_pin.sym} 280 -400 0 0 {name=l86 lab=phid}
 C {lab_pin.sym} 320 -370 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 320 -400 0 0 {name=l88 lab=vss}
-T {holds cbot within 20 mV of vss while MTOP
+T {holds cbot within 10 mV of vss while MTOP
 moves the charge into the gates} 340 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=CBT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 0 {name=l89 lab=cbot}
@@ -243,7 +243,8 @@ C {lab_pin.sym} 2120 -630 0 0 {name=l123 lab=vgate}
 C {lab_pin.sym} 2080 -600 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 2120 -570 0 0 {name=l125 lab=mid}
 C {lab_pin.sym} 2120 -600 0 0 {name=l126 lab=mid}
-T {gate on vdd caps the stress below it} 2140 -620 0 0 0.2 0.2 {}
+T {gate on vdd caps the stress below it, wide
+so that MOFF sets the hold-off} 2140 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=MOFF L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -430 0 0 {name=l127 lab=mid}
 C {lab_pin.sym} 2080 -400 0 0 {name=l128 lab=hold}

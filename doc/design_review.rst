@@ -221,8 +221,9 @@ the cost of the CI run was being cut. Table 3 lists them.
      - minor
      - The delay stage that threw phid 0.3 V past both rails is starved from a still gate. The bench judges
        every pair of terminals of all 23 devices.
-     - Project row bootstrap_stress. It is unmet by 32 to 36 mV after three attempts and stays in
-       signoff/pending (design note on bootstrap device stress).
+     - Project row bootstrap_stress, on all three cells driving the extracted array. It is unmet by 13 to
+       21 mV after six attempts and stays in signoff/pending (design note on bootstrap device stress,
+       case 34).
    * - 24
      - The README named a CI run for figures that were read from a partial run and from a separate
        simulation.
@@ -328,7 +329,11 @@ lists the cases that held when checked.
        still on, so ctop reaches 2.006 V and MCHG and MTOP see 2.012 V. With an ideal phi_s the row
        still missed by 32 to 36 mV, so the stated cause was false.
      - minor
-     - BOOTSTRAP_FIX
+     - MEN is held off by a device on the delayed phase until MBOT turns off, and MOFF and MGOFF follow a
+       delayed copy that trips as cbot reaches vss. Every net of the cell carries its wire estimate. The
+       headroom went from -32 to -36 mV to -13 to -21 mV at every corner and crossing. What remains is
+       edges coupled through overlap capacitance into nodes held at a rail by small or switching-off
+       devices, and the row stays open after three further attempts.
      - bootstrap_track at every corner and at the four crossings (row bootstrap_stress). The design note
        on bootstrap device stress keeps the earlier cause and why it was wrong.
    * - 35

@@ -69,7 +69,9 @@ xloadn compn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 .control
 set num_threads=1
-tran 0.1n 1.45u 0 0.2n
+* A 0.5 ns step limit in place of 0.2 ns moved the kick by 0.3 mV, the decay
+* by 0.3 ns and the model's decap by 0.07% at tt, in 64% of the time.
+tran 0.1n 1.45u 0 0.5n
 .include refbuf_kick.meas
 .endc
 .end

@@ -153,3 +153,28 @@ Table 7 gives ref_settling on the model's worst history at tt (-0.899, +0.899 an
 | vref DC value (V) | 0.899591 | 0.899591 | 0 | |
 
 The ref_settling job took 141 CPU-seconds at 3e-5 and 238 s at 3e-6. The runs shared the machine with each other, so their CPU times only bound the cost. `.options klu` was tried on the ends job at 1e-5 as well, and stopped at the first time point with "Timestep too small" at vrefin#branch, as it had on the transistor-logic job.
+
+## 6. Step limit of 2 ns and the sine job
+
+The co-simulated jobs then took a step limit of 2 ns in place of 0.5 ns. One co-simulated job of six conversions (-0.899, +0.899 and -0.899 V, +0.819, +0.787 and -0.400 V) was run at tt on the netlists of commit 9912b85 with both step limits, each at reltol 3e-5 and at 3e-6, by a script around benches/harness.py in build/cost. Every code was the same in all four runs (0, 1023, 0, 978, 959, 284). Table 8 gives vref before D8 and D11 of the last three conversions against its DC value. The largest change against the run at 0.5 ns and 3e-6 is 0.018 LSB, below a tenth of the 0.5 LSB limit. The job took 278 CPU-seconds at 0.5 ns and 235 s at 2 ns.
+
+| Figure (LSB) | 0.5 ns, 3e-5 | 2 ns, 3e-5 | 0.5 ns, 3e-6 | 2 ns, 3e-6 |
+|---|---|---|---|---|
+| conversion 4, before D8 | +0.3431 | +0.3517 | +0.3438 | +0.3612 |
+| conversion 4, before D11 | +0.0764 | +0.0767 | +0.0788 | +0.0781 |
+| conversion 5, before D8 | +0.1625 | +0.1742 | +0.1603 | +0.1691 |
+| conversion 5, before D11 | +0.0607 | +0.0616 | +0.0626 | +0.0620 |
+| conversion 6, before D8 | +0.3121 | +0.3104 | +0.3093 | +0.3126 |
+| conversion 6, before D11 | +0.0608 | +0.0657 | +0.0642 | +0.0633 |
+
+The sine job of the conversion bench (eight conversions of 464.3 kHz at -0.5 dBFS) was run at tt on the netlists of the conversion bench's run build/run_main_conv2 (commit 1ab13a3), at the tolerance of the co-simulated jobs and at reltol 1e-5, 3e-6 and 1e-6, by /tmp scripts around benches/harness.py. Table 9 gives the codes beside the model's.
+
+| Conversion | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| reltol 3e-5 | 507 | 626 | 297 | 818 | 131 | 951 | 40 | 996 |
+| reltol 1e-5 | 507 | 625 | 297 | 818 | 131 | 950 | 40 | 996 |
+| reltol 3e-6 | 507 | 626 | 297 | 818 | 131 | 950 | 40 | 996 |
+| reltol 1e-6 | 507 | 626 | 298 | 818 | 131 | 950 | 40 | 996 |
+| model | 506 | 626 | 297 | 818 | 131 | 951 | 40 | 996 |
+
+The DC codes follow the rule, and the sine codes do not. Conversions 2, 3 and 6 sit on slopes of 1.1 to 2.4 V/us, where one LSB is 0.7 to 1.6 ns of sampling instant, and each moved by one code between two of the tolerances, with no tolerance down to 1e-6 at which they stopped moving. A sample on the steep part of a sine is therefore resolved by the simulator only to one code, and the figure that the sine job feeds, model_code_error_lsb, is 1 at every one of the four tolerances against its limit of 1. The job took 277, 440, 555 and 819 CPU-seconds at 3e-5, 1e-5, 3e-6 and 1e-6.

@@ -117,7 +117,9 @@ class Tolerance:
 # co-simulated jobs run at 3e-5. The transistor-logic job gave the same codes
 # at 1e-4 and 1e-5, and costs twice as much at 1e-5. A step limit of 2 ns in
 # place of 0.5 ns cut a co-simulated job by 16% with the same codes, and moved
-# vref before D8 and D11 by at most 0.018 LSB against its tighter run.
+# vref before D8 and D11 by at most 0.018 LSB against its tighter run. The
+# samples of the sine job on its steepest slopes move by one code between
+# tolerances down to 1e-6, and its code error against the model stays 1.
 TOLERANCES = {
     TRANSISTORS: Tolerance(reltol=1e-4, vntol=1e-6, abstol=1e-12, max_step=0.5e-9),
     COSIMULATED: Tolerance(reltol=3e-5, vntol=3e-7, abstol=1e-12, max_step=2e-9),

@@ -14,6 +14,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -67,8 +68,45 @@ def compose(title, corner, circuit_text, control=""):
     return "\n".join(lines + [".end", ""])
 
 
-def array_deck(corner):
-    return compose("cdac_halves, model block run", corner, circuit(ARRAY_DECK))
+# phi_top as the deck drives it, and as the co-simulated logic drives it in
+# the whole converter: the and2_0 of the gate netlist and the top-level wire.
+ARRAY_PHI_TOP = "rpht   pht_s  phi_top 100"
+TOP_LEVEL = ROOT / "spice" / "betsar.spice"
+
+
+def phi_top_drive(corner):
+    """Series resistance of the logic cell that drives phi_top at the corner's
+    process, as the co-simulation bridges give it, and the wire load of
+    phi_top in the top level."""
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    import harness
+    process = getattr(corner, "process", None)
+    if process not in harness.LIBERTY:
+        raise ModelError(f"no Liberty of the kit's cells for process {process!r}")
+    try:
+        liberty = (harness.CELL_LIBRARY / "lib" / harness.LIBERTY[process]).read_text()
+        harness.liberty_units(liberty)
+        ohms, _ = harness.bridge_loads(harness.GATES_JSON, liberty)
+    except (OSError, harness.SimulationError) as error:
+        raise ModelError(f"no drive resistance for phi_top: {error}") from None
+    if "phi_top" not in ohms:
+        raise ModelError("the gate netlist has no output phi_top")
+    wire = re.search(r"(?im)^cwire_phi_top\s+phi_top\s+vss\s+(" + NUMBER + r")f\s*$", TOP_LEVEL.read_text())
+    if not wire:
+        raise ModelError(f"{TOP_LEVEL} gives no wire load cwire_phi_top")
+    return ohms["phi_top"], float(wire[1]) * 1e-15
+
+
+def array_deck(corner, drive=None):
+    """The array run with phi_top driven as the co-simulated jobs drive it,
+    so that the aperture is read on the same edge as their sampling."""
+    ohms, farads = phi_top_drive(corner) if drive is None else drive
+    text = circuit(ARRAY_DECK)
+    if text.count(ARRAY_PHI_TOP) != 1:
+        raise ModelError(f"{ARRAY_DECK} no longer drives phi_top by '{ARRAY_PHI_TOP}'")
+    text = text.replace(ARRAY_PHI_TOP, f"rpht   pht_s  phi_top {ohms:.1f}\ncwire_phi_top phi_top 0 {farads:.4e}")
+    return compose("cdac_halves, model block run", corner, text)
 
 
 def source_resistance(path):

@@ -221,7 +221,8 @@ def measure(corner, width=2, log=print):
     folder = Path(corner.folder) / "model"
     if folder.exists():
         shutil.rmtree(folder)
-    decks = {"array": blocks.array_deck(corner), "kick": blocks.kick_deck(corner),
+    drive = blocks.phi_top_drive(corner)
+    decks = {"array": blocks.array_deck(corner, drive), "kick": blocks.kick_deck(corner),
              "comparator": blocks.comparator_deck(corner)}
     logs, cpu = blocks.run_all(folder, decks, width)
 
@@ -312,6 +313,8 @@ def measure(corner, width=2, log=print):
     log(f"  comparator: offset {comparator['comparator_offset_v'] * 1e3:.3f} mV, noise (an estimate from .noise) "
         f"{comparator['comparator_noise_v'] * 1e6:.1f} uV rms, gain {comparator['comparator_gain']:.1f}, "
         f"integration {comparator['comparator_integration_s'] * 1e9:.2f} ns")
+    log(f"  phi_top of the array run driven through {drive[0] / 1e3:.2f} kohm onto {drive[1] * 1e15:.0f} fF of wire, "
+        "as the co-simulated logic drives it")
     log("  block runs, CPU: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in cpu.items()))
     if not np.all(np.abs(composed - network["ramp_delay_s"]) < RAMP_DELAY_TOLERANCE_S):
         raise ModelError(f"the input network gives a delay of {composed * 1e9} ns on the array run's ramps, "

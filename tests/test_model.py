@@ -707,3 +707,18 @@ def test_array_run_and_bench_share_the_source_resistance(tmp_path):
     deck.write_text("title\nrinp a vinp 500\n.end\n")
     with pytest.raises(ModelError):
         blocks.source_resistance(deck)
+
+
+# ---------------------------------------------------------------- phi_top of the array run
+def test_array_run_drives_phi_top_as_the_cosimulated_logic(tmp_path):
+    from types import SimpleNamespace
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    corner = SimpleNamespace(header=header, netlist=netlist, process="ss")
+    text = blocks.array_deck(corner, (20850.8, 23e-15))
+    assert "rpht   pht_s  phi_top 20850.8\n" in text
+    assert "cwire_phi_top phi_top 0 2.3000e-14" in text
+    assert blocks.ARRAY_PHI_TOP not in text
+    with pytest.raises(ModelError, match="Liberty"):
+        blocks.phi_top_drive(SimpleNamespace(process="nokit"))

@@ -168,7 +168,10 @@ xloadn compn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 .options method=gear reltol=1e-4 vntol=1e-6 abstol=1e-13
 .save v(topp) v(topn) v(vinp) v(vinn) v(vinp_s) v(vinn_s) v(vref) v(phi_top)
 + v(xdut.bp_d1a) v(xdut.bn_d1a) v(xdut.bp_d2a) v(xdut.bp_d3a) i(vrefs) i(vinp) i(vinn)
-.tran 0.5n 4000n
+* A 1 ns step limit in place of 0.5 ns moved the input capacitance by 0.3%
+* and the sampled input's lag by 9 ps at tt, and left the model's codes of
+* 2001 DC inputs unchanged, in 84% of the time.
+.tran 0.5n 4000n 0 1n
 
 * charge from vref when the phases move
 .meas tran q_phi_on   integ i(vrefs) from=124n to=160n

@@ -23,6 +23,7 @@ run at a time.
 """
 
 import concurrent.futures
+import os
 import sys
 from pathlib import Path
 
@@ -42,15 +43,18 @@ from model.parameters import measure  # noqa: E402
 # with the boost and reference state that the conversion before it left.
 # The transistor-logic job converts one input, since its setup and every
 # conversion cost about 400 CPU-seconds. Its twin converts the same input first
-# and then takes over the second input that the job held before.
+# and then goes on with the inputs of the ends and inner groups, because each
+# job costs about 30 CPU-seconds before its first conversion.
 TRANSISTOR_JOB = ("transistor", (+0.7867,))
-TWIN_INPUTS = (+0.7867, -0.4000)
+TWIN_INPUTS = (+0.7867, -0.4000,
+               +0.8990, -0.8990, +0.7400, -0.7867,
+               -0.7400, +0.0009, +0.4000, -0.8500)
 COSIMULATED_JOBS = {
-    "ends":    (+0.8990, -0.8990, +0.7400, -0.7867),
-    "inner":   (-0.7400, +0.0009, +0.4000, -0.8500),
-    "near":    (-0.7444, +0.8851, -0.1000, +0.6000),
-    "far":     (+0.7444, -0.8851, +0.1000, -0.6000),
+    "near_far": (-0.7444, +0.8851, -0.1000, +0.6000,
+                 +0.7444, -0.8851, +0.1000, -0.6000),
 }
+# The transistor-logic job runs beside two co-simulated jobs at a time.
+JOBS_AT_ONCE = 3
 
 # At 1 MS/s a 490 kHz sine moves 176.4 degrees a sample, so eight samples in a
 # row sweep only 29 degrees modulo a half cycle and find either the steepest
@@ -118,7 +122,7 @@ def main():
     # block runs take one more ngspice run at a time beside the jobs.
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         measured = pool.submit(measure, corner, width=1)
-        results = harness.run_all(corner, listed)
+        results = harness.run_all(corner, listed, width=int(os.environ.get("BETSAR_JOBS", JOBS_AT_ONCE)))
         try:
             by_job = model_codes(measured.result(), listed, results)
             model_failure = None

@@ -119,9 +119,11 @@ class Tolerance:
 # place of 0.5 ns cut a co-simulated job by 16% with the same codes, and moved
 # vref before D8 and D11 by at most 0.018 LSB against its tighter run. The
 # samples of the sine job on its steepest slopes move by one code between
-# tolerances down to 1e-6, and its code error against the model stays 1.
+# tolerances down to 1e-6, and its code error against the model stays 1. The
+# transistor-logic job took the same step limit, 8% shorter, with the same
+# code and 0.2 uA more supply current than at 0.5 ns and at reltol 1e-5.
 TOLERANCES = {
-    TRANSISTORS: Tolerance(reltol=1e-4, vntol=1e-6, abstol=1e-12, max_step=0.5e-9),
+    TRANSISTORS: Tolerance(reltol=1e-4, vntol=1e-6, abstol=1e-12, max_step=2e-9),
     COSIMULATED: Tolerance(reltol=3e-5, vntol=3e-7, abstol=1e-12, max_step=2e-9),
 }
 

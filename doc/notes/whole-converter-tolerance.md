@@ -178,3 +178,5 @@ The sine job of the conversion bench (eight conversions of 464.3 kHz at -0.5 dBF
 | model | 506 | 626 | 297 | 818 | 131 | 951 | 40 | 996 |
 
 The DC codes follow the rule, and the sine codes do not. Conversions 2, 3 and 6 sit on slopes of 1.1 to 2.4 V/us, where one LSB is 0.7 to 1.6 ns of sampling instant, and each moved by one code between two of the tolerances, with no tolerance down to 1e-6 at which they stopped moving. A sample on the steep part of a sine is therefore resolved by the simulator only to one code, and the figure that the sine job feeds, model_code_error_lsb, is 1 at every one of the four tolerances against its limit of 1. The job took 277, 440, 555 and 819 CPU-seconds at 3e-5, 1e-5, 3e-6 and 1e-6.
+
+The transistor-logic job then took the 2 ns step limit too. Its one input (+0.7867 V) was converted at tt on the netlists of the clean-clone CI run of commit 5694ef7 by a script around benches/harness.py (build/tjob), at 0.5 ns and at 2 ns with reltol 1e-4, and at 2 ns with reltol 1e-5. Every run gave code 960. The supply current was 293.32, 293.52 and 293.37 uA, a change of 0.2 uA against a tenth of the limit of 50 uA. The job took 961, 882 and 1,470 CPU-seconds, with other runs on the machine.

@@ -780,15 +780,30 @@ at each corner. The design note on the CI budget gives the earlier runs.
 10. Limitations
 ===============
 
-Only the CDAC is drawn; the decap and the other blocks are schematic
-netlists. The largest voltage across a bootstrap device exceeds the supply by
-32 to 36 mV at every corner, because phi_s from a flip-flop-sized driver
-itself overshoots the supply by about 30 mV. Three attempts to remove it are
-recorded in the design notes, and the row stays unmet. The SNDR, DNL and INL
-are from the behavioural model, whose reference recovery reads high against
-the transistors, and the comparator noise in it is an estimate from .noise.
-One unit left off a single half of decision 1 costs only about 1.5 dB in the
-model, so the sndr row can't catch it, and that case is listed in
-signoff/pending. The flow is timed at the kit's nearest libraries (1.60 V and
-1.95 V, -40 C), not at 1.62 V, 1.98 V or 125 C. signoff/pending lists each
-open item with its reason.
+Only the CDAC array is drawn. The comparator, the buffer and its decap, the
+bootstrap cells and the bias are schematic netlists with estimated wire loads,
+and the comparator carries a stated imbalance of 1 fF on its integration
+nodes. That imbalance alone gives 1.2 to 2.2 mV of systematic offset, more
+than the 0.25 LSB that the DC budget allows, so the drawn comparator must
+hold its integration nodes to about 0.2 fF of each other. The DC error of
+Section 4.2 includes this offset.
+
+The largest voltage across a bootstrap device still exceeds the supply by 13
+to 21 mV at every corner and crossing, because switching edges couple through
+overlap capacitance into nodes that a small or switching-off device holds at
+a rail. The row stays open after the attempts recorded in the design notes.
+
+The SNDR, DNL and INL are from the behavioural model. Its comparator noise is
+an estimate from .noise, and its sampling instant follows phi_top as the
+co-simulated logic drives it. phi_top comes from an and2_0 cell of the
+synthesised logic, whose fall at the slow corner takes several nanoseconds
+into the bootstrap cell, so the aperture delay depends on the corner. A fixed
+delay moves the phase of a sine and not its SNDR.
+
+ref_settling converts the model's worst history for each of D8 to D11, but
+not every history within 0.1 LSB of a decision's worst, which at tt covers
+most of the input range. One unit left off a single half of decision 1 costs
+only about 1.5 dB in the model, below what the sndr row can catch. The flow
+is timed at the kit's nearest libraries (1.60 V and 1.95 V, -40 C), not at
+1.62 V, 1.98 V or 125 C. signoff/pending lists each open item with its
+reason.

@@ -69,7 +69,7 @@ def dc_errors(log):
 def plot_dc_error(run, out):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        points = dc_errors(find_one(run, f"**/conversion/{corner}/command.log"))
+        points = dc_errors(find_one(run, f"spec/conversion/{corner}/command.log"))
         axes.plot([vid for vid, _ in points], [error for _, error in points], STYLE[corner], label=corner, ms=4)
     for limit, style in ((2, ":"), (3, "--")):
         axes.axhline(limit, color="grey", ls=style, lw=0.8)
@@ -85,9 +85,10 @@ def kick_waveform(deck):
         for name in ("run.sp", "cells.spice"):
             shutil.copy(deck.parent / name, folder / name)
         text = (folder / "run.sp").read_text()
-        if "\nrun\n" not in text:
-            raise PlotError(f"{deck} has no run line in its control section")
-        text = text.replace("\nrun\n", "\nrun\nwrdata kick.txt v(vout)\n", 1)
+        analyses = re.findall(r"(?m)^tran [^\n]*$", text)
+        if len(analyses) != 1:
+            raise PlotError(f"{deck} has {len(analyses)} tran lines in its control section, one expected")
+        text = text.replace(analyses[0], analyses[0] + "\nwrdata kick.txt v(vout)", 1)
         (folder / "run.sp").write_text(text)
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
@@ -105,7 +106,7 @@ def kick_instant(deck):
 def plot_kick(run, out):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        deck = find_one(run, f"**/refbuf_kick/{corner}/run.sp")
+        deck = find_one(run, f"spec/refbuf_kick/{corner}/run.sp")
         kick = kick_instant(deck)
         time, vref = kick_waveform(deck)
         start = next(index for index, value in enumerate(time) if value >= kick - 10e-9)
@@ -140,7 +141,7 @@ def zout_curve(deck):
 def plot_zout(run, out):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        frequency, impedance = zout_curve(find_one(run, f"**/refbuf_loop/{corner}/run.sp"))
+        frequency, impedance = zout_curve(find_one(run, f"spec/refbuf_loop/{corner}/run.sp"))
         axes.loglog(frequency, impedance, STYLE[corner][:2], label=corner, lw=1)
     axes.set_xlim(1e4, 1e9)
     finish(figure, axes, ("frequency (Hz)", "output impedance (ohm)"),

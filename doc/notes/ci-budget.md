@@ -41,3 +41,26 @@ Commit 1aa4ce0 added the behavioural model (its block runs in the conversion, re
 The run of d398c37, with the co-simulated jobs at reltol 3e-5, took 147.2 CPU-minutes, 25 min 49 s and 13.22 GB, and met the budget with 2.8 CPU-minutes to spare. Its co-simulated jobs took 682 to 714 CPU-seconds a corner.
 
 The run of c0de03c, which differs from d398c37 only in its docs and in one shared sine helper of the model benches (same sndr figures), took 151.1 CPU-minutes, 1.1 over the budget. The same benches therefore land on either side of 150 CPU-minutes from run to run, and the project row ci:budget in signoff/pending holds the miss. Three attempts are recorded above (Section 3) and two more in Section 5.
+
+## 6. Sine agreement, wire loads and the repaired bootstrap
+
+The review of 4d5d962 asked for a co-simulated sine job in the conversion bench, the worst history of each of D8 to D11 on transistors, bootstrap_track on the extracted array, wire loads on every schematic block, and the model's input network, all within 30 minutes and 150 CPU-minutes. The clean-clone run of 4d5d962 had taken 29.3 minutes and 163.7 CPU-minutes. Each change below was measured on a pair of runs that the design note on the tolerance of the whole converter or the bench's own comment gives.
+
+| Change | Saving, one corner |
+|---|---|
+| transistor-logic job converts one input in place of two | about 350 CPU-seconds |
+| co-simulated jobs with a 2 ns step limit in place of 0.5 ns | 16% of each job |
+| transistor-logic job with the same limit | 8% of the job |
+| powerup with a 50 ns step limit in place of 10 ns | about 110 s of 160 |
+| refbuf_kick with its phases 250 ns earlier and a 0.5 ns step limit | about 40% of each kick run, four a corner |
+| the model's array run with a 1 ns step limit | 16% of each array run, three a corner and three in the msb_unit fault |
+| the DC jobs of the conversion bench in two jobs in place of five | about 30 CPU-seconds for each job dropped |
+
+The additions cost more. Table 2 gives the clean-clone runs of this work, each `.ci/run` with an empty HOME under /usr/bin/time -v, memory sampled every 5 s with free.
+
+| Commit | Wall time | CPU time | Peak memory in use | Largest process |
+|---|---|---|---|---|
+| 5694ef7 | 35 min 17 s | 211.7 min | 13.55 GB | 3.19 GB |
+| 41ad982 | 30 min 33 s | 182.8 min | 15.28 GB | 3.19 GB |
+
+The run of 5694ef7 also failed model_agreement at slow (Section 4 of the design note on the input network of the model). In the run of 41ad982, which was green, the conversion bench took 2,400 to 2,530 CPU-seconds a corner (transistor-logic job 886 to 982 s, ten DC conversions 521 to 552 s, eight DC conversions 375 to 388 s, sine job 429 to 460 s, model block runs about 110 s), ref_settling about 500 s, bootstrap_track about 160 s and powerup about 100 s. The same co-simulated job took 277 s alone at tt and 439 s in CI, so about a third of the CPU time of a CI run is the cost of running 12 to 15 ngspice processes on 8 cores. The budget is missed by 32.8 CPU-minutes and 33 s of wall time, and ci:budget stays in signoff/pending. What remains to cut is coverage (DC inputs, the sine job or the reference histories), which is not done.

@@ -63,4 +63,4 @@ The additions cost more. Table 2 gives the clean-clone runs of this work, each `
 | 5694ef7 | 35 min 17 s | 211.7 min | 13.55 GB | 3.19 GB |
 | 41ad982 | 30 min 33 s | 182.8 min | 15.28 GB | 3.19 GB |
 
-The run of 5694ef7 also failed model_agreement at slow (Section 4 of the design note on the input network of the model). In the run of 41ad982, which was green, the conversion bench took 2,400 to 2,530 CPU-seconds a corner (transistor-logic job 886 to 982 s, ten DC conversions 521 to 552 s, eight DC conversions 375 to 388 s, sine job 429 to 460 s, model block runs about 110 s), ref_settling about 500 s, bootstrap_track about 160 s and powerup about 100 s. The same co-simulated job took 277 s alone at tt and 439 s in CI, so about a third of the CPU time of a CI run is the cost of running 12 to 15 ngspice processes on 8 cores. The budget is missed by 32.8 CPU-minutes and 33 s of wall time, and ci:budget stays in signoff/pending. What remains to cut is coverage (DC inputs, the sine job or the reference histories), which is not done.
+The run of 5694ef7 also failed model_agreement at slow (Section 5 of the design note on the input network of the model). In the run of 41ad982, which was green, the conversion bench took 2,400 to 2,530 CPU-seconds a corner (transistor-logic job 886 to 982 s, ten DC conversions 521 to 552 s, eight DC conversions 375 to 388 s, sine job 429 to 460 s, model block runs about 110 s), ref_settling about 500 s, bootstrap_track about 160 s and powerup about 100 s. The same co-simulated job took 277 s alone at tt and 439 s in CI, so about a third of the CPU time of a CI run is the cost of running 12 to 15 ngspice processes on 8 cores. The budget is missed by 32.8 CPU-minutes and 33 s of wall time, and ci:budget stays in signoff/pending. What remains to cut is coverage (DC inputs, the sine job or the reference histories), which is not done.

@@ -58,3 +58,11 @@ At slow the model's codes of conversions 1, 5 and 6 are 503, 128 and 951 against
 | CPU of the model's block runs (s) | 108.7 | 92.7 | 115.1 |
 
 The sine job adds about 330 CPU-seconds at each corner, and the longer array run about 15 s to every command that takes the model's parameters. The sine job's codes were not repeated at a tolerance ten times tighter.
+
+## 5. Aperture on the edge of the co-simulated logic
+
+After the bootstrap cell was repaired (design note on bootstrap device stress), the clean-clone CI run of commit 5694ef7 failed model_agreement at slow with 4 LSB, on the sine job. The transistor codes there matched an ideal quantiser of the source at the fall of phi_top within about 1.5 LSB, so the sampled input lagged by about 1 ns, while the model, with the aperture of the array run (5.34 ns at slow), put it 4.1 ns behind.
+
+The array run drove phi_top from a source through 100 ohm, with a sharp edge. In the co-simulated jobs phi_top comes from the bridge of the and2_0 cell that drives it in the gate netlist, through that cell's series resistance from its Liberty (20.85 kohm at ss, 11.17 kohm at tt, 8.15 kohm at ff) onto the 23 fF wire estimate and the bootstrap cell's input, so it falls over several nanoseconds. The repaired bootstrap cell responds to it later than to a sharp edge, by about 3 ns at slow. The transistor-logic job's own phi_top falls 0.9 to 1.2 ns after the P3 rise, against 3.2 to 4.8 ns in the co-simulated jobs.
+
+The array run now drives phi_top through the resistance and wire load that the co-simulated jobs give it at the corner (model/blocks.py), and prints them. Run offline on the slow netlists of that CI run, the model then gave the transistor codes of the sine job within 1 LSB (517, 614, 307, 810, 138, 945, 42 and 996 against 517, 615, 307, 810, 138, 945, 42 and 996). In the CI run of 41ad982 the aperture reads 4.07, 8.54 and 2.61 ns at tt, slow and fast, and model_agreement 0, 1 and 1 LSB. The aperture of the converter with its transistor logic is the shorter one of the sharp edge (3.11, 5.34 and 2.25 ns in the run of 5694ef7). The sampling instant that the model follows is therefore that of the co-simulated logic, which is what the agreement row compares it with. A fixed aperture moves the phase of a sine and not its SNDR.

@@ -19,25 +19,26 @@ kick with an 11-cycle redundant CDAC. Its main figure is 56 dB SNDR held from
 ## 1. Results
 
 Table 1 gives every row of the specification and the project's own rows. Each
-figure is from the CI run of commit d398c37, `.ci/run` on a clean clone with
+figure is from the CI run of commit 41ad982, `.ci/run` on a clean clone with
 an empty HOME, which ran `signoff run` on signoff/cdac.toml and
 signoff/betsar.toml. The whole-converter rows and the rows marked "extracted"
 ran with the extracted CDAC array and the schematic netlists of the other
-blocks. The rows marked "model" are from the behavioural model, with its
-parameters from block runs at the same corner on the extracted array.
+blocks, each with its estimated wire loads. The rows marked "model" are from
+the behavioural model, with its parameters from block runs at the same corner
+on the extracted array.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| dc_error_typ, DC error with offset and gain | at most 2 LSB | 0.52 | | | met, extracted |
-| dc_error, DC error with offset and gain | at most 3 LSB | 0.52 | 0.52 | 0.48 | met, extracted |
-| supply_current | at most 500 uA | 289.5 | | | met, extracted |
-| ref_settling, before D8 to D11, model's worst history | at most 0.5 LSB | 0.344 | 0.344 | 0.323 | met, extracted |
-| buffer_phase_margin | at least 55 deg | 67.3 | 69.3 | 66.1 | met, extracted |
-| bias_startup, error 5 us after 1.62 V | at most 10 % | 1.09 | 0.20 | 2.56 | met |
-| comp_offset_sigma, 30 seeds | at most 8 mV | 2.64 | | | met |
-| model_agreement, model codes against transistor codes | at most 1 LSB | 1 | 0 | 0 | met, model and extracted |
-| sndr, worst of 8 seeds | at least 56 dB | 60.36 | 60.64 | 59.67 | met, model |
-| sndr_stretch | at least 59 dB | 60.36 | 60.64 | 59.67 | met, model, gates nothing |
+| dc_error_typ, DC error with offset and gain | at most 2 LSB | 1.39 | | | met, extracted |
+| dc_error, DC error with offset and gain | at most 3 LSB | 1.39 | 1.17 | 1.83 | met, extracted |
+| supply_current | at most 500 uA | 293.5 | | | met, extracted |
+| ref_settling, before D8 to D11, model's worst histories | at most 0.5 LSB | 0.349 | 0.338 | 0.333 | met, extracted |
+| buffer_phase_margin | at least 55 deg | 67.2 | 69.2 | 66.0 | met, extracted |
+| bias_startup, error 5 us after 1.62 V | at most 10 % | 1.08 | 0.03 | 2.55 | met |
+| comp_offset_sigma, 30 seeds | at most 8 mV | 2.65 | | | met |
+| model_agreement, DC inputs and a 464 kHz sine | at most 1 LSB | 0 | 1 | 1 | met, model and extracted |
+| sndr, worst of 8 seeds | at least 56 dB | 60.41 | 60.79 | 59.80 | met, model |
+| sndr_stretch | at least 59 dB | 60.41 | 60.79 | 59.80 | met, model, gates nothing |
 | logic_bench, code bench failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs in Icarus | 0 | 0 | | | met |
 | flow setup slack, 5% derate (slow and fast libraries) | at least 0 ns | | 1.613 | 3.779 | met |
@@ -45,47 +46,58 @@ parameters from block runs at the same corner on the extracted array.
 | flow_violations | 0 | 0 | | | met |
 | cdac_weights (signoff/cdac.toml) | at most 0.5 LSB | 0.074 | 0.055 | 0.098 | met, extracted; DRC and LVS clean |
 | bias_final_low and bias_final_high | 5 to 20 uA | 10.37 | 7.27 | 15.63 | met |
-| tau_ref, envelope decay after a kick | at most 40 ns | 30.7 | 36.4 | 26.6 | met, extracted |
-| cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 3.9e-5 | 3.4e-5 | 3.6e-5 | met, extracted |
-| top_reset, residue at sampling | at most 0.1 LSB | 0.0061 | 0.0249 | 0.0019 | met, extracted |
-| vref_powerup, vref settled after the ramps | at most 5 us | 0.68 | 0.89 | 0.56 | met |
-| comp_noise, estimate from .noise | at most 450 uV | 211 | 164 | 292 | met |
-| reset_switch_stress, headroom at the first tracking phase | at least 0 V | 0.034 | 0.025 | 0.049 | met, extracted |
-| reset_switch_stress_powerup, headroom at power-up | at least 0 V | 0.023 | 0.020 | 0.036 | met |
-| bootstrap_stress, headroom of every bootstrap device | at least 0 V | -0.032 | -0.036 | -0.032 | missed after three attempts, pending |
+| tau_ref, envelope decay after a kick | at most 40 ns | 30.2 | 35.6 | 26.5 | met, extracted |
+| cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 3.9e-5 | 3.4e-5 | 3.0e-5 | met, extracted |
+| top_reset, residue at sampling | at most 0.1 LSB | 0.0089 | 0.0338 | 0.0014 | met, extracted |
+| vref_powerup, vref settled after the ramps | at most 5 us | 0.83 | 0.88 | 0.63 | met |
+| comp_noise, estimate from .noise | at most 450 uV | 206 | 162 | 284 | met |
+| reset_switch_stress, headroom at the first tracking phase | at least 0 V | 0.090 | 0.016 | 0.116 | met, extracted |
+| reset_switch_stress_powerup, headroom at power-up | at least 0 V | 0.077 | 0.064 | 0.104 | met |
+| bootstrap_stress, headroom of every bootstrap device | at least 0 V | -0.016 | -0.016 | -0.016 | missed after six attempts, pending |
 
-The ref_settling figure is the worst vref error before D8 to D11 against
-vref's value in reset. The model searches the history of three conversions and
-the measured input that leave vref furthest from it, and the bench converts
-that history on the whole converter. The flow is timed at the kit's ss
-library at 1.60 V and -40 C and its ff library at 1.95 V and -40 C. The
-datasheet gives the spectrum, DNL and INL, the rate sweep, the crossings, the
+The DC error includes the systematic offset of a stated 1 fF imbalance on the
+comparator's integration nodes (1.60, 1.21 and 2.23 mV at tt, slow and fast),
+which is about one LSB of each figure. The ref_settling figure is the worst
+vref error before D8 to D11 against vref's value in reset. The model searches
+the history of three conversions and the measured input that leave vref
+furthest from it before each decision, and the bench converts those histories
+on the whole converter. The flow is timed at the kit's ss library at 1.60 V
+and -40 C and its ff library at 1.95 V and -40 C. The datasheet gives the
+spectrum, DNL and INL, the rate sweep, the sine agreement, the transistor
+sine records, the sampling instant, the wire-load basis, the crossings, the
 mismatch figures, the block figures and the layout.
 
-The CI run took 25.8 minutes of wall time and 147.2 CPU-minutes on 8 cores
-(read by /usr/bin/time around `.ci/run`), with at most 13.22 GB in use
-(`free -m` sampled every 5 s) and 3.15 GB in the largest process. That meets
-the budget of 30 minutes, 150 CPU-minutes and 16 GB, with little to spare. The
-next run, of c0de03c with the same benches, took 26.9 minutes and 151.1
-CPU-minutes, so the CPU budget is held only within the spread between runs
-and stays in signoff/pending as ci:budget (the design note on the CI budget
-gives every run). Table 2 gives the time of the
-benches at tt in that run. The command benches print their own CPU time. For
-the deck benches it is the wall time of each run in the run of 9411932, from
-the file times of its run folder, with one ngspice thread a run.
+The CI run took 30.6 minutes of wall time and 182.8 CPU-minutes on 8 cores
+(read by /usr/bin/time around `.ci/run`), with at most 15.28 GB in use
+(`free -m` sampled every 5 s) and 3.19 GB in the largest process. That misses
+the budget of 30 minutes and 150 CPU-minutes and meets the 16 GB, so the
+budget stays in signoff/pending as ci:budget (the design note on the CI
+budget gives every run and every cut). The run of 4d5d962, before this work,
+took 29.3 minutes and 163.7 CPU-minutes. Table 2 gives the time of the
+benches at tt in the run of 41ad982. The command benches print their own CPU
+time. For the deck benches it is the wall time of each run, from the file
+times of its run folder, with one ngspice thread a run.
 
 | Bench | Time at tt | Read from |
 |---|---|---|
-| conversion, transistor-logic job (two conversions) | 1260 s | CPU, printed |
-| conversion, five co-simulated jobs (18 conversions) | 714 s | CPU, printed |
-| model block runs, in each of conversion, ref_settling and sndr | about 80 s | CPU, printed |
-| ref_settling job (four conversions, co-simulated) | 156 s | CPU, printed |
-| powerup | 151 s | wall, run folder |
+| conversion, transistor-logic job (one conversion) | 932 s | CPU, printed |
+| conversion, two co-simulated DC jobs (18 conversions) | 940 s | CPU, printed |
+| conversion, sine job (eight conversions, co-simulated) | 460 s | CPU, printed |
+| model block runs, in each of conversion, ref_settling and sndr | about 110 s | CPU, printed |
+| ref_settling job (seven conversions, co-simulated) | 380 s | CPU, printed |
+| bootstrap_track | about 160 s | wall, run folder |
+| powerup | about 100 s | wall, run folder |
+| cdac_settle, top_reset | 60 to 90 s each | wall, run folder |
 | comp_offset | about 2 s a sample, 30 samples | wall, run folder |
-| refbuf_kick, cdac_settle, top_reset, bootstrap_track | 35 to 46 s each | wall, run folder |
-| bias_startup, refbuf_loop, comp_noise | under 3 s each | wall, run folder |
-| flow (OpenROAD, two threads, slow and fast timing) | 142 s | CPU, printed |
-| signoff/cdac.toml (DRC, LVS, extraction, cdac_weights at three corners) | 162 s | wall, report.json of the run of 9411932 |
+| refbuf_kick, comp_noise | 13 to 36 s each | wall, run folder |
+| bias_startup, refbuf_loop | under 5 s each | wall, run folder |
+| flow (OpenROAD, two threads, slow and fast timing) | 131 s | wall, run folder |
+
+One co-simulated conversion took about 50 CPU-seconds in the CI run of
+41ad982, and 35 CPU-seconds in a run of the same kind of job at tt with fewer
+runs beside it (build/run_main_conv2, job ends, 142 s for four conversions).
+The CI run of d398c37 took 714 CPU-seconds for 18 co-simulated conversions at
+tt, 40 s each, with the 0.5 ns step limit.
 
 ## 2. Use
 

@@ -24,7 +24,8 @@ last four.
 The CDAC array is drawn in Magic as a common-centroid array of both sides with
 its dummies, shields, drivers and bottom-plate switches, and every
 whole-converter figure below is simulated on its extracted netlist. The other
-blocks are schematic netlists. Every figure is from transistor-level
+blocks are schematic netlists, each with an estimated capacitance on every
+routed net (Section 7.3). Every figure is from transistor-level
 simulation in ngspice with the kit's models, except the SNDR, SFDR, ENOB, DNL
 and INL, which are from the behavioural model (Section 4.4). None is from
 silicon.
@@ -148,22 +149,78 @@ with both inputs at 0.9 V, and measures when vref last enters 0.5 LSB of its
 final value. Section 4 gives the result, which is well inside the 5 us hold
 time at every corner.
 
+3.4 Sampling instant
+--------------------
+
+The top plates are released by the boosted reset switches when phi_top
+falls, and the bottom plates follow the input through the source, the
+bottom-plate switches and their wiring. A steady input slope is therefore
+sampled as it stood a lag before the fall of phi_top. Table 4 gives the
+figures of the model's array run at each corner, which drives phi_top as the
+co-simulated logic drives it (an and2_0 cell, through its series resistance
+from the kit's Liberty, onto 23 fF of wire) and the inputs through 500 ohm
+each. Each lag is the array run's own measurement on a ramp, and the model's
+lag composed from the resistances and capacitances agrees with it within
+0.05 ns. The figures are from the conversion bench of the CI run of commit
+41ad982, side P (side N is within 0.07 ns).
+
+.. list-table:: Table 4. Sampling instant, extracted array
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - phi_top drive, series resistance (kohm)
+     - 11.17
+     - 20.85
+     - 8.15
+   * - Aperture delay, fall of phi_top to the opening of the top plates (ns)
+     - 4.07
+     - 8.54
+     - 2.61
+   * - Capacitance that each input drives (pF)
+     - 7.99
+     - 9.08
+     - 7.02
+   * - Top-plate reset switch (ohm)
+     - 478
+     - 527
+     - 484
+   * - Input node behind its source (ns)
+     - 4.02
+     - 4.57
+     - 3.54
+   * - Bottom plate of decision 1 half a behind its source (ns)
+     - 5.20
+     - 6.02
+     - 4.59
+   * - Sampled input behind the fall of phi_top (ns)
+     - 3.66
+     - 0.91
+     - 4.08
+
+With a sharp phi_top edge (100 ohm) the aperture delay was 3.11, 5.34 and
+2.25 ns at tt, slow and fast (CI run of commit 5694ef7). With the transistor
+cells of the logic, phi_top falls 0.9 to 1.2 ns after the rising clock edge
+that starts P3, and 3.2 to 4.8 ns after it with the co-simulated logic.
+
 4. Performance
 ==============
 
 4.1 Rows of the specification
 -----------------------------
 
-Table 4 gives every row of the specification and the project's own rows at
+Table 5 gives every row of the specification and the project's own rows at
 the three corners of the sign-off (tt at 1.8 V and 27 C, slow at ss, 1.62 V
 and -40 C, fast at ff, 1.98 V and 125 C). Every figure is from the CI run of
-commit d398c37, `.ci/run` on a clean clone, which ran `signoff run` on
+commit 41ad982, `.ci/run` on a clean clone, which ran `signoff run` on
 signoff/betsar.toml. The whole-converter rows (DC error, supply current and
 reference settling) and the block rows marked "extracted array" ran with the
 extracted CDAC and the schematic netlists of the other blocks. An empty cell
 is a corner that the row does not name.
 
-.. list-table:: Table 4. Performance
+.. list-table:: Table 5. Performance
    :header-rows: 1
    :widths: 36 16 9 9 9 21
 
@@ -175,45 +232,45 @@ is a corner that the row does not name.
      - Status
    * - DC error with offset and gain, extracted array (LSB)
      - 2 at tt, 3 at every corner
-     - 0.52
-     - 0.52
-     - 0.48
+     - 1.39
+     - 1.17
+     - 1.83
      - met
    * - Supply current at 1.8 V, 1 MS/s (uA)
      - at most 500
-     - 289.5
+     - 293.5
      - -
      - -
      - met
-   * - vref error before D8 to D11, model's worst history, extracted array (LSB)
+   * - vref error before D8 to D11, model's worst histories, extracted array (LSB)
      - at most 0.5
-     - 0.344
-     - 0.344
-     - 0.323
+     - 0.349
+     - 0.338
+     - 0.333
      - met
-   * - Model codes against transistor codes (LSB)
+   * - Model codes against transistor codes, DC inputs and a sine (LSB)
      - at most 1
+     - 0
      - 1
-     - 0
-     - 0
+     - 1
      - met
    * - SNDR at 1 MS/s near Nyquist, model with mismatch, worst of 8 seeds (dB)
      - at least 56 (59 stretch)
-     - 60.36
-     - 60.64
-     - 59.67
+     - 60.41
+     - 60.79
+     - 59.80
      - met, stretch met
    * - Reference buffer phase margin with the extracted array (deg)
      - at least 55
-     - 67.3
-     - 69.3
-     - 66.1
+     - 67.2
+     - 69.2
+     - 66.0
      - met
    * - Bias current error 5 us after 1.62 V (%)
      - at most 10
-     - 1.09
-     - 0.20
-     - 2.56
+     - 1.08
+     - 0.03
+     - 2.55
      - met
    * - Bias current of the live state (uA)
      - 5 to 20
@@ -223,7 +280,7 @@ is a corner that the row does not name.
      - met
    * - Comparator offset sigma, 30 fixed seeds (mV)
      - at most 8
-     - 2.64
+     - 2.65
      - -
      - -
      - met
@@ -259,116 +316,120 @@ is a corner that the row does not name.
      - met
    * - Reference envelope decay after a kick, extracted array (ns)
      - at most 40
-     - 30.7
-     - 36.4
-     - 26.6
+     - 30.2
+     - 35.6
+     - 26.5
      - met
    * - Array settling 31 ns after the largest step, extracted array (LSB)
      - at most 0.1
      - 3.9e-5
      - 3.4e-5
-     - 3.6e-5
+     - 3.0e-5
      - met
    * - Top-plate residue at sampling, extracted array (LSB)
      - at most 0.1
-     - 0.0061
-     - 0.0249
-     - 0.0019
+     - 0.0089
+     - 0.0338
+     - 0.0014
      - met
    * - vref settled after the supply ramps (us)
      - at most 5
-     - 0.68
-     - 0.89
-     - 0.56
+     - 0.83
+     - 0.88
+     - 0.63
      - met
    * - Comparator input noise, estimate from .noise (uV rms)
      - at most 450
-     - 211
-     - 164
-     - 292
+     - 206
+     - 162
+     - 284
      - met
    * - Supply less the largest voltage across a reset switch, first tracking phase (V)
      - at least 0
-     - 0.034
-     - 0.025
-     - 0.049
+     - 0.090
+     - 0.016
+     - 0.116
      - met
    * - Supply less the largest voltage across a reset switch, power-up (V)
      - at least 0
-     - 0.023
-     - 0.020
-     - 0.036
+     - 0.077
+     - 0.064
+     - 0.104
      - met
    * - Supply less the largest voltage across a bootstrap device (V)
      - at least 0
-     - -0.032
-     - -0.036
-     - -0.032
+     - -0.016
+     - -0.016
+     - -0.016
      - missed, Section 10
 
 The flow rows have no process corner of the converter. The flow times its own
 slow corner (ss, 1.60 V, -40 C) and fast corner (ff, 1.95 V, -40 C), the
 nearest libraries of the kit, and Section 4.5 gives the reason for each.
 
-The vref error is the worst of the four errors before D8, D9, D10 and D11,
-taken against vref's value in reset after the operating point. The model
-searches the history of three conversions and the measured input that leave
-vref furthest from that value (Section 4.4), and the bench converts that
-history on the whole converter. Table 5 gives the history and the four errors
-beside the model's figures for the same history.
+The vref error is the worst of the errors before D8, D9, D10 and D11,
+taken against vref's value in reset after the operating point. For each of
+the four decisions the model searches the history of three conversions and
+the measured input that leave vref furthest from that value (Section 4.4).
+The bench converts the overall worst history and then the measured inputs of
+the other decisions' worst histories in the same job, and the model converts
+the same sequence. Table 6 gives the errors before each decision, as the
+worst over the measured conversions, beside the model's worst.
 
-.. list-table:: Table 5. vref error before each of the last four decisions, model's worst history (LSB)
+.. list-table:: Table 6. vref error before each of the last four decisions, model's worst histories (LSB)
    :header-rows: 1
 
    * - Corner
-     - History, then measured input (V)
+     - Converted (V)
      - D8
      - D9
      - D10
      - D11
    * - tt
-     - -0.899, +0.899, -0.899, then +0.834
-     - 0.344 (model 0.471)
-     - 0.132 (0.223)
-     - 0.173 (0.124)
-     - 0.068 (0.096)
+     - -0.899, +0.899, -0.899, then +0.818, +0.856, -0.880, -0.891
+     - 0.349 (model 0.462)
+     - 0.226 (0.326)
+     - 0.170 (0.206)
+     - 0.104 (0.129)
    * - slow
-     - +0.898, -0.898, +0.898, then -0.756
-     - 0.344 (0.446)
-     - 0.221 (0.243)
-     - 0.102 (0.116)
-     - 0.011 (0.073)
+     - +0.898, -0.898, +0.898, then -0.820, +0.863, +0.856, -0.890
+     - 0.338 (0.456)
+     - 0.257 (0.291)
+     - 0.222 (0.196)
+     - 0.090 (0.120)
    * - fast
-     - -0.899, +0.899, -0.899, then +0.876
-     - 0.323 (0.507)
-     - 0.192 (0.239)
-     - 0.088 (0.115)
-     - 0.078 (0.097)
+     - -0.899, +0.899, -0.899, then +0.874, +0.863, -0.895, +0.880
+     - 0.333 (0.485)
+     - 0.276 (0.363)
+     - 0.157 (0.215)
+     - 0.118 (0.164)
 
 4.2 DC conversion
 -----------------
 
-The conversion bench converts 20 inputs at each corner. One job keeps the
-control logic as the kit's transistor cells and converts two of them (+0.7867
-and -0.4000 V). Five jobs co-simulate the same gate netlist in Icarus and
-convert those two again and 16 more, from both ends of the range to the
-centre. The transistor-logic and co-simulated jobs gave the same two codes
-at every corner. Figure 1 shows the error of every code against its ideal
-code centre, offset and gain included. The largest error is -0.52 LSB at tt
-and slow (-0.7400 V, code 90) and -0.48 LSB at fast (+0.7400 V, code 932).
-Both inputs lie 0.02 LSB from an ideal code transition.
+The conversion bench converts 19 DC inputs at each corner. One job keeps the
+control logic as the kit's transistor cells and converts +0.7867 V. Two jobs
+co-simulate the same gate netlist in Icarus, one of them starting with the
+same input, and convert 18 inputs from both ends of the range to the centre.
+The transistor-logic and co-simulated jobs gave the same code at every
+corner, and the bench fails when they differ. Figure 1 shows the error of
+every code against its ideal code centre, offset and gain included. The
+largest error is +1.39 LSB at tt (-0.1000 V), +1.17 LSB at slow (+0.6000 V)
+and +1.83 LSB at fast (-0.6000 V). About one LSB of each is the comparator's
+systematic offset from the stated 1 fF imbalance of its integration nodes
+(Section 5), which moves every code up.
 
 .. figure:: figures/dc_error.png
 
-   Figure 1. DC error of every input at the three corners, extracted array
+   Figure 1. DC error of every input at the three corners, extracted array, CI run of 41ad982, written by tools/plot_datasheet.py
 
 4.3 Supply current
 ------------------
 
-Table 6 splits the supply current over the blocks. Each figure is the
-average over the two conversions of the transistor-logic job.
+Table 7 splits the supply current over the blocks. Each figure is the
+average over the one conversion of the transistor-logic job.
 
-.. list-table:: Table 6. Supply current (uA)
+.. list-table:: Table 7. Supply current (uA)
    :header-rows: 1
 
    * - Block
@@ -376,33 +437,33 @@ average over the two conversions of the transistor-logic job.
      - slow
      - fast
    * - refbuf
-     - 253.1
-     - 180.9
-     - 373.2
+     - 254.0
+     - 182.1
+     - 371.3
    * - bias
      - 16.7
      - 11.6
      - 25.1
    * - sar_ctrl and clock
-     - 15.0
-     - 12.0
-     - 28.9
+     - 16.4
+     - 13.3
+     - 30.0
    * - comparator
+     - 2.5
      - 2.2
-     - 2.0
-     - 2.9
+     - 3.2
    * - cdac drivers
-     - 1.4
-     - 1.2
-     - 6.5
-   * - bootstrap, three copies
-     - 1.2
      - 0.9
-     - 2.6
+     - 0.7
+     - 5.9
+   * - bootstrap, three copies
+     - 3.1
+     - 3.0
+     - 6.1
    * - Total
-     - 289.5
-     - 208.6
-     - 439.1
+     - 293.5
+     - 213.1
+     - 441.6
 
 4.4 Dynamic performance, behavioural model
 ------------------------------------------
@@ -412,19 +473,23 @@ ADCs With On-Chip References", Sections II to IV. It keeps the charge of both
 top plates after the sampling instant, with the gain of every bottom-plate
 half on both top plates taken from a run on the extracted array. Every
 switching event shares charge between the decap and the halves that it puts
-on vref, and vref recovers along the two closed-loop poles fitted to the kick
-run at the corner. Comparator offset and the .noise estimate are added to
+on vref, and vref recovers along a complex pair and two real closed-loop
+poles fitted to the kick run at the corner, to within 0.0047 to 0.0067 LSB
+rms from 2 to 900 ns after the kick. The input network (Section 3.4) sets the
+voltage that each bottom plate holds when the top plates open. The
+comparator's offset, taken from the transient search of the mismatch-free
+comparator with its stated imbalance, and its .noise estimate are added to
 every decision, with sampled kT/C, the switch steps and capacitor mismatch
 from the kit's sw_mm_cmim, all from a fixed seed. Each command makes its own
 block runs at its corner (the array on the extracted netlist, the buffer kick
-and the comparator), about 76 CPU-seconds a corner, and keeps no cache.
+and the comparator), about 110 CPU-seconds a corner, and keeps no cache.
 
-Table 6a gives the sndr bench of the CI run: 4096 samples at 1 MS/s, an input
+Table 8 gives the sndr bench of the CI run: 4096 samples at 1 MS/s, an input
 of 489.990 kHz at -0.5 dBFS, and the worst of eight mismatch seeds. The noise
 of the comparator is an estimate from .noise, since ngspice has no periodic
 noise analysis.
 
-.. list-table:: Table 6a. Dynamic performance at 1 MS/s, model with mismatch
+.. list-table:: Table 8. Dynamic performance at 1 MS/s, model with mismatch
    :header-rows: 1
 
    * - Corner
@@ -432,20 +497,23 @@ noise analysis.
      - SFDR (dB)
      - ENOB
    * - tt
-     - 60.36
-     - 81.93
-     - 9.73
+     - 60.41
+     - 82.60
+     - 9.74
    * - slow
-     - 60.64
-     - 81.15
-     - 9.78
+     - 60.79
+     - 81.77
+     - 9.81
    * - fast
-     - 59.67
-     - 78.93
-     - 9.62
+     - 59.80
+     - 79.64
+     - 9.64
 
-Figure 4 shows the spectrum of `make model FS=1e6 FIN=490e3` at tt (8192
-samples, 490.112 kHz, seed 1), made on commit 1aa4ce0 by
+Figures 4 and 5 and the histogram figures below were made on commit 1aa4ce0,
+before the model took its input network, its comparator offset search and its
+four-pole recovery, and were not made again. Figure 4 shows the spectrum of
+`make model FS=1e6 FIN=490e3` at tt (8192 samples, 490.112 kHz, seed 1),
+made by
 benches/model_bench.py: SNDR 60.39 dB, SFDR 82.38 dB, SNR 60.42 dB, THD
 -82.25 dB and ENOB 9.74.
 
@@ -472,28 +540,113 @@ comparator offset", Section IV. The fitted amplitude of A = 522.1 LSB needs
 
 The model converts the inputs of the conversion bench at each corner with
 nominal matching and no noise, and its codes are held against the transistor
-codes (row model_agreement, Table 4). The one difference in the CI run was
-the +0.74 V input at tt, which the transistors converted to 933 and the model
-to 932. It lies 0.02 LSB from a code transition.
+codes (row model_agreement, Table 5). Besides the DC inputs, a co-simulated
+job converts eight samples of a 464.3 kHz sine (13/28 MHz) at -0.5 dBFS
+through the same 500 ohm sources, whose samples fall on both steepest slopes,
+on the positive peak and at 97.5% of the negative one. The model converts the
+source voltage and slope at each fall of phi_top that the job printed. Table 9
+gives both sets of codes in the CI run.
+
+.. list-table:: Table 9. Sine job, transistor codes and model codes
+   :header-rows: 1
+
+   * - Conversion
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - tt
+     - 512, 512
+     - 620, 620
+     - 303, 303
+     - 814, 814
+     - 134, 134
+     - 948, 948
+     - 41, 41
+     - 996, 996
+   * - slow
+     - 517, 517
+     - 615, 614
+     - 307, 307
+     - 810, 810
+     - 138, 138
+     - 945, 945
+     - 42, 42
+     - 996, 996
+   * - fast
+     - 512, 512
+     - 621, 621
+     - 303, 303
+     - 815, 815
+     - 134, 134
+     - 949, 949
+     - 42, 42
+     - 996, 996
+
+The other differences of one code in the CI run are DC inputs at fast
+(-0.8990, -0.8500 and -0.7444 V). `make sine` converts a longer record of 132
+samples of a 492.4 kHz sine at -0.5 dBFS on the whole converter, co-simulated,
+outside CI, and fits a sine to the codes of the transistors and of the model
+on the same samples, with nominal matching and no noise. Table 10 gives the
+runs of `make sine CORNER=tt` and `CORNER=fast` on commit 3eb9c1c, which
+precedes the wire loads, the repaired bootstrap cell and the model's
+comparator offset. They were not made again. An ideal quantiser gives
+61.46 dB for this record, and 132 samples resolve a SINAD to about 0.5 dB.
+
+.. list-table:: Table 10. Transistor sine record against the model
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, SINAD (dB)
+     - Model, SINAD (dB)
+     - Transistors, residual (LSB rms)
+     - Model, residual (LSB rms)
+     - Codes that differ
+   * - tt
+     - 61.29
+     - 61.52
+     - 0.295
+     - 0.287
+     - 14 of 132, by 1
+   * - fast
+     - 61.71
+     - 61.54
+     - 0.280
+     - 0.286
+     - 4 of 132, by 1
+
+At tt the transistors carry 0.068 LSB rms more error than the model, 0.23 dB,
+which a record of 132 samples can't tie to a mechanism. At fast they carry
+less. The design note on the transistor sine record gives the fit.
 
 The model also searches the worst code history for ref_settling. Every input
 on a grid of 4096 levels is converted behind three histories, the candidates
 are converted behind all 125 histories of three conversions from the levels
-0, +-0.5 and +-0.999 of full scale, and the worst is converted again from
-reset. No history moved the model's error by more than 1e-10 LSB, because
-vref recovers within each conversion's tracking phase, so ties go to the
-largest steps between inputs. The model reads 0.10 to 0.18 LSB more than the
-transistors before D8, because its poles are fitted to the large start-pattern
-kick (Table 5).
+0, +-0.5 and +-0.999 of full scale, and the worst of each decision is
+converted again from reset. No history moved the model's error by more than
+3e-9 LSB. Each kick, the reset kick included, decays along poles whose
+slowest time constant is about 40 ns, so it is gone well before the next
+conversion's first decision, and the kick run shows no tail above 2e-5 LSB
+from 700 to 900 ns after the kick. Ties therefore go to the largest steps
+between inputs. The model reads 0.03 to 0.15 LSB more than the transistors
+before D8 to D11 (Table 6). Within 0.1 LSB of each decision's worst lie most
+of the grid inputs before D10 and D11, and those are not all converted
+(signoff/pending).
 
 model/closed_form.py re-derives the weights in closed form from the kick and
 tau_ref at the slow corner (72.5 mV, 36.4 ns and 0.098 LSB of comparator
-noise). Table 6b compares them with the weights in use. The closed form takes a
-single-pole recovery, which is the most pessimistic of the three estimates,
-and leaves 0.58 LSB on vref before D8 with the weights in use, against 0.45
-LSB from the model and 0.34 LSB from the transistors. The weights in use stay.
+noise), as the run of commit 1aa4ce0 gave them. Table 11 compares them with
+the weights in use. The closed form takes a single-pole recovery, which is
+the most pessimistic of the three estimates, and leaves 0.58 LSB on vref
+before D8 with the weights in use, against 0.46 LSB from the model and 0.34
+LSB from the transistors at slow in the CI run of 41ad982. The weights in use
+stay.
 
-.. list-table:: Table 6b. Weights in use against the closed form at slow
+.. list-table:: Table 11. Weights in use against the closed form at slow
    :header-rows: 1
 
    * - Decision
@@ -540,14 +693,25 @@ V and -40 C and the ff library at 1.95 V and -40 C with a 5% derate. The kit
 has no library at 1.62 V, 1.98 V or 125 C, and the cold libraries gave less
 slack than the hot ones at both. The clock is 62.5 ns, comp_n arrives 1 to
 20 ns after the clk rise, and every output must settle within 5 ns of its
-clk edge into 50 fF. The routed design had no violation, and Table 4 gives
+clk edge into 50 fF. The routed design had no violation, and Table 5 gives
 the slack.
 
 5. Mismatch
 ===========
 
-There is no trim, so every offset is untrimmed. The comparator's offset sigma
-over 30 fixed seeds is 2.64 mV at tt (Table 4) and 2.62 to 2.73 mV at the
+There is no trim, so every offset is untrimmed. The comparator schematic
+carries a stated imbalance of 1 fF on its integration node intp, which
+stands for the routing mismatch that the drawn cell is allowed. Its
+systematic offset, found by the search of comp_offset on the mismatch-free
+comparator in comp_noise, is 1.60, 1.21 and 2.23 mV at tt, slow and fast
+(inp must be that much above inn), which is 0.91, 0.69 and 1.27 LSB against
+the 0.25 LSB that the DC budget gives systematic offset. The offset is about
+proportional to the imbalance (0.51 mV for 0.2 fF at fast), so the drawn
+comparator must keep its integration nodes within about 0.2 fF of each other.
+The model takes this offset into every decision.
+
+The comparator's offset sigma over 30 fixed seeds is 2.65 mV at tt (Table 5)
+and was 2.62 to 2.73 mV at the
 four crossings of Section 6.
 
 The reference buffer's offset moves vref and so sets the gain error. Over 30
@@ -555,7 +719,7 @@ fixed seeds at tt (`make refbuf-offset`, run once on the cells of commit
 3620b6d), the offset has a mean of -1.01 mV and a sigma of 2.42 mV, from
 -6.69 to +3.92 mV. The resulting gain error has a mean of -0.112% and a
 sigma of 0.269%, about 0.11% for each mV. Without mismatch the offset is
--0.41 mV (vout_dc at tt in Table 8). The run's own stretch row, which holds
+-0.41 mV (vout_dc at tt in Table 13). The run's own stretch row, which holds
 the sigma against the 0.6 mV of vref error that the DC budget allows for
 systematic errors, is missed, because the DC rows run at nominal matching
 and random offsets are outside that budget.
@@ -564,14 +728,16 @@ and random offsets are outside that budget.
 ============
 
 Each block's shortest bench ran once outside CI at the four crossings of
-benches/crossings.toml, with `make crossings` on the cells of commit 3620b6d.
-Table 7 gives the results. The four corners are ss at 1.98 V and -40 C, ff
+benches/crossings.toml, with `make crossings` on the cells of commit 3620b6d,
+and bootstrap_track again on the repaired cell of commit 43f264e. The other
+benches were not run again at the crossings after the wire loads went in.
+Table 12 gives the results. The four corners are ss at 1.98 V and -40 C, ff
 at 1.62 V and 125 C, ss at 1.62 V and -40 C with resistors and capacitors
 low, and ff at 1.98 V and 125 C with resistors and capacitors high. Every row
-is met except the bootstrap's device stress, which misses by 35 to 36 mV as
+is met except the bootstrap's device stress, which misses by 13 to 21 mV as
 at the sign-off corners.
 
-.. list-table:: Table 7. Block rows at the crossings
+.. list-table:: Table 12. Block rows at the crossings
    :header-rows: 1
    :widths: 36 12 13 13 13 13
 
@@ -635,12 +801,12 @@ at the sign-off corners.
      - 0.027
      - 0.024
      - 0.030
-   * - Bootstrap device headroom (V)
+   * - Bootstrap device headroom, repaired cell (V)
      - at least 0
-     - -0.035
-     - -0.036
-     - -0.036
-     - -0.036
+     - -0.020
+     - -0.013
+     - -0.021
+     - -0.013
    * - vref settled after the supply ramps (us)
      - at most 5
      - 0.75
@@ -663,11 +829,11 @@ is the closest to its limit, 0.8 ns inside it.
 7.1 Block figures
 -----------------
 
-Table 8 gives the figures of each block that the rows do not hold. They were
+Table 13 gives the figures of each block that the rows do not hold. They were
 printed by the refbuf_loop, refbuf_kick, comp_noise and bootstrap_track
-benches of the CI run of commit d398c37.
+benches of the CI run of commit 41ad982.
 
-.. list-table:: Table 8. Block figures
+.. list-table:: Table 13. Block figures
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -684,51 +850,70 @@ benches of the CI run of commit d398c37.
      - 71.0
      - 67.8
    * - Reference buffer unity-gain frequency (MHz)
-     - 4.47
+     - 4.46
      - 3.58
      - 5.48
+   * - Peak of the closed-loop output impedance at the array (ohm)
+     - 400
+     - 413
+     - 384
+   * - Frequency of that peak (MHz)
+     - 6.54
+     - 5.31
+     - 8.07
    * - vref at DC with 0.9 V in (V)
      - 0.89959
      - 0.89926
      - 0.90004
    * - Start-pattern kick on vref, extracted array (mV)
-     - 82.7
-     - 72.5
-     - 89.1
+     - 83.3
+     - 72.8
+     - 89.7
    * - Kick overshoot (mV)
-     - 17.4
-     - 15.0
-     - 20.0
+     - 17.1
+     - 14.6
+     - 19.8
+   * - Comparator systematic offset of the stated imbalance (mV)
+     - 1.60
+     - 1.21
+     - 2.23
    * - Comparator input capacitance (fF)
-     - 15.9
-     - 16.5
-     - 15.4
+     - 16.8
+     - 17.4
+     - 16.3
    * - Comparator decision time, 0.2 mV input (ns)
-     - 7.3
-     - 10.2
-     - 5.9
-   * - Bootstrap boost voltage (V)
-     - 1.69
-     - 1.53
-     - 1.84
+     - 7.7
+     - 10.3
+     - 6.3
+   * - Bootstrap boost voltage, extracted array as load (V)
+     - 1.62
+     - 1.44
+     - 1.78
    * - Bootstrap boost droop over three cycles (%)
-     - 0.44
-     - 0.42
-     - 0.52
+     - under 0.01
+     - under 0.01
+     - under 0.01
    * - Largest voltage across a bootstrap device (V)
-     - 1.83
-     - 1.66
-     - 2.01
+     - 1.816
+     - 1.636
+     - 1.996
 
-Figure 2 shows vref after the start-pattern kick at the three corners, from
-the refbuf_kick decks of the CI run of commit 9411932 (the same deck and
-circuit), drawn again by tools/plot_datasheet.py. The script could not redraw
-it from the final run, whose saved deck it failed to read, and the figure was
-kept.
+The margin of the buffer does not show its ringing. A kick overshoots by
+about 20% of its depth, and the closed-loop output impedance that the array
+sees peaks at about 400 ohm near 5 to 8 MHz (Figure 6), which is what the
+reference error before the late decisions depends on.
+
+Figure 2 shows vref after the start-pattern kick at the three corners, and
+Figure 6 the output impedance, both drawn by tools/plot_datasheet.py from
+the decks of the CI run of commit 41ad982.
 
 .. figure:: figures/vref_kick.png
 
    Figure 2. Reference recovery from the start-pattern kick, extracted array
+
+.. figure:: figures/vref_zout.png
+
+   Figure 6. Closed-loop output impedance of vref at the array end of its route
 
 7.2 Drawn array
 ---------------
@@ -737,7 +922,7 @@ layout/cdac.tcl draws both sides of the CDAC as one 32 x 32 common-centroid
 array of cap_mim_m3_1 units with a ring of dummies, a grounded metal-2 shield
 under the top-plate wiring, and the drivers and bottom-plate switches in a
 strip along one edge. Figure 3 shows the layout. It covers 39,965 um2. In the
-CI run of commit d398c37, signoff/cdac.toml found no DRC error and an LVS
+CI run of commit 41ad982, signoff/cdac.toml found no DRC error and an LVS
 match, and the cdac_weights row on the extracted array gave 0.074 LSB at tt,
 0.055 LSB at slow and 0.098 LSB at fast (at most 0.5 LSB). Each decision's
 top-plate step is divided there by the step of the whole array, termination
@@ -750,32 +935,69 @@ schematic (49 mV at tt).
 
    Figure 3. Layout of the CDAC array, drawn by layout/cdac.tcl
 
+7.3 Wire loads of the schematic blocks
+--------------------------------------
+
+Every routed net of the comparator, the buffer, the bootstrap cell, the bias
+and the top level carries an estimated capacitance to vss, an assumed route
+length from the floor plan times the kit's capacitance per length of the
+layer (area and both fringes, nominal, from the kit's Magic extraction
+rules). Table 14 gives the layers in use. The vref route from the buffer to
+the array is the kit's metal-3 resistor, 10 um wide and 150 um long
+(0.69 ohm), with 15 fF at each end. The design note on the wire-load
+estimates gives every length, and each schematic shows its own beside each
+capacitor.
+
+.. list-table:: Table 14. Capacitance per length of the wire estimates
+   :header-rows: 1
+
+   * - Layer and width
+     - fF/um
+     - Used for
+   * - metal 1, 0.14 um
+     - 0.085
+     - nets inside the comparator, buffer, bootstrap and bias
+   * - metal 1, 1 um
+     - 0.107
+     - the buffer's output-stage nets
+   * - metal 2, 0.14 um
+     - 0.078
+     - routes between blocks at the top level
+   * - metal 3, 10 um
+     - 0.206
+     - the vref route
+
 8. Simulator tolerance
 ======================
 
 The whole-converter benches run at abstol 1e-12 A, trtol 7, a step limit of
-0.5 ns and the gear method. The transistor-logic job runs at reltol 1e-4 and
+2 ns and the gear method. The transistor-logic job runs at reltol 1e-4 and
 vntol 1e-6 V, and the co-simulated jobs at reltol 3e-5 and vntol 3e-7 V. Each
 was run again at tt on the extracted array with reltol and vntol ten times
-tighter. Every code stayed the same, the supply current moved by 0.02 uA and
-each reference error by at most 0.009 LSB. At reltol 1e-4 the co-simulated
-job had converted +0.74 V, which lies 0.02 LSB from a code transition, one
-code lower than at every tolerance from 3e-5 to 1e-6, which is why those jobs
-run tighter. The design note on the tolerance of the whole converter gives
-the runs. The cdac_weights row at fast moved from 0.09795 to 0.09788 LSB at a
-ten times tighter tolerance.
+tighter. Every DC code stayed the same, the supply current moved by at most
+0.2 uA and each reference error by at most 0.018 LSB. At reltol 1e-4 the
+co-simulated job had converted +0.74 V, which lies 0.02 LSB from a code
+transition, one code lower than at every tolerance from 3e-5 to 1e-6, which
+is why those jobs run tighter. The samples of the sine job on its steepest
+slopes, where one code is 0.7 to 1.6 ns of sampling instant, moved by one
+code between tolerances down to 1e-6, so the simulator resolves them only to
+one code, and model_agreement read 1 LSB at each of the four tolerances. The
+design note on the tolerance of the whole converter gives the runs. The
+cdac_weights row at fast moved from 0.09795 to 0.09788 LSB at a ten times
+tighter tolerance.
 
 9. Run cost
 ===========
 
-The CI run of commit d398c37 took 25.8 minutes of wall time and 147.2
+The CI run of commit 41ad982 took 30.6 minutes of wall time and 182.8
 CPU-minutes on the 8 cores of this machine, read by /usr/bin/time around
-`.ci/run`, with at most 13.22 GB in use (sampled every 5 s) and 3.15 GB in the
-largest process. That meets the budget of 30 minutes, 150 CPU-minutes and
-16 GB, with 2.8 CPU-minutes to spare. The transistor-logic job of each corner
-took 1,158 to 1,293 CPU-seconds and each co-simulated job 84 to 170
-CPU-seconds. The model's block runs took about 76 CPU-seconds for each command
-at each corner. The design note on the CI budget gives the earlier runs.
+`.ci/run`, with at most 15.28 GB in use (sampled every 5 s) and 3.19 GB in
+the largest process. The budget is 30 minutes, 150 CPU-minutes and 16 GB, so
+the time and CPU budget are missed and stay in signoff/pending. The
+transistor-logic job of each corner took 886 to 982 CPU-seconds, the
+co-simulated conversions about 50 CPU-seconds each, and the model's block
+runs about 110 CPU-seconds for each command at each corner. The design note
+on the CI budget gives every run and every cut.
 
 10. Limitations
 ===============

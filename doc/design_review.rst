@@ -362,7 +362,7 @@ lists the cases that held when checked.
      - minor
      - refbuf_loop closes the loop, drives a current into the array end of vref and prints the peak of
        the output impedance and its frequency.
-     - refbuf_loop at every corner (zout_peak_ohm, zout_peak_mhz), Figure 7 of the datasheet, stand-in
+     - refbuf_loop at every corner (zout_peak_ohm, zout_peak_mhz), Figure 6 of the datasheet, stand-in
        tests of the impedance measure in tests/test_deck_measures.py.
    * - 38
      - ref_settling converted only the history that is worst before D8. At fast the model's worst before

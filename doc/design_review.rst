@@ -403,7 +403,9 @@ lists the cases that held when checked.
      - The transistor-logic job converts one input, which its co-simulated twin converts first. The
        co-simulated jobs take a 2 ns step limit, powerup 50 ns and refbuf_kick starts its phases 250 ns
        earlier, each from recorded runs that leave the figures within a tenth of their limits.
-     - Wall, CPU and peak memory of the clean-clone run in the README. Design note on the CI budget.
+     - Wall, CPU and peak memory of the clean-clone run in the README. The run of 41ad982, with the sine
+       job, the longer ref_settling job and bootstrap_track on the extracted array, took 30.6 minutes and
+       182.8 CPU-minutes, so ci:budget stays in signoff/pending. Design note on the CI budget.
    * - 43
      - On a 490 kHz sine the transistor codes match an ideal quantiser of the input 6.3 to 8.5 ns before
        phi_top falls, while the model lagged by under 1 ns, so its codes were 8 to 10 LSB off on the input
@@ -414,8 +416,9 @@ lists the cases that held when checked.
        from the array run at the corner, and stops when its composed lag is more than 0.5 ns from the lag
        that the same run measures on a ramp. The conversion bench adds a co-simulated job of eight
        conversions of a 464.3 kHz sine at -0.5 dBFS, whose codes count in model_agreement.
-     - conversion at every corner with the sine job. `make sine` (132 samples, outside CI) at tt and
-       fast. Ramp tests of the model's network in both slope signs in tests/test_model.py. Design notes on
+     - conversion at every corner with the sine job (model_agreement 0, 1 and 1 LSB in the CI run of
+       41ad982, after the array run drove phi_top as the co-simulated logic does). `make sine` (132
+       samples, outside CI) at tt and fast. Ramp tests of the model's network in both slope signs in tests/test_model.py. Design notes on
        the input network and on the transistor sine record.
    * - 44
      - Layout: nothing in layout/cdac.tcl checks the common centroid, the N top plate runs beside

@@ -78,9 +78,8 @@ def array_names():
 BOTTOM_NET = re.compile(r"^b([pn])_(d\d+[ab]|d10u|c0)$")
 
 
-def bottom_coupling(netlist):
-    """Capacitance between every two bottom-plate nets of the extracted cdac
-    in the netlist (its wiring), as a symmetric matrix over the nodes."""
+def cdac_body(netlist):
+    """The .subckt cdac of a netlist, from its header to its .ends."""
     try:
         text = Path(netlist).read_text(errors="replace")
     except OSError:
@@ -88,6 +87,13 @@ def bottom_coupling(netlist):
     body = re.search(r"(?ims)^\.subckt\s+cdac\s.*?^\.ends", text)
     if not body:
         raise ModelError(f"the netlist {netlist} holds no .subckt cdac")
+    return body
+
+
+def bottom_coupling(netlist):
+    """Capacitance between every two bottom-plate nets of the extracted cdac
+    in the netlist (its wiring), as a symmetric matrix over the nodes."""
+    body = cdac_body(netlist)
     index = {name: k for k, name in enumerate(NODE_NAMES)}
     coupling = np.zeros((len(NODE_NAMES), len(NODE_NAMES)))
     found = 0
@@ -443,13 +449,7 @@ def switch_widths(netlist):
     """Width of the bottom-plate switch of every node, from the nfet between
     each input and its bottom-plate nets in the cdac of the netlist, with
     its copies (m) counted."""
-    try:
-        text = Path(netlist).read_text(errors="replace")
-    except OSError:
-        raise ModelError(f"the netlist {netlist} is missing") from None
-    body = re.search(r"(?ims)^\.subckt\s+cdac\s.*?^\.ends", text)
-    if not body:
-        raise ModelError(f"the netlist {netlist} holds no .subckt cdac")
+    body = cdac_body(netlist)
     widths = np.zeros(len(NODE_NAMES))
     for line in re.sub(r"\n\+", " ", body[0]).split("\n"):
         found = SWITCH_DEVICE.match(line.strip())

@@ -79,21 +79,27 @@ def plot_dc_error(run, out):
 
 
 # ---------------------------------------------------------------- kick recovery
-def kick_waveform(deck):
+def rerun(deck, edit, output):
+    """Run a saved deck again in a temporary folder, with edit(text) adding a
+    line that writes output, and return the columns of output."""
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         for name in ("run.sp", "cells.spice"):
             shutil.copy(deck.parent / name, folder / name)
-        text = (folder / "run.sp").read_text()
+        (folder / "run.sp").write_text(edit((folder / "run.sp").read_text()))
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
+        rows = [line.split() for line in (folder / output).read_text().splitlines() if line.strip()]
+    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+
+
+def kick_waveform(deck):
+    def edit(text):
         analyses = re.findall(r"(?m)^tran [^\n]*$", text)
         if len(analyses) != 1:
             raise PlotError(f"{deck} has {len(analyses)} tran lines in its control section, one expected")
-        text = text.replace(analyses[0], analyses[0] + "\nwrdata kick.txt v(vout)", 1)
-        (folder / "run.sp").write_text(text)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
-        rows = [line.split() for line in (folder / "kick.txt").read_text().splitlines() if line.strip()]
-    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+        return text.replace(analyses[0], analyses[0] + "\nwrdata kick.txt v(vout)", 1)
+    return rerun(deck, edit, "kick.txt")
 
 
 def kick_instant(deck):
@@ -123,19 +129,11 @@ ZOUT_END = 'echo "output impedance not measured: no probe current or no vref"\ne
 
 
 def zout_curve(deck):
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        for name in ("run.sp", "cells.spice"):
-            shutil.copy(deck.parent / name, folder / name)
-        text = (folder / "run.sp").read_text()
+    def edit(text):
         if text.count(ZOUT_END) != 1:
             raise PlotError(f"{deck} does not end its impedance measure as refbuf_zout.meas does")
-        text = text.replace(ZOUT_END, ZOUT_END + "wrdata zout.txt zout\n")
-        (folder / "run.sp").write_text(text)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True)
-        rows = [line.split() for line in (folder / "zout.txt").read_text().splitlines() if line.strip()]
-    return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+        return text.replace(ZOUT_END, ZOUT_END + "wrdata zout.txt zout\n")
+    return rerun(deck, edit, "zout.txt")
 
 
 def plot_zout(run, out):

@@ -3,27 +3,13 @@ cdac_halves: top-plate step and reference charge of every half of the drawn arra
 * cdac_halves.sp
 * Top-plate steps and vref charge of each half
 * ----------------------------------------------------------------------------
-* The array tracks with its top plates held at vref and its own bootstrap
-* cells on the gates. Four steps of each input give the charge that the
-* held top plates draw from vref, and 20 uA pulled from bp_d1a gives the
-* bottom-plate switch's on-resistance at three input levels. The top plates
-* then float, each input steps again (the whole array's step), the sampling
-* switches open and the drivers take the start pattern. Every driver is then
-* toggled in turn from the start pattern, 20 ns a step: halves a down and up,
-* halves b and the unit of decision 10 up and down. Each step prints both top
-* plates before and after it and the charge that vref gave. vref comes from
-* the bench through 20 ohm onto 40 pF, so that its charge is read at its source.
-*
-* The array then tracks again for the input network. Test currents give the
-* top-plate switches' and two smaller bottom-plate switches' on-resistance, a
-* differential step gives the capacitance that each input drives, and two
-* differential ramps (up, then down) run through a fall of phi_top, after
-* which the inputs stop and the floating top plates give the sampled input.
-* Two ramps of vref, with the inputs still, time the opening of the top-plate
-* switches. Each ramp is steady for 60 ns before its level is read.
+* vref comes from the bench through 20 ohm onto 40 pF, so that the charge that
+* each step draws is read at its source.
 
 * ---------------------------------------------------------------- supplies
 vsup   vdd    0 {vdd}
+* From 3420 ns, with the inputs still, two ramps of vref time the opening of
+* the top-plate switches; each ramp is steady for 60 ns before its level is read.
 vrefs  vref_s 0 pwl(0 {vref} 3420n {vref} 3420.5n {vref-0.06} 3500n {vref-0.06} 3630n {vref+0.0375}
 + 3720n {vref+0.0375} 3720.5n {vref+0.06} 3800n {vref+0.06} 3930n {vref-0.0375})
 rref   vref_s vref 20

@@ -12,7 +12,8 @@ CONFIG     := signoff/betsar.toml
 CORNERS    := tt,slow,fast
 BLOCK_BENCHES := bias_startup refbuf_loop refbuf_kick comp_offset comp_noise bootstrap_track cdac_settle top_reset powerup
 # A transistor-logic job takes about 3.2 GB and a co-simulated one 0.6 GB. Five
-# benches at once, with three jobs in each conversion bench, stay within 16 GB.
+# benches at once, with two jobs in each conversion bench, stay within 16 GB and
+# keep to about eight ngspice runs on eight cores.
 SIGNOFF_JOBS := 5
 
 .PHONY: all build netlists logic layout extracted typ corners blocks crossings refbuf-offset test unit lock signoff extract model sweep-fs histogram sine clean

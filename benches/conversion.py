@@ -53,8 +53,12 @@ COSIMULATED_JOBS = {
     "near_far": (-0.7444, +0.8851, -0.1000, +0.6000,
                  +0.7444, -0.8851, +0.1000, -0.6000),
 }
-# The transistor-logic job runs beside two co-simulated jobs at a time.
-JOBS_AT_ONCE = 3
+# The transistor-logic job runs beside one co-simulated job at a time, and the
+# other three follow each other, so that the three corners' conversion benches
+# and two more benches keep to about eight ngspice runs on the eight cores: a
+# co-simulated job took 9% more CPU time with eight copies running than alone,
+# and 30% more with fourteen (design note on the CI budget, Section 7).
+JOBS_AT_ONCE = 2
 
 # At 1 MS/s a 490 kHz sine moves 176.4 degrees a sample, so eight samples in a
 # row sweep only 29 degrees modulo a half cycle and find either the steepest

@@ -64,3 +64,17 @@ The additions cost more. Table 2 gives the clean-clone runs of this work, each `
 | 41ad982 | 30 min 33 s | 182.8 min | 15.28 GB | 3.19 GB |
 
 The run of 5694ef7 also failed model_agreement at slow (Section 5 of the design note on the input network of the model). In the run of 41ad982, which was green, the conversion bench took 2,400 to 2,530 CPU-seconds a corner (transistor-logic job 886 to 982 s, ten DC conversions 521 to 552 s, eight DC conversions 375 to 388 s, sine job 429 to 460 s, model block runs about 110 s), ref_settling about 500 s, bootstrap_track about 160 s and powerup about 100 s. The same co-simulated job took 277 s alone at tt and 439 s in CI, so about a third of the CPU time of a CI run is the cost of running 12 to 15 ngspice processes on 8 cores. The budget is missed by 32.8 CPU-minutes and 33 s of wall time, and ci:budget stays in signoff/pending. What remains to cut is coverage (DC inputs, the sine job or the reference histories), which is not done.
+
+## 7. Runs at once
+
+In the run of 41ad982 the converter's configuration ran five benches at once, each conversion bench three jobs and its model's block runs, and the array's configuration two more benches: up to about 16 ngspice runs on 8 cores. A co-simulated job there took 388 to 552 CPU-seconds against 277 s for the same job alone at tt.
+
+To measure what the crowding costs, the near_far job of that run at tt, cut to its first two conversions (2.267 us), ran as 1, 8 and 14 copies at once, each copy in its own folder with one thread (a shell loop of `ngspice -b` under /usr/bin/time, on 24 December 2026, with nothing else running):
+
+| Copies at once | Mean CPU time of a copy | Mean wall time of a copy |
+|---|---|---|
+| 1 | 84.1 s | 84.3 s |
+| 8 | 91.7 s | 91.9 s |
+| 14 | 109.1 s | 189.0 s |
+
+So a run takes 9% more CPU time with eight at once and 30% more with fourteen. The conversion bench now runs two jobs at a time in place of three (the transistor-logic job beside one co-simulated job, the other three after each other), so that the converter's five benches at once keep to about eight ngspice runs. No bench, input or tolerance changed.

@@ -989,15 +989,17 @@ tighter tolerance.
 9. Run cost
 ===========
 
-The CI run of commit 41ad982 took 30.6 minutes of wall time and 182.8
+The CI run of commit 00298f9 took 28.8 minutes of wall time and 169.3
 CPU-minutes on the 8 cores of this machine, read by /usr/bin/time around
-`.ci/run`, with at most 15.28 GB in use (sampled every 5 s) and 3.19 GB in
+`.ci/run`, with at most 13.77 GB in use (sampled every 5 s) and 3.19 GB in
 the largest process. The budget is 30 minutes, 150 CPU-minutes and 16 GB, so
-the time and CPU budget are missed and stay in signoff/pending. The
-transistor-logic job of each corner took 886 to 982 CPU-seconds, the
-co-simulated conversions about 50 CPU-seconds each, and the model's block
-runs about 110 CPU-seconds for each command at each corner. The design note
-on the CI budget gives every run and every cut.
+the CPU budget is missed and stays in signoff/pending. Each conversion bench
+runs two jobs at a time. The transistor-logic job of each corner took 867 to
+997 CPU-seconds, the co-simulated conversions about 45 CPU-seconds each, and
+the model's block runs about 105 CPU-seconds for each command at each
+corner. The run of 41ad982, with three jobs at a time, took 30.6 minutes and
+182.8 CPU-minutes and gave the same figures. The design note on the CI budget
+gives every run and every cut.
 
 10. Limitations
 ===============

@@ -405,7 +405,8 @@ lists the cases that held when checked.
        earlier, each from recorded runs that leave the figures within a tenth of their limits.
      - Wall, CPU and peak memory of the clean-clone run in the README. The run of 41ad982, with the sine
        job, the longer ref_settling job and bootstrap_track on the extracted array, took 30.6 minutes and
-       182.8 CPU-minutes, so ci:budget stays in signoff/pending. Design note on the CI budget.
+       182.8 CPU-minutes. With two jobs at a time in each conversion bench, the run of 00298f9 took 28.8
+       minutes and 169.3 CPU-minutes, so ci:budget stays in signoff/pending. Design note on the CI budget.
    * - 43
      - On a 490 kHz sine the transistor codes match an ideal quantiser of the input 6.3 to 8.5 ns before
        phi_top falls, while the model lagged by under 1 ns, so its codes were 8 to 10 LSB off on the input

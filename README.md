@@ -21,11 +21,12 @@ kick with an 11-cycle redundant CDAC. Its main figure is 56 dB SNDR held from
 Table 1 gives every row of the specification and the project's own rows. Each
 figure is from the CI run of commit 41ad982, `.ci/run` on a clean clone with
 an empty HOME, which ran `signoff run` on signoff/cdac.toml and
-signoff/betsar.toml. The whole-converter rows and the rows marked "extracted"
-ran with the extracted CDAC array and the schematic netlists of the other
-blocks, each with its estimated wire loads. The rows marked "model" are from
-the behavioural model, with its parameters from block runs at the same corner
-on the extracted array.
+signoff/betsar.toml. The run of 00298f9, which changed only how many jobs run
+at once, gave every figure again. The whole-converter rows and the rows marked
+"extracted" ran with the extracted CDAC array and the schematic netlists of
+the other blocks, each with its estimated wire loads. The rows marked "model"
+are from the behavioural model, with its parameters from block runs at the
+same corner on the extracted array.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -67,35 +68,38 @@ spectrum, DNL and INL, the rate sweep, the sine agreement, the transistor
 sine records, the sampling instant, the wire-load basis, the crossings, the
 mismatch figures, the block figures and the layout.
 
-The CI run took 30.6 minutes of wall time and 182.8 CPU-minutes on 8 cores
-(read by /usr/bin/time around `.ci/run`), with at most 15.28 GB in use
-(`free -m` sampled every 5 s) and 3.19 GB in the largest process. That misses
-the budget of 30 minutes and 150 CPU-minutes and meets the 16 GB, so the
-budget stays in signoff/pending as ci:budget (the design note on the CI
-budget gives every run and every cut). The run of 4d5d962, before this work,
-took 29.3 minutes and 163.7 CPU-minutes. Table 2 gives the time of the
-benches at tt in the run of 41ad982. The command benches print their own CPU
+The CI run of 00298f9 took 28.8 minutes of wall time and 169.3 CPU-minutes on
+8 cores (read by /usr/bin/time around `.ci/run`), with at most 13.77 GB in use
+(`free -m` sampled every 5 s) and 3.19 GB in the largest process. Layout runs
+in Magic of other worktrees shared the machine during that run, with no
+ngspice run beside it. The wall time and memory meet the budget of 30 minutes
+and 16 GB, and the CPU time misses its 150 CPU-minutes, so the budget stays in
+signoff/pending as ci:budget (the design note on the CI budget gives every run
+and every cut). The run of 41ad982 took 30.6 minutes and 182.8 CPU-minutes
+with three jobs at once in each conversion bench, and that of 4d5d962, before
+this work, 29.3 minutes and 163.7 CPU-minutes. Table 2 gives the time of the
+benches at tt in the run of 00298f9. The command benches print their own CPU
 time. For the deck benches it is the wall time of each run, from the file
 times of its run folder, with one ngspice thread a run.
 
 | Bench | Time at tt | Read from |
 |---|---|---|
-| conversion, transistor-logic job (one conversion) | 932 s | CPU, printed |
-| conversion, two co-simulated DC jobs (18 conversions) | 940 s | CPU, printed |
-| conversion, sine job (eight conversions, co-simulated) | 460 s | CPU, printed |
-| model block runs, in each of conversion, ref_settling and sndr | about 110 s | CPU, printed |
-| ref_settling job (seven conversions, co-simulated) | 380 s | CPU, printed |
-| bootstrap_track | about 160 s | wall, run folder |
-| powerup | about 100 s | wall, run folder |
-| cdac_settle, top_reset | 60 to 90 s each | wall, run folder |
-| comp_offset | about 2 s a sample, 30 samples | wall, run folder |
-| refbuf_kick, comp_noise | 13 to 36 s each | wall, run folder |
+| conversion, transistor-logic job (one conversion) | 867 s | CPU, printed |
+| conversion, two co-simulated DC jobs (18 conversions) | 811 s | CPU, printed |
+| conversion, sine job (eight conversions, co-simulated) | 369 s | CPU, printed |
+| model block runs, in each of conversion, ref_settling and sndr | about 105 s | CPU, printed |
+| ref_settling job (seven conversions, co-simulated) | 326 s | CPU, printed |
+| bootstrap_track | 107 s | wall, run folder |
+| powerup | 67 s | wall, run folder |
+| cdac_settle, top_reset | 46 to 47 s each | wall, run folder |
+| comp_offset | 2 to 3 s a sample, 30 samples | wall, run folder |
+| refbuf_kick, comp_noise | 9 to 22 s each | wall, run folder |
 | bias_startup, refbuf_loop | under 5 s each | wall, run folder |
-| flow (OpenROAD, two threads, slow and fast timing) | 131 s | wall, run folder |
+| flow (OpenROAD, two threads, slow and fast timing) | 120 s | wall, run folder |
 
-One co-simulated conversion took about 50 CPU-seconds in the CI run of
-41ad982, and 35 CPU-seconds in a run of the same kind of job at tt with fewer
-runs beside it (build/run_main_conv2, job ends, 142 s for four conversions).
+One co-simulated conversion took about 45 CPU-seconds in the CI run of
+00298f9 (50 in that of 41ad982), and 35 CPU-seconds in a run of the same kind
+of job at tt with fewer runs beside it (build/run_main_conv2, job ends, 142 s for four conversions).
 The CI run of d398c37 took 714 CPU-seconds for 18 co-simulated conversions at
 tt, 40 s each, with the 0.5 ns step limit.
 

@@ -78,3 +78,9 @@ To measure what the crowding costs, the near_far job of that run at tt, cut to i
 | 14 | 109.1 s | 189.0 s |
 
 So a run takes 9% more CPU time with eight at once and 30% more with fourteen. The conversion bench now runs two jobs at a time in place of three (the transistor-logic job beside one co-simulated job, the other three after each other), so that the converter's five benches at once keep to about eight ngspice runs. No bench, input or tolerance changed.
+
+| Commit | Wall time | CPU time | Peak memory in use | Largest process |
+|---|---|---|---|---|
+| 00298f9 | 28 min 48 s | 169.3 min | 13.77 GB | 3.19 GB |
+
+The run of 00298f9 gave the same figures and codes as that of 41ad982. Magic runs of other worktrees shared the machine during it, with no ngspice run beside it. The co-simulated jobs took 325 to 462 CPU-seconds against 375 to 552, and the conversion bench at tt took 1,311 s of wall time against 1,326 s, because the transistor-logic job sets it either way. The transistor-logic jobs did not gain (867 to 997 CPU-seconds against 886 to 982). The wall time now meets its 30 minutes, and the CPU time misses 150 CPU-minutes by 19.3. The transistor-logic jobs (2,759 CPU-seconds, about 1,000 of them the setup of Section 2) and the model's block runs, repeated in the conversion, ref_settling and sndr benches and the msb_unit fault at every corner (about 1,100 CPU-seconds), are the largest parts left.

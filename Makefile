@@ -48,27 +48,30 @@ build/logic/sar_ctrl.spice: build/logic/sar_ctrl.json tools/yosys_to_spice.py
 logic: build/logic/sar_ctrl.spice build/logic/sar_ctrl.v
 
 # ---------------------------------------------------------------- layout
-# Magic draws the array from its script; a Tcl error stops it before the GDS.
+# Magic draws each cell from its own script, which takes the GDS path from
+# CELL_GDS (CDAC_GDS, COMPARATOR_GDS); a Tcl error stops it before the GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELL    ?= cdac
+DRAWN   := cdac comparator
 
-build/layout/cdac.gds: layout/cdac.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	CDAC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl < /dev/null > build/layout/cdac.log 2>&1
-	grep -q '^cdac: wrote' build/layout/cdac.log || { tail -20 build/layout/cdac.log; rm -f $@; exit 1; }
+	$(shell echo $* | tr a-z A-Z)_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	grep -q '^$*: wrote' build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }
 
-layout: build/layout/cdac.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # The converter's benches simulate the extracted array with the fingers of each
 # transistor merged, which leaves its devices and capacitance as extracted.
-build/extracted/cdac.spice: build/layout/cdac.gds build/cells/cdac.spice signoff/cdac.toml
-	signoff extract signoff/cdac.toml cdac
+# The comparator's fingers are single devices already and need no merge.
+build/extracted/%.spice: build/layout/%.gds build/cells/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 	test -s $@
 
 build/extracted/cdac_merged.spice: build/extracted/cdac.spice tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py $< $@
 
-extracted: build/extracted/cdac_merged.spice
+extracted: build/extracted/cdac_merged.spice build/extracted/comparator.spice
 
 # ---------------------------------------------------------------- simulation
 typ: build

@@ -174,76 +174,5 @@ C {lab_pin.sym} 3020 -200 0 0 {name=l108 lab=vss}
 T {holds the decision while clk is low} 2400 -120 0 0 0.2 0.2 {}
 
 T {wire loads} -400 50 0 0 0.3 0.3 {}
-T {Estimates until the cell is drawn. Each net is a metal 1 route 0.14 um wide, of the length given under its capacitor,
-at 0.085 fF/um to substrate, from 25.78 aF/um2 of area and 40.57 aF/um of fringe on each edge (nominal figures of
-the kit's Magic extraction rules, sky130A.tech). Coupling to neighbouring routes is left out. The supplies are wide rails and carry none.} -400 90 0 0 0.2 0.2 {}
-C {capa.sym} -400 250 0 0 {name=Cwire_inp value=0.85f m=1}
-C {lab_pin.sym} -400 220 0 0 {name=lw1 lab=inp}
-C {lab_pin.sym} -400 280 0 0 {name=lw2 lab=vss}
-T {10 um} -385 290 0 0 0.2 0.2 {}
-C {capa.sym} -220 250 0 0 {name=Cwire_inn value=0.85f m=1}
-C {lab_pin.sym} -220 220 0 0 {name=lw3 lab=inn}
-C {lab_pin.sym} -220 280 0 0 {name=lw4 lab=vss}
-T {10 um} -205 290 0 0 0.2 0.2 {}
-C {capa.sym} -40 250 0 0 {name=Cwire_clk value=2.5f m=1}
-C {lab_pin.sym} -40 220 0 0 {name=lw5 lab=clk}
-C {lab_pin.sym} -40 280 0 0 {name=lw6 lab=vss}
-T {30 um} -25 290 0 0 0.2 0.2 {}
-C {capa.sym} 140 250 0 0 {name=Cwire_clkb value=2.5f m=1}
-C {lab_pin.sym} 140 220 0 0 {name=lw7 lab=clkb}
-C {lab_pin.sym} 140 280 0 0 {name=lw8 lab=vss}
-T {30 um} 155 290 0 0 0.2 0.2 {}
-C {capa.sym} 320 250 0 0 {name=Cwire_tail value=0.68f m=1}
-C {lab_pin.sym} 320 220 0 0 {name=lw9 lab=tail}
-C {lab_pin.sym} 320 280 0 0 {name=lw10 lab=vss}
-T {8 um} 335 290 0 0 0.2 0.2 {}
-C {capa.sym} 500 250 0 0 {name=Cwire_intp value=1.3f m=1}
-C {lab_pin.sym} 500 220 0 0 {name=lw11 lab=intp}
-C {lab_pin.sym} 500 280 0 0 {name=lw12 lab=vss}
-T {15 um} 515 290 0 0 0.2 0.2 {}
-C {capa.sym} 680 250 0 0 {name=Cwire_intn value=1.3f m=1}
-C {lab_pin.sym} 680 220 0 0 {name=lw13 lab=intn}
-C {lab_pin.sym} 680 280 0 0 {name=lw14 lab=vss}
-T {15 um} 695 290 0 0 0.2 0.2 {}
-C {capa.sym} 860 250 0 0 {name=Cwire_ltail value=0.68f m=1}
-C {lab_pin.sym} 860 220 0 0 {name=lw15 lab=ltail}
-C {lab_pin.sym} 860 280 0 0 {name=lw16 lab=vss}
-T {8 um} 875 290 0 0 0.2 0.2 {}
-C {capa.sym} 1040 250 0 0 {name=Cwire_regp value=0.68f m=1}
-C {lab_pin.sym} 1040 220 0 0 {name=lw17 lab=regp}
-C {lab_pin.sym} 1040 280 0 0 {name=lw18 lab=vss}
-T {8 um} 1055 290 0 0 0.2 0.2 {}
-C {capa.sym} 1220 250 0 0 {name=Cwire_regn value=0.68f m=1}
-C {lab_pin.sym} 1220 220 0 0 {name=lw19 lab=regn}
-C {lab_pin.sym} 1220 280 0 0 {name=lw20 lab=vss}
-T {8 um} 1235 290 0 0 0.2 0.2 {}
-C {capa.sym} 1400 250 0 0 {name=Cwire_latp value=1.7f m=1}
-C {lab_pin.sym} 1400 220 0 0 {name=lw21 lab=latp}
-C {lab_pin.sym} 1400 280 0 0 {name=lw22 lab=vss}
-T {20 um} 1415 290 0 0 0.2 0.2 {}
-C {capa.sym} 1580 250 0 0 {name=Cwire_latn value=1.7f m=1}
-C {lab_pin.sym} 1580 220 0 0 {name=lw23 lab=latn}
-C {lab_pin.sym} 1580 280 0 0 {name=lw24 lab=vss}
-T {20 um} 1595 290 0 0 0.2 0.2 {}
-C {capa.sym} 1760 250 0 0 {name=Cwire_norp value=0.34f m=1}
-C {lab_pin.sym} 1760 220 0 0 {name=lw25 lab=norp}
-C {lab_pin.sym} 1760 280 0 0 {name=lw26 lab=vss}
-T {4 um} 1775 290 0 0 0.2 0.2 {}
-C {capa.sym} 1940 250 0 0 {name=Cwire_norn value=0.34f m=1}
-C {lab_pin.sym} 1940 220 0 0 {name=lw27 lab=norn}
-C {lab_pin.sym} 1940 280 0 0 {name=lw28 lab=vss}
-T {4 um} 1955 290 0 0 0.2 0.2 {}
-C {capa.sym} 2120 250 0 0 {name=Cwire_outp value=1.0f m=1}
-C {lab_pin.sym} 2120 220 0 0 {name=lw29 lab=outp}
-C {lab_pin.sym} 2120 280 0 0 {name=lw30 lab=vss}
-T {12 um} 2135 290 0 0 0.2 0.2 {}
-C {capa.sym} 2300 250 0 0 {name=Cwire_outn value=1.0f m=1}
-C {lab_pin.sym} 2300 220 0 0 {name=lw31 lab=outn}
-C {lab_pin.sym} 2300 280 0 0 {name=lw32 lab=vss}
-T {12 um} 2315 290 0 0 0.2 0.2 {}
-C {capa.sym} 2600 250 0 0 {name=Cimbalance_intp value=1f m=1}
-C {lab_pin.sym} 2600 220 0 0 {name=lw33 lab=intp}
-C {lab_pin.sym} 2600 280 0 0 {name=lw34 lab=vss}
-T {stated imbalance} 2615 290 0 0 0.2 0.2 {}
-T {intp carries 1 fF more than intn. This is the routing imbalance that the drawn cell is allowed, and it sets the comparator's
-systematic offset, which comp_noise prints at every corner.} 2200 330 0 0 0.2 0.2 {}
+T {The drawn cell's extraction (layout/comparator.tcl) replaces the wire-load estimates and the stated 1 fF imbalance on intp
+that this schematic carried. Every bench of the converter simulates the extraction, so LVS compares devices only.} -400 90 0 0 0.2 0.2 {}

@@ -302,8 +302,13 @@ foreach net [array names spine] {
     }
 }
 
-# The tail lane runs under every drain stub of the pair, intp's as well as intn's
+# The tail lane runs under every drain stub of the pair, intp's as well as
+# intn's. intp's drains are the outer rows of the pair and its lane runs from
+# the left spine to the outer drain on the right; intn's lane is drawn as its
+# mirror image, out to the outer row on the left.
 lappend reach(C2,tail) -5.895 5.895
+lappend reach(C2,intn) -5.895
+lappend reach(C2,intp) 5.895
 
 # supplies reach the ring or the vdd rails, exits the right edge
 foreach channel [array names lanes] {

@@ -101,17 +101,18 @@ unit: logic
 signoff: build
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
-# The array's own configuration runs while the converter's is under way, at a
-# lower priority than the converter's longest jobs, and the converter's log
-# follows, so that its verdict is the last line.
+# The configurations of the array and the comparator run while the converter's
+# is under way, at a lower priority than the converter's longest jobs, and the
+# converter's log follows, so that its verdict is the last line.
 test: build unit
 	@echo "Open items of the sign-off (signoff/pending):"
 	@grep -v '^#' signoff/pending
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG) > build/signoff-betsar.log 2>&1 & converter=$$!; \
 	nice -n 5 signoff run -j 2 signoff/cdac.toml; array=$$?; \
+	nice -n 5 signoff run -j 2 signoff/comparator.toml; comparator=$$?; \
 	tail -n +1 -f --pid=$$converter build/signoff-betsar.log; \
 	wait $$converter; status=$$?; \
-	test $$array -eq 0 && test $$status -eq 0
+	test $$array -eq 0 && test $$comparator -eq 0 && test $$status -eq 0
 
 # ---------------------------------------------------------------- extraction
 # Draw, check (DRC and LVS) and extract a drawn cell: build/extracted/CELL.spice

@@ -58,11 +58,6 @@ load comparator
 # The inputs arrive from the array's top plates on the bottom edge; clk, outp
 # and outn leave toward the logic on the right edge.
 
-set row_y(Q)  3.9
-set row_y(P1) 14.0
-set row_y(N2) 22.7
-set row_y(P3) 28.7
-
 # channel above and below each row
 set above(Q)  C2
 set below(Q)  C1
@@ -75,18 +70,32 @@ set below(P3) C4
 
 # Lanes of each channel from the bottom, 0.6 um apart. A lane may hold two
 # nets whose spans do not overlap; a name after a dot is a second lane of the
-# same net.
+# same net. The lanes of each integration node and latch node pair lie side by
+# side between two supply lanes, so that both see the same neighbours.
 set lane_pitch 0.6
 set lanes(C1) {vss clk inp inn}
-set lanes(C2) {tail vss intp intn vss.2 clk clkb latn latp}
-set lanes(C3) {vdd {intp intn} {regp regn} ltail latp latn clkb clk outp outn}
-set lanes(C4) {vss clkb {regp regn} latp latn outp outn clk}
+set lanes(C2) {tail vss intp intn vss.2 clk clkb vss.3 latn latp vss.4}
+set lanes(C3) {vdd {intp intn} {regp regn} ltail vdd.2 latp latn vdd.3 clkb clk outp outn}
+set lanes(C4) {vss clkb {regp regn} vss.2 latp latn vss.3 outp outn clk}
 set lanes(C5) {vdd clkb {outp outn}}
-set lane_base(C1) 1.2
-set lane_base(C2) 8.35
-set lane_base(C3) 16.45
-set lane_base(C4) 23.65
-set lane_base(C5) 30.15
+
+# Rows and channels from the bottom: a lane 0.45 um from a row's contacts,
+# a row's gate contacts 0.81 um from the last lane.
+set height(Q)  4
+set height(P1) 2
+set height(N2) 0.5
+set height(P3) 1
+set y 1.2
+foreach {channel row} {C1 Q C2 P1 C3 N2 C4 P3 C5 {}} {
+    set lane_base($channel) $y
+    set y [expr {$y + ([llength $lanes($channel)] - 1) * $lane_pitch}]
+    if {$row eq ""} {
+        break
+    }
+    set row_y($row) [expr {ceil(($y + 0.81) * 20) / 20.0}]
+    set y [expr {$row_y($row) + $height($row) + 0.45}]
+}
+set ring_top [expr {$y + 0.45 + 0.6}]
 
 proc lane_y {channel net} {
     set index 0
@@ -120,7 +129,6 @@ set spine(inn)  {6.9 {C1}}
 # cell outline: guard ring and vdd rails
 set ring_x   16.6
 set ring_w   0.6
-set ring_top 32.4
 set vdd_x    15.3
 
 # Lanes that leave the cell on the right edge
@@ -254,17 +262,18 @@ put nwell -5.4 [expr {$row_y(P1) - 0.7}] 5.4 [expr {$row_y(P1) + 2.3}]
 put nwell -3.6 [expr {$row_y(P3) - 0.7}] 3.6 [expr {$row_y(P3) + 1.3}]
 
 # ================================================================ stubs and lanes
-# Both integration nodes must carry the same wiring. Each stub of the lower of
-# their two lanes is drawn on to the height of the other, so that every stub
-# of intp and intn in channel C2 has the same length and crosses the other's
-# lane once.
+# Both nodes of a pair must carry the same wiring. Where their lanes lie side
+# by side, each stub is drawn on to the far lane of the two, so that every
+# stub of the pair in that channel has the same length and crosses the other
+# net's lane once.
+set balanced {C2 intp intn C2 latp latn C3 latp latn C4 latp latn}
+
 proc stub_end {channel net direction y_lane} {
-    if {$channel eq "C2"} {
-        if {$net eq "intp" && $direction eq "up"} {
-            return [expr {[lane_y C2 intn] + 0.16}]
-        }
-        if {$net eq "intn" && $direction eq "down"} {
-            return [expr {[lane_y C2 intp] - 0.16}]
+    foreach {where first second} $::balanced {
+        if {$where eq $channel && ($net eq $first || $net eq $second)} {
+            set low [expr {min([lane_y $channel $first], [lane_y $channel $second])}]
+            set high [expr {max([lane_y $channel $first], [lane_y $channel $second])}]
+            return [expr {$direction eq "up" ? $high + 0.16 : $low - 0.16}]
         }
     }
     return [expr {$direction eq "up" ? $y_lane + 0.16 : $y_lane - 0.16}]
@@ -425,8 +434,8 @@ ring_side [expr {$ring_x - $ring_w}] 0 $ring_x $ring_top
 # since no via2 may lie within 1.34 um of the MIM; the top plate joins its
 # spine on metal4.
 set cap_x  13.6
-set cap_y  12.0
 set cap_via [lane_y C2 vss]
+set cap_y  [expr {$cap_via + 3.05}]
 foreach {net side} {intp -1 intn 1} {
     set cx [expr {$side * $cap_x}]
     put mimcap [expr {$cx - 1.5}] [expr {$cap_y - 1.5}] [expr {$cx + 1.5}] [expr {$cap_y + 1.5}]

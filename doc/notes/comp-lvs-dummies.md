@@ -6,7 +6,7 @@ The first LVS of the drawn comparator failed: 16 nfet_01v8 in the layout against
 
 ## 2. Cause
 
-Each half of the input pair had a dummy gate on vss at both ends of its diffusion, and the far row beyond each dummy was tied to the drain beside it, so that each dummy had its source and drain on intp or intn. LVS drops a dummy only when all its terminals are on one net. These had their gate on vss, so they stayed as devices on intp and intn with no match in the schematic.
+Each half of the input pair had a dummy gate on vss at both ends of its diffusion, and the far row beyond each dummy was tied to the drain beside it, so that each dummy had its source and drain on intp or intn and its gate on vss. LVS kept them as devices on intp and intn, two in parallel on each, with no match in the schematic.
 
 ## 3. Fix
 

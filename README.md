@@ -103,13 +103,13 @@ tt, 40 s each, with the 0.5 ns step limit.
 
 Two commands build and check the converter. Both build everything from source
 first: xschem netlists the leaf cells, Yosys synthesises the control logic,
-Magic draws the CDAC array from layout/cdac.tcl, and `signoff extract`
-extracts it.
+Magic draws the CDAC array and the comparator from layout/cdac.tcl and
+layout/comparator.tcl, and `signoff extract` extracts them.
 
 | Command | Action |
 |---|---|
 | `make typ` | the whole converter at the typical corner, converting every DC input of the conversion bench |
-| `make test` | the unit tests, then `signoff run` on signoff/cdac.toml and signoff/betsar.toml |
+| `make test` | the unit tests, then `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/betsar.toml |
 
 Table 3 lists the other targets.
 
@@ -117,7 +117,7 @@ Table 3 lists the other targets.
 |---|---|
 | `make corners` | the conversion bench at tt, slow and fast |
 | `make blocks` | every block bench at tt, slow and fast |
-| `make extract CELL=cdac` | draw, check (DRC and LVS) and extract the drawn array |
+| `make extract CELL=cdac` | draw, check (DRC and LVS) and extract a drawn cell (cdac or comparator) |
 | `make crossings` | every block bench at the four crossing corners of benches/crossings.toml, never in CI |
 | `make refbuf-offset` | the reference buffer's offset over 30 fixed seeds, never in CI |
 | `make model FS=1e6 FIN=490e3` | one spectrum through the behavioural model with mismatch, figures and a plot in build/model/spectrum |
@@ -131,9 +131,11 @@ corner, and never in CI.
 ## 3. Sign-off
 
 `signoff` is the project's sign-off command and a required tool. `make test`
-runs it on the two configurations in signoff/. signoff/cdac.toml, of kind
+runs it on the three configurations in signoff/. signoff/cdac.toml, of kind
 analog, judges the drawn array alone (DRC, LVS, extraction and the
 cdac_weights row) and includes the locked signoff/cdac.limits.toml.
+signoff/comparator.toml, of kind analog, judges the drawn comparator alone
+(DRC, LVS, extraction and its systematic offset on the extraction).
 signoff/betsar.toml judges the whole converter and every block and includes
 the locked signoff/betsar.limits.toml. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While any row or part stays in signoff/pending
@@ -159,7 +161,7 @@ Table 4 lists the folders.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, the cdac drawn from a group cell and unit arrays |
-| layout/ | the Magic script of the drawn CDAC array |
+| layout/ | the Magic scripts of the drawn CDAC array and comparator |
 | spice/ | the SPICE top level |
 | rtl/ | the control logic in SystemVerilog |
 | flow/ | the Yosys script of the converter's gate netlist, and the stock OpenROAD flow of sar_ctrl with its constraints |

@@ -97,7 +97,21 @@ foreach {channel row} {C1 Q C2 P1 C3 N2 C4 P3 C5 {}} {
 }
 set ring_top [expr {$y + 0.45 + 0.6}]
 
-proc lane_y {channel net} {
+# The integration nodes change lanes at the axis: intp takes the lower lane
+# on the left and the upper one on the right, intn the other two halves, so
+# that each has the same neighbours as its mirror image.
+set twisted {C2 intp intn}
+
+proc lane_y {channel net {x -1}} {
+    foreach {where first second} $::twisted {
+        if {$where eq $channel && $x > 0} {
+            if {$net eq $first} {
+                set net $second
+            } elseif {$net eq $second} {
+                set net $first
+            }
+        }
+    }
     set index 0
     foreach lane $::lanes($channel) {
         foreach name $lane {
@@ -281,7 +295,7 @@ proc stub_end {channel net direction y_lane} {
 
 foreach item $pins {
     lassign $item channel net x y direction
-    set y_lane [lane_y $channel $net]
+    set y_lane [lane_y $channel $net $x]
     set y_end [stub_end $channel $net $direction $y_lane]
     put m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $y_end
     put via1 [expr {$x - 0.13}] [expr {$y_lane - 0.13}] [expr {$x + 0.13}] [expr {$y_lane + 0.13}]
@@ -343,13 +357,36 @@ foreach key [array names reach] {
     set y [lane_y $channel $name]
     set low [tcl::mathfunc::min {*}$reach($key)]
     set high [tcl::mathfunc::max {*}$reach($key)]
+    set span($channel,$name) [list $low $high]
+    if {[lsearch -exact [lrange $twisted 1 end] $name] >= 0 && $channel eq [lindex $twisted 0]} {
+        continue
+    }
     set right [expr {$high + 0.2}]
     if {$high >= $ring_x} {
         set right $ring_x
     }
     put m2 [expr {$low - 0.2}] [expr {$y - 0.16}] $right [expr {$y + 0.16}]
-    set span($channel,$name) [list $low $high]
 }
+
+# The twisted pair: the first net crosses on metal3 from its lower lane to its
+# upper one, the second on metal1 at the axis.
+lassign $twisted channel first second
+set lower [lane_y $channel $first -1]
+set upper [lane_y $channel $second -1]
+lassign $span($channel,$first) low high
+put m2 [expr {$low - 0.2}] [expr {$lower - 0.16}] -0.4 [expr {$lower + 0.16}]
+put m2 0.4 [expr {$upper - 0.16}] [expr {$high + 0.2}] [expr {$upper + 0.16}]
+put via2 -0.74 [expr {$lower - 0.14}] -0.46 [expr {$lower + 0.14}]
+put m3 -0.8 [expr {$lower - 0.2}] -0.4 [expr {$upper + 0.2}]
+put m3 -0.8 [expr {$upper - 0.2}] 0.8 [expr {$upper + 0.2}]
+put via2 0.46 [expr {$upper - 0.14}] 0.74 [expr {$upper + 0.14}]
+lassign $span($channel,$second) low high
+put m2 [expr {$low - 0.2}] [expr {$upper - 0.16}] 0.2 [expr {$upper + 0.16}]
+put m2 -0.2 [expr {$lower - 0.16}] [expr {$high + 0.2}] [expr {$lower + 0.16}]
+foreach y [list $lower $upper] {
+    put via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}]
+}
+put m1 -0.13 [expr {$lower - 0.16}] 0.13 [expr {$upper + 0.16}]
 
 # Lanes that share a height must not meet
 foreach channel [array names lanes] {
@@ -371,7 +408,7 @@ foreach net [array names spine] {
     foreach x $xs {
         set ys {}
         foreach channel $channels {
-            set y [lane_y $channel $net]
+            set y [lane_y $channel $net $x]
             lappend ys $y
             put via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
         }
@@ -456,11 +493,15 @@ foreach {net side} {intp -1 intn 1} {
 
 # ================================================================ labels and ports
 # Inner nets carry the schematic's names, which the benches probe.
-foreach {net channel} {intp C2 intn C2 tail C2 latp C4 latn C4 regp C3 regn C3 ltail C3 clkb C3} {
+foreach {net channel} {tail C2 latp C4 latn C4 regp C3 regn C3 ltail C3 clkb C3} {
     set y [lane_y $channel $net]
     lassign $span($channel,$net) low high
     set x [expr {($low + $high) / 2.0}]
     tag $net m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+foreach net {intp intn} {
+    set y [lane_y C2 $net -3]
+    tag $net m2 -3.1 [expr {$y - 0.1}] -2.9 [expr {$y + 0.1}]
 }
 foreach {net x} {norp -1.775 norn 1.775} {
     set y [expr {$row_y(P3) + 0.5}]

@@ -21,7 +21,7 @@ proc um {value} {
     return [format %.3fum $value]
 }
 
-# Internal units of 5 nm; box values sets the box without printing it
+# Internal units of 5 nm. box values sets the box without printing it
 proc grid {value} {
     return [expr {int(round($value * 200))}]
 }
@@ -55,7 +55,7 @@ load comparator
 # stub to a metal2 lane in the channel beside the row. Nets that reach more
 # than one channel climb on a metal3 spine.
 #
-# The inputs arrive from the array's top plates on the bottom edge; clk, outp
+# The inputs arrive from the array's top plates on the bottom edge. clk, outp
 # and outn leave toward the logic on the right edge.
 
 # channel above and below each row
@@ -69,7 +69,7 @@ set above(P3) C5
 set below(P3) C4
 
 # Lanes of each channel from the bottom, 0.6 um apart. A lane may hold two
-# nets whose spans do not overlap; a name after a dot is a second lane of the
+# nets whose spans do not overlap. A name after a dot is a second lane of the
 # same net. The lanes of each integration node and latch node pair lie side by
 # side between two supply lanes, so that both see the same neighbours.
 set lane_pitch 0.6
@@ -125,8 +125,8 @@ proc lane_y {channel net {x -1}} {
 }
 
 # Spines on metal3: their x and the channels they join. The inputs come up
-# from the bottom edge; vdd has a rail at each side. clk climbs on both sides,
-# so that the top plates of both integration capacitors cross it.
+# from the bottom edge, and vdd has a rail at each side. clk climbs on both
+# sides, so that the top plates of both integration capacitors cross it.
 set spine(intp) {-9.1 {C2 C3}}
 set spine(intn) {9.1 {C2 C3}}
 set spine(regp) {-8.4 {C3 C4}}
@@ -149,7 +149,7 @@ set vdd_x    15.3
 set exits {C3 outp C3 outn C4 clk}
 
 # ================================================================ devices
-# Pins are kept as {channel net x y direction}: the stub runs from y, at the
+# Pins are kept as {channel net x y direction}. The stub runs from y, at the
 # contact, up or down to the net's lane.
 set pins {}
 
@@ -264,7 +264,7 @@ pair N2 nfet -5.285 0.5 0.15 {vss outp} {latn}
 pair N2 nfet -6.515 0.5 0.15 {vss outp} {outn}
 
 # ---------------------------------------------------------------- clock inverter pull-up and output pull-ups
-# The NOR pull-ups share their middle row (norp, norn); it is 0.36 um wide so
+# The NOR pull-ups share their middle row (norp, norn). It is 0.36 um wide so
 # that the two gate contacts keep their poly spacing.
 device P3 pfet -0.365 1 0.15 {vdd clkb} {clk}
 pair P3 pfet -2.465 1 0.15 {outp - vdd} {outn latn} 0.36
@@ -327,7 +327,7 @@ foreach net [array names spine] {
 
 # The tail lane runs under every drain stub of the pair, intp's as well as
 # intn's. intp's drains are the outer rows of the pair and its lane runs from
-# the left spine to the outer drain on the right; intn's lane is drawn as its
+# the left spine to the outer drain on the right. intn's lane is drawn as its
 # mirror image, out to the outer row on the left.
 lappend reach(C2,tail) -5.895 5.895
 lappend reach(C2,intn) -5.895
@@ -468,7 +468,7 @@ ring_side [expr {$ring_x - $ring_w}] 0 $ring_x $ring_top
 # ================================================================ integration capacitors
 # 3 um x 3 um MIM each, mirrored about the axis beside the input pair. The
 # bottom plate reaches down past the MIM to the first vss lane of channel C2,
-# since no via2 may lie within 1.34 um of the MIM; the top plate joins its
+# since no via2 may lie within 1.34 um of the MIM. The top plate joins its
 # spine on metal4.
 set cap_x  13.6
 set cap_via [lane_y C2 vss]

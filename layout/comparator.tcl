@@ -74,7 +74,7 @@ set below(P3) C4
 # side between two supply lanes, so that both see the same neighbours.
 set lane_pitch 0.6
 set lanes(C1) {vss clk inp inn}
-set lanes(C2) {tail vss intp intn vss.2 clk clkb vss.3 latn latp vss.4}
+set lanes(C2) {tail vss intp intn vss.2 clk clkb vss.3 latp latn vss.4}
 set lanes(C3) {vdd {intp intn} {regp regn} ltail vdd.2 latp latn vdd.3 clkb clk outp outn}
 set lanes(C4) {vss clkb {regp regn} vss.2 latp latn vss.3 outp outn clk}
 set lanes(C5) {vdd clkb {outp outn}}

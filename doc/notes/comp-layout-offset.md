@@ -1,0 +1,23 @@
+# Systematic offset of the drawn comparator
+
+## 1. Failure
+
+The first LVS-clean draw of layout/comparator.tcl (commit d36b4de) gave a systematic offset of -0.54 mV at tt on its extraction, against the 0.44 mV (0.25 LSB) that the DC error budget gives systematic offset. The second draw (c70ddc9) gave -0.85 mV. Every figure here is from `signoff sim signoff/comparator.toml comp_systematic --corner tt`, the search of comp_offset with a step of 5 uV on the comparator's extraction with no mismatch.
+
+## 2. Cause
+
+Without mismatch, the offset comes from wiring that loads one node of a pair more than its mirror. Table 1 gives the total capacitance of each pair in the extraction, summed over every other net, for each attempt.
+
+| Commit | Change | intp - intn (fF) | latp - latn (fF) | Offset at tt (mV) |
+|---|---|---|---|---|
+| d36b4de | first draw | +0.330 | -0.575 | -0.540 |
+| c70ddc9 | intn's lane drawn as the mirror of intp's | +0.096 | -0.575 | -0.852 |
+| 8117f89 | latch-node lanes side by side between supply lanes, stubs of equal length | +0.093 | -0.161 | -0.085 |
+| 66499e7 | integration-node lanes change places at the axis | +0.052 | -0.162 | -0.183 |
+| f13656a | latp's lane below latn's in channel C2 | +0.075 | -0.012 | -0.076 |
+
+In the first draw the input pair is common-centroid A B B A, so intp's drains are the outer rows and its lane ran 1.6 um further than intn's, 0.33 fF more. The latch nodes had lanes in three channels with different neighbours in each. latn lay beside clkb and clk, and latp beside the regp lane, and latn carried 0.58 fF more. Mending the integration nodes alone made the offset worse, because the latch's imbalance was larger and of the other sign. In these attempts an imbalance of 1 fF on the integration nodes moved the offset by about 1.4 mV and one on the latch nodes by about 1.7 mV.
+
+## 3. Fix
+
+Each node of a pair now has its lane beside its partner's, between two supply lanes, and every stub of the pair in a channel runs to the far lane of the two, so that both have stubs of the same length that cross the other's lane once. The integration-node lanes change places at the axis (intp crosses on metal3, intn on metal1), so that each half sees its mirror's neighbours. The offset of commit f13656a is -0.076 mV at tt, -0.051 mV at slow and -0.081 mV at fast, within the 0.44 mV of the row at every corner (`signoff run signoff/comparator.toml`). What remains is about 0.08 fF on intp and a few hundredths of a femtofarad on the latch and regeneration nodes, from the A B B A order of the pair and the single crossing of the integration lanes.

@@ -35,4 +35,4 @@ With betsar.toml giving the comparator its extraction, `signoff sim signoff/bets
 | comparator decision time (ns) | 7.74 | 10.72 |
 | comparator input capacitance (fF) | 16.8 | 20.0 |
 
-The latch nodes carry about 12 fF each in the extraction, against the 1.7 fF of the estimate, because their lanes reach three channels. That slows the decision by 3 ns and lowers the noise estimate through the longer integration window (8.9 ns).
+The latch nodes carry about 12 fF each in the extraction, against the 1.7 fF of the estimate, because their lanes reach three channels. That slows the decision by 3 ns. The integration window of the noise estimate was 8.9 ns, and the schematic's window was not rerun for comparison. The decision time has no row of its own here, and the conversion bench, which was not run, is where it counts.

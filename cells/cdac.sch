@@ -118,7 +118,7 @@ vdd reaches vref within 1.6 us at ss, 1.62 V, -40 C.} 0 -1400 0 0 0.2 0.2 {}
 
 T {groups and their units, elements in the order p half a, p half b, n half a, n half b.
 wire is the bottom-plate wiring that Magic extracts from layout/cdac.tcl (tt), in units of 9.3 fF.} -800 -1200 0 0 0.3 0.3 {}
-C {cells/cdac_group.sym} -700 -1000 0 0 {name=XG1[3:0] units=114 wire=58}
+C {cells/cdac_group.sym} -700 -1000 0 0 {name=XG1[3:0] units=114 wire=57}
 C {lab_pin.sym} -620 -1090 0 1 {name=l101 lab=bp_d1a,bp_d1b,bn_d1a,bn_d1b}
 C {lab_pin.sym} -780 -1090 0 0 {name=l102 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} -780 -1070 0 0 {name=l103 lab=vgp,vgp,vgn,vgn}
@@ -132,7 +132,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -980 0 0 {name=XC1[455:0] model=cap_mim_m
 C {lab_pin.sym} -500 -1010 0 1 {name=l110 lab=topp*228,topn*228}
 C {lab_pin.sym} -500 -950 0 1 {name=l111 lab=bp_d1a*114,bp_d1b*114,bn_d1a*114,bn_d1b*114}
 T {decision 1, 228 units a side} -780 -880 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} -200 -1000 0 0 {name=XG2[3:0] units=63 wire=32}
+C {cells/cdac_group.sym} -200 -1000 0 0 {name=XG2[3:0] units=63 wire=31}
 C {lab_pin.sym} -120 -1090 0 1 {name=l112 lab=bp_d2a,bp_d2b,bn_d2a,bn_d2b}
 C {lab_pin.sym} -280 -1090 0 0 {name=l113 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} -280 -1070 0 0 {name=l114 lab=vgp,vgp,vgn,vgn}
@@ -160,7 +160,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -980 0 0 {name=XC3[139:0] model=cap_mim_m3
 C {lab_pin.sym} 500 -1010 0 1 {name=l132 lab=topp*70,topn*70}
 C {lab_pin.sym} 500 -950 0 1 {name=l133 lab=bp_d3a*35,bp_d3b*35,bn_d3a*35,bn_d3b*35}
 T {decision 3, 70 units a side} 220 -880 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} 800 -1000 0 0 {name=XG4[3:0] units=20 wire=22}
+C {cells/cdac_group.sym} 800 -1000 0 0 {name=XG4[3:0] units=20 wire=21}
 C {lab_pin.sym} 880 -1090 0 1 {name=l134 lab=bp_d4a,bp_d4b,bn_d4a,bn_d4b}
 C {lab_pin.sym} 720 -1090 0 0 {name=l135 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} 720 -1070 0 0 {name=l136 lab=vgp,vgp,vgn,vgn}
@@ -174,7 +174,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -980 0 0 {name=XC4[79:0] model=cap_mim_m3
 C {lab_pin.sym} 1000 -1010 0 1 {name=l143 lab=topp*40,topn*40}
 C {lab_pin.sym} 1000 -950 0 1 {name=l144 lab=bp_d4a*20,bp_d4b*20,bn_d4a*20,bn_d4b*20}
 T {decision 4, 40 units a side} 720 -880 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} -700 -500 0 0 {name=XG5[3:0] units=11 wire=29}
+C {cells/cdac_group.sym} -700 -500 0 0 {name=XG5[3:0] units=11 wire=20}
 C {lab_pin.sym} -620 -590 0 1 {name=l145 lab=bp_d5a,bp_d5b,bn_d5a,bn_d5b}
 C {lab_pin.sym} -780 -590 0 0 {name=l146 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} -780 -570 0 0 {name=l147 lab=vgp,vgp,vgn,vgn}
@@ -188,7 +188,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -480 0 0 {name=XC5[43:0] model=cap_mim_m3
 C {lab_pin.sym} -500 -510 0 1 {name=l154 lab=topp*22,topn*22}
 C {lab_pin.sym} -500 -450 0 1 {name=l155 lab=bp_d5a*11,bp_d5b*11,bn_d5a*11,bn_d5b*11}
 T {decision 5, 22 units a side} -780 -380 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} -200 -500 0 0 {name=XG6[3:0] units=6 wire=19}
+C {cells/cdac_group.sym} -200 -500 0 0 {name=XG6[3:0] units=6 wire=14}
 C {lab_pin.sym} -120 -590 0 1 {name=l156 lab=bp_d6a,bp_d6b,bn_d6a,bn_d6b}
 C {lab_pin.sym} -280 -590 0 0 {name=l157 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} -280 -570 0 0 {name=l158 lab=vgp,vgp,vgn,vgn}
@@ -202,7 +202,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -480 0 0 {name=XC6[23:0] model=cap_mim_m3_1 
 C {lab_pin.sym} 0 -510 0 1 {name=l165 lab=topp*12,topn*12}
 C {lab_pin.sym} 0 -450 0 1 {name=l166 lab=bp_d6a*6,bp_d6b*6,bn_d6a*6,bn_d6b*6}
 T {decision 6, 12 units a side} -280 -380 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} 300 -500 0 0 {name=XG7[3:0] units=3 wire=14}
+C {cells/cdac_group.sym} 300 -500 0 0 {name=XG7[3:0] units=3 wire=9}
 C {lab_pin.sym} 380 -590 0 1 {name=l167 lab=bp_d7a,bp_d7b,bn_d7a,bn_d7b}
 C {lab_pin.sym} 220 -590 0 0 {name=l168 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} 220 -570 0 0 {name=l169 lab=vgp,vgp,vgn,vgn}
@@ -216,7 +216,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -480 0 0 {name=XC7[11:0] model=cap_mim_m3_
 C {lab_pin.sym} 500 -510 0 1 {name=l176 lab=topp*6,topn*6}
 C {lab_pin.sym} 500 -450 0 1 {name=l177 lab=bp_d7a*3,bp_d7b*3,bn_d7a*3,bn_d7b*3}
 T {decision 7, 6 units a side} 220 -380 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} 800 -500 0 0 {name=XG8[3:0] units=2 wire=11}
+C {cells/cdac_group.sym} 800 -500 0 0 {name=XG8[3:0] units=2 wire=8}
 C {lab_pin.sym} 880 -590 0 1 {name=l178 lab=bp_d8a,bp_d8b,bn_d8a,bn_d8b}
 C {lab_pin.sym} 720 -590 0 0 {name=l179 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} 720 -570 0 0 {name=l180 lab=vgp,vgp,vgn,vgn}
@@ -230,7 +230,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -480 0 0 {name=XC8[7:0] model=cap_mim_m3_
 C {lab_pin.sym} 1000 -510 0 1 {name=l187 lab=topp*4,topn*4}
 C {lab_pin.sym} 1000 -450 0 1 {name=l188 lab=bp_d8a*2,bp_d8b*2,bn_d8a*2,bn_d8b*2}
 T {decision 8, 4 units a side} 720 -380 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} -700 0 0 0 {name=XG9[3:0] units=1 wire=7}
+C {cells/cdac_group.sym} -700 0 0 0 {name=XG9[3:0] units=1 wire=5}
 C {lab_pin.sym} -620 -90 0 1 {name=l189 lab=bp_d9a,bp_d9b,bn_d9a,bn_d9b}
 C {lab_pin.sym} -780 -90 0 0 {name=l190 lab=vinp,vinp,vinn,vinn}
 C {lab_pin.sym} -780 -70 0 0 {name=l191 lab=vgp,vgp,vgn,vgn}
@@ -244,7 +244,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -500 20 0 0 {name=XC9[3:0] model=cap_mim_m3_1 
 C {lab_pin.sym} -500 -10 0 1 {name=l198 lab=topp*2,topn*2}
 C {lab_pin.sym} -500 50 0 1 {name=l199 lab=bp_d9a,bp_d9b,bn_d9a,bn_d9b}
 T {decision 9, 2 units a side} -780 120 0 0 0.2 0.2 {}
-C {cells/cdac_group.sym} -200 0 0 0 {name=XG10[1:0] units=1 wire=6}
+C {cells/cdac_group.sym} -200 0 0 0 {name=XG10[1:0] units=1 wire=5}
 C {lab_pin.sym} -120 -90 0 1 {name=l200 lab=bp_d10u,bn_d10u}
 C {lab_pin.sym} -280 -90 0 0 {name=l201 lab=vinp,vinn}
 C {lab_pin.sym} -280 -70 0 0 {name=l202 lab=vgp,vgn}

@@ -3,7 +3,8 @@
 # Magic layout of the betsar CDAC array and drivers
 # ----------------------------------------------------------------------------
 # Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl
-# CDAC_GDS names the GDS written (default build/layout/cdac.gds).
+# CDAC_GDS names the GDS written (default build/layout/cdac.gds). The floor plan
+# for the layout figures goes beside it (cdac_plan.txt).
 
 crashbackups stop
 drc off
@@ -44,6 +45,7 @@ proc place {cell x y {orient 0}} {
 # Port label on a metal rectangle of the top cell
 proc port {name layer x1 y1 x2 y2} {
     put $layer $x1 $y1 $x2 $y2
+    set ::port_at($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
 }
@@ -121,8 +123,8 @@ set group_units {d1a 114 d1b 114 d2a 63 d2b 63 d3a 35 d3b 35 d4a 20 d4b 20 d5a 1
 
 # Load of each driver in unit capacitors: the group's units and its bottom-plate
 # wiring as extracted from this array (as in the schematic's wire parameter)
-set group_load {d1a 172 d1b 172 d2a 95 d2b 95 d3a 60 d3b 60 d4a 42 d4b 42 d5a 40 d5b 40
-                d6a 25 d6b 25 d7a 17 d7b 17 d8a 13 d8b 13 d9a 8 d9b 8 d10u 7}
+set group_load {d1a 171 d1b 171 d2a 94 d2b 94 d3a 60 d3b 60 d4a 41 d4b 41 d5a 31 d5b 31
+                d6a 20 d6b 20 d7a 12 d7b 12 d8a 10 d8b 10 d9a 6 d9b 6 d10u 6}
 
 # Active columns of each side, left to right
 foreach side {p n} {
@@ -181,9 +183,9 @@ foreach side {p n} {
 }
 
 # ---------------------------------------------------------------- trunk slots
-# Metal1 trunks run the full height of every column under the plane, one for
-# each net that the column holds, 0.8 um apart to keep their coupling low. The
-# slot under the unit's pad stays free.
+# Metal1 trunks run up every column under the plane, from the buses to the last
+# unit of their net, one for each net that the column holds, 0.8 um apart to
+# keep their coupling low. The slot under the unit's pad stays free.
 set slots {-0.4 0.4 -1.2 1.2 -2.0 2.0}
 for {set active 0} {$active < 32} {incr active} {
     set sign [expr {$active < 16 ? 1 : -1}]
@@ -206,11 +208,12 @@ for {set active 0} {$active < 32} {incr active} {
 # ---------------------------------------------------------------- floor plan
 # extent of the grounded metal2 plane, which also lies under the top-plate routes
 set plane_bottom -1.0
-set plane_left   -7.5
+set plane_left   -8.5
 set plane_top    [expr {$array_size + 1.0}]
 set plane_right  [expr {$array_size + 1.0}]
 
 # ---------------------------------------------------------------- units and dummies
+set drawn {}
 for {set site_x 0} {$site_x < $sites} {incr site_x} {
     for {set site_y 0} {$site_y < $sites} {incr site_y} {
         set cx [site_centre $site_x]
@@ -222,7 +225,50 @@ for {set site_x 0} {$site_x < $sites} {incr site_x} {
             place cdac_dummy $cx $cy $orient
         } else {
             place cdac_unit $cx $cy $orient
+            lappend drawn [list $net($active,$row) $active $row]
         }
+    }
+}
+
+# ---------------------------------------------------------------- first moments
+# Every switched pair (P b with N a, P a with N b) and each decision on each
+# side must have its first moment about the array's centre within one pitch in
+# x and in y, which is the least that the single-unit halves of decision 9 can
+# reach: a P site's point mirror is a P site, so one P unit and one N unit can
+# never cancel exactly. Moments are summed from the units drawn, in half
+# pitches, so that the comparison is exact. Decision 10 moves one unit alone.
+set tolerance 2
+foreach side {p n} {
+    foreach {group units} $group_units {
+        set drawn_units(b${side}_$group) 0
+        set moment_x(b${side}_$group) 0
+        set moment_y(b${side}_$group) 0
+    }
+}
+foreach unit $drawn {
+    lassign $unit name active row
+    incr drawn_units($name)
+    incr moment_x($name) [expr {2 * $active - 31}]
+    incr moment_y($name) [expr {2 * $row - 31}]
+}
+for {set decision 1} {$decision <= 9} {incr decision} {
+    foreach set [list [list bp_d${decision}b bn_d${decision}a] [list bp_d${decision}a bn_d${decision}b] \
+                     [list bp_d${decision}a bp_d${decision}b] [list bn_d${decision}a bn_d${decision}b]] {
+        set count 0
+        set sum_x 0
+        set sum_y 0
+        foreach name $set {
+            incr count $drawn_units($name)
+            incr sum_x $moment_x($name)
+            incr sum_y $moment_y($name)
+        }
+        set offset [format "centroid (%.3f, %.3f) um off the centre, first moment (%.1f, %.1f) um" \
+                        [expr {$sum_x * $pitch / 2 / $count}] [expr {$sum_y * $pitch / 2 / $count}] \
+                        [expr {$sum_x * $pitch / 2}] [expr {$sum_y * $pitch / 2}]]
+        if {abs($sum_x) > $tolerance || abs($sum_y) > $tolerance} {
+            error "cdac: [join $set { + }] has its $offset, more than one pitch"
+        }
+        puts "cdac: [join $set { + }] $offset"
     }
 }
 
@@ -634,6 +680,12 @@ proc top_slice {x0 stack_y} {
     column $x0 L1 [item_y $hold gate 0] [y_of rst_rail]
     drop $x0 L1 [y_of rst_rail]
 
+    # Grounded column beside the top plate's column, so that the gate columns
+    # of the next slice, which switch in every decision, do not couple to it
+    set ::shield_bottom [expr {[item_y $hold row 1] - 0.3}]
+    column $x0 R2 $::shield_bottom [expr {$stack_y - 0.45}]
+    drop $x0 R2 [y_of tap_top]
+
     # stack up to the top-plate route on metal4
     set x [expr {$x0 + $::col(R1)}]
     put m1 [expr {$x - 0.16}] [expr {$stack_y - 0.16}] [expr {$x + 0.16}] [expr {$stack_y + 0.16}]
@@ -668,6 +720,15 @@ proc bus_y {name} {
 }
 
 # ---------------------------------------------------------------- trunks and buses
+# top of each trunk, at the stub of the last unit of its net in the column
+for {set active 0} {$active < 32} {incr active} {
+    set sign [expr {$active < 16 ? 1 : -1}]
+    for {set row 0} {$row < 32} {incr row} {
+        set cy [site_centre [expr {$row + 1}]]
+        set trunk_end($active,$net($active,$row)) [expr {$sign > 0 ? $cy - 0.32 : $cy + 0.61}]
+    }
+}
+
 # Each bus runs from its first to its last connection.
 set index 0
 foreach side {p n} {
@@ -689,16 +750,22 @@ foreach name $bus_nets {
     lassign $reach($name) low high
     put m2 [expr {$low - 0.2}] [expr {$y - 0.13}] [expr {$high + 0.2}] [expr {$y + 0.13}]
 }
+set trunk_length(p) 0
+set trunk_length(n) 0
 for {set active 0} {$active < 32} {incr active} {
     set cx [site_centre [expr {$active + 1}]]
     foreach name $trunks($active) {
         set x [expr {$cx + $track($active,$name)}]
         set y [bus_y $name]
-        put m1 [expr {$x - 0.07}] [expr {$y - 0.16}] [expr {$x + 0.07}] $array_size
+        put m1 [expr {$x - 0.07}] [expr {$y - 0.16}] [expr {$x + 0.07}] $trunk_end($active,$name)
+        set side [string index $name 1]
+        set trunk_length($side) [expr {$trunk_length($side) + $trunk_end($active,$name) - $y}]
         put m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
         put via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
+
+puts [format "cdac: bottom-plate trunks of %.0f um (P) and %.0f um (N)" $trunk_length(p) $trunk_length(n)]
 
 # Grounded metal3 between the buses and the top-plate route at the left end,
 # which also ties the plane to the strip's top vss rail
@@ -814,14 +881,37 @@ for {set site_x 0} {$site_x < $sites} {incr site_x} {
         put m4 [expr {$cx - 0.2}] 4.1 [expr {$cx + 0.2}] 144.5
     }
 }
-set topp_x [slice_x -2]
-set topn_x [slice_x -1]
-set topp_x [expr {$topp_x + $col(R1)}]
-set topn_x [expr {$topn_x + $col(R1)}]
-put m4 [expr {$topp_x - 0.3}] 144.9 [expr {[site_centre 33] + 0.2}] 145.5
-put m4 [expr {$topp_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$topp_x + 0.3}] 145.5
-put m4 [expr {$topn_x - 0.3}] 4.1 [expr {[site_centre 31] + 0.2}] 4.7
-put m4 [expr {$topn_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$topn_x + 0.3}] 4.7
+# Both plates reach the top-plate slices at the left end of the strip, where
+# the comparator sits, along routes of equal length from the array's edge: the
+# P route runs down from its spine, and the N route runs up from its spine and
+# back down beside it. Every leg lies over the grounded plane or clear of the
+# buses.
+set topp_x [expr {[slice_x -2] + $col(R1)}]
+set topn_x [expr {[slice_x -1] + $col(R1)}]
+set rise_x -0.6
+set spine_p 145.2
+set spine_n 4.4
+set port_y [expr {$stack_y + 1.3}]
+set turn_y [expr {(-$topp_x + $spine_p + $rise_x + $spine_n - ($rise_x - $topn_x)) / 2.0}]
+set route(topp) [list 0 $spine_p $topp_x $spine_p $topp_x $port_y]
+set route(topn) [list 0 $spine_n $rise_x $spine_n $rise_x $turn_y $topn_x $turn_y $topn_x $port_y]
+foreach plate {topp topn} {
+    set length($plate) 0
+    foreach {x1 y1} [lrange $route($plate) 0 end-2] {x2 y2} [lrange $route($plate) 2 end] {
+        set length($plate) [expr {$length($plate) + abs($x2 - $x1) + abs($y2 - $y1)}]
+    }
+}
+if {abs($length(topp) - $length(topn)) > 0.01} {
+    error "cdac: top-plate routes of $length(topp) and $length(topn) um"
+}
+puts [format "cdac: top-plate routes of %.2f um (P) and %.2f um (N)" $length(topp) $length(topn)]
+
+put m4 [expr {$topp_x - 0.3}] [expr {$spine_p - 0.3}] [expr {[site_centre 33] + 0.2}] [expr {$spine_p + 0.3}]
+put m4 [expr {$topp_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$topp_x + 0.3}] [expr {$spine_p + 0.3}]
+put m4 [expr {$rise_x - 0.3}] [expr {$spine_n - 0.3}] [expr {[site_centre 31] + 0.2}] [expr {$spine_n + 0.3}]
+put m4 [expr {$rise_x - 0.3}] [expr {$spine_n - 0.3}] [expr {$rise_x + 0.3}] [expr {$turn_y + 0.3}]
+put m4 [expr {$topn_x - 0.3}] [expr {$turn_y - 0.3}] [expr {$rise_x + 0.3}] [expr {$turn_y + 0.3}]
+put m4 [expr {$topn_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$topn_x + 0.3}] [expr {$turn_y + 0.3}]
 
 # ---------------------------------------------------------------- ports
 port topp m4 [expr {$topp_x - 0.3}] [expr {$stack_y + 1.0}] [expr {$topp_x + 0.3}] [expr {$stack_y + 1.6}]
@@ -862,5 +952,56 @@ if {[info exists ::env(CDAC_DRC)]} {
 }
 file mkdir [file dirname $gds_out]
 gds write $gds_out
+
+# Floor plan for the layout figures: every site's net, the blocks, the
+# top-plate routes and the ports, in um
+set plan_file [open [file rootname $gds_out]_plan.txt w]
+puts $plan_file "pitch $pitch"
+foreach unit $drawn {
+    lassign $unit name active row
+    set site_net([expr {$active + 1}],[expr {$row + 1}]) $name
+}
+for {set site_x 0} {$site_x < $sites} {incr site_x} {
+    for {set site_y 0} {$site_y < $sites} {incr site_y} {
+        if {[info exists site_net($site_x,$site_y)]} {
+            puts $plan_file "site $site_x $site_y $site_net($site_x,$site_y)"
+        } elseif {$site_x == 0 || $site_y == 0 || $site_x == $sites - 1 || $site_y == $sites - 1} {
+            puts $plan_file "site $site_x $site_y dummy"
+        } else {
+            puts $plan_file "site $site_x $site_y empty"
+        }
+    }
+}
+set bus_bottom [expr {[bus_y [lindex $bus_nets end]] - 0.3}]
+proc plan_line {words} {
+    set line {}
+    foreach word $words {
+        lappend line [expr {[string is double -strict $word] ? [format %.3f $word] : $word}]
+    }
+    puts $::plan_file [join $line]
+}
+plan_line [list block buses $bus_left $bus_bottom $bus_right -1.2]
+foreach side {p n} {
+    foreach group $groups {
+        set x0 [slice_x $slice_of($side,$group)]
+        plan_line [list block b${side}_$group $x0 [y_of strip_bottom] [expr {$x0 + $pitch}] $strip_top]
+    }
+}
+foreach {name index} {topp -2 topn -1 buffer -5} {
+    set x0 [slice_x $index]
+    set width [expr {$name eq "buffer" ? 3 * $pitch : $pitch}]
+    plan_line [list block $name $x0 [y_of strip_bottom] [expr {$x0 + $width}] $strip_top]
+}
+foreach index {-2 -1} {
+    set x [expr {[slice_x $index] + $col(R2)}]
+    plan_line [list shield $x $shield_bottom [expr {$stack_y - 0.3}]]
+}
+foreach plate {topp topn} {
+    plan_line [concat route $plate $route($plate)]
+}
+foreach label [lsort [array names port_at]] {
+    plan_line [concat port $label $port_at($label)]
+}
+close $plan_file
 puts "cdac: wrote $gds_out"
 quit -noprompt

@@ -6,7 +6,7 @@
 import pya
 
 gds = globals().get("gds", "build/layout/cdac.gds")
-png = globals().get("png", "doc/figures/cdac_layout.png")
+png = globals().get("png", "build/layout/cdac.png")
 width, height = (int(value) for value in globals().get("size", "900,900").split(","))
 
 # ---------------------------------------------------------------- layers shown

@@ -919,21 +919,96 @@ the decks of the CI run of commit 41ad982.
 ---------------
 
 layout/cdac.tcl draws both sides of the CDAC as one 32 x 32 common-centroid
-array of cap_mim_m3_1 units with a ring of dummies, a grounded metal-2 shield
-under the top-plate wiring, and the drivers and bottom-plate switches in a
-strip along one edge. Figure 3 shows the layout. It covers 39,965 um2. In the
-CI run of commit 41ad982, signoff/cdac.toml found no DRC error and an LVS
-match, and the cdac_weights row on the extracted array gave 0.074 LSB at tt,
-0.055 LSB at slow and 0.098 LSB at fast (at most 0.5 LSB). Each decision's
-top-plate step is divided there by the step of the whole array, termination
-unit included, so an error that every decision shares is not fitted away.
-The extracted wiring adds about 3.9 pF to each side's bottom plates, which
-is why the start-pattern kick is larger on the extracted array than on the
-schematic (49 mV at tt).
+array of cap_mim_m3_1 units with a ring of dummies, a grounded metal-2 plane
+under the bottom-plate trunks and the top-plate routes, and the bottom-plate
+switches and drivers in a strip along the lower edge. It covers 39,965 um2.
+Figure 3 is its floor plan and Figure 7 the map of its unit sites.
+
+Both top plates leave the array at its left edge and reach their reset
+slices at the left end of the strip, where the comparator sits, along routes
+of 175.5 um each: the P route runs down from its spine above the array, and
+the N route runs up from its spine below the array and back down beside it.
+Each top-plate column in the strip has a grounded column beside it, which
+keeps the gate columns of the bp_d1a driver off the N top plate (0.555 fF
+before, 0.008 fF after). Each bottom-plate trunk ends at the last unit of its
+net in its column, and the drivers are sized for the wiring that remains.
+
+The script sums the first moment about the array's centre of every switched
+pair (P b with N a, P a with N b) and of each decision on each side, from the
+units that it draws, and stops with an error that names the pair when one is
+more than one pitch (4.4 um) off in x or in y. That is the least that the
+single-unit halves of decision 9 can reach, and it holds the centroid of
+decision 1's pairs within 0.019 um. The pairs of decisions 2, 3, 5, 7 and 9
+sit one pitch off in x, and every other moment is exact.
+
+Each decision's top-plate step is divided in cdac_weights by the step of the
+whole array, termination unit included, so an error that every decision
+shares is not fitted away. Table 14 gives the array's figures on the first
+drawing (commit 00298f9) and on the redrawn array (commit f5aebb8), each from
+`signoff sim signoff/cdac.toml cdac_weights --corner tt,slow,fast` and
+`signoff sim signoff/betsar.toml refbuf_kick cdac_settle top_reset --corner
+tt` on this machine. On the redrawn array `signoff run signoff/cdac.toml`
+found no DRC error, an LVS match and the unit_wrong_bit fault, and ended
+SIGNOFF PASS. The first drawing gave the same cdac_weights figures in the CI
+run of commit 41ad982.
+
+.. list-table:: Table 14. Figures of the drawn array, extracted
+   :header-rows: 1
+
+   * - Figure
+     - First drawing
+     - Redrawn
+   * - cdac_weights at tt, slow and fast (LSB, at most 0.5)
+     - 0.074, 0.055, 0.098
+     - 0.021, 0.018, 0.026
+   * - decision 1 weight error at tt, slow and fast (LSB)
+     - +0.118, +0.087, +0.161
+     - -0.016, -0.013, -0.019
+   * - bottom-plate wiring, P and N (pF)
+     - 3.81, 3.91
+     - 3.31, 3.42
+   * - bottom-plate trunk length, P and N (um)
+     - 11,171, 12,035
+     - 8,775, 9,639
+   * - top-plate route, P and N (um)
+     - about 170, 30
+     - 175.5, 175.5
+   * - topn to the bp_d1a driver's gates (fF)
+     - 0.68
+     - 0.01
+   * - topp and topn to vss (fF)
+     - 192.1, 122.7
+     - 190.9, 131.9
+   * - start-pattern kick at tt (refbuf_kick kick_mv, mV)
+     - 83.3
+     - 79.7
+   * - tau_ref at tt (refbuf_kick decay_ns, ns)
+     - 30.2
+     - 30.4
+   * - cdac_settle at tt (LSB)
+     - 3.88e-5
+     - 3.87e-5
+   * - top_reset at tt (LSB)
+     - 0.0089
+     - 0.0094
+
+The weight of decision 1 moved because the gates of the bp_d1a driver no
+longer couple to topn, as the design note on the top-plate shield shows. The
+top plates still differ by about 59 fF to vss, because the dummy columns
+carry P straps so that the outer P columns see the same neighbours as the
+inner ones. That difference scales the input and the decisions of one side
+alike. The whole-converter rows on the redrawn array were not run here.
 
 .. figure:: figures/cdac_layout.png
 
-   Figure 3. Layout of the CDAC array, drawn by layout/cdac.tcl
+   Figure 3. Floor plan of the CDAC, commit f5aebb8, written by
+   tools/plot_floorplan.py from the plan that `make layout` leaves in
+   build/layout/cdac_plan.txt
+
+.. figure:: figures/cdac_unit_map.png
+
+   Figure 7. Unit sites of the CDAC by decision, half and side, from the same
+   plan
 
 7.3 Wire loads of the schematic blocks
 --------------------------------------
@@ -942,13 +1017,13 @@ Every routed net of the comparator, the buffer, the bootstrap cell, the bias
 and the top level carries an estimated capacitance to vss, an assumed route
 length from the floor plan times the kit's capacitance per length of the
 layer (area and both fringes, nominal, from the kit's Magic extraction
-rules). Table 14 gives the layers in use. The vref route from the buffer to
+rules). Table 15 gives the layers in use. The vref route from the buffer to
 the array is the kit's metal-3 resistor, 10 um wide and 150 um long
 (0.69 ohm), with 15 fF at each end. The design note on the wire-load
 estimates gives every length, and each schematic shows its own beside each
 capacitor.
 
-.. list-table:: Table 14. Capacitance per length of the wire estimates
+.. list-table:: Table 15. Capacitance per length of the wire estimates
    :header-rows: 1
 
    * - Layer and width

@@ -425,10 +425,13 @@ lists the cases that held when checked.
        switching driver columns, the two top-plate routes differ (170 against 30 um), every bottom-plate
        trunk runs the full column height, and the layout figure has no labels.
      - minor
-     - Open. The array is redrawn with a first-moment check of every switched pair, a grounded column
-       between each top plate and the drivers, routes of equal length, trunks that end at their last
-       unit, and an annotated floor plan.
-     - Not yet run. cdac_weights and dc_error will cover the redrawn array.
+     - Fixed. layout/cdac.tcl stops when the first moment of a switched pair or of a decision on one
+       side is more than one pitch off the centre, a grounded column runs beside each top-plate column
+       in the strip, both top-plate routes are 175.5 um, every trunk ends at its last unit, and the
+       datasheet has an annotated floor plan and a unit map. The driver gates had moved decision 1's
+       weight by +0.12 LSB at tt.
+     - cdac_weights at tt, slow and fast on the redrawn array (commit f5aebb8): 0.021, 0.018 and
+       0.026 LSB against 0.074, 0.055 and 0.098. dc_error runs at the merge.
 
 6. Cases that held
 ==================

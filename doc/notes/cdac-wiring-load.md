@@ -18,3 +18,7 @@ cdac_weights then gives 0.074, 0.055 and 0.098 LSB at tt, slow and fast. A run a
 ## 4. Effect on the converter
 
 The bottom-plate wiring to ground is charged from vref at every switching event, so the extracted array draws about 1.7 times the charge of the schematic with its estimates. The kick on vref, the refbuf_kick and ref_settling figures and the DC rows must be read on the extracted array. The wire values hold for this drawing only: a change of layout/cdac.tcl that moves the trunks needs a new extraction and a new table.
+
+## 5. Redraw
+
+The redrawn array ends each metal1 trunk at the last unit of its net in its column, where it used to run the full column height. The trunks total 8,775 um on P and 9,639 um on N against 11,171 and 12,035 um, and the extracted bottom-plate wiring fell from 3.81 and 3.91 pF to 3.31 and 3.42 pF a side. The wire table was made again from that extraction (the largest of the four groups of each decision in unit capacitors of 9.25 fF, rounded up): 57, 31, 25, 21, 20, 14, 9, 8, 5 and 5 for decisions 1 to 10, against 58, 32, 25, 22, 29, 19, 14, 11, 7 and 6. A second extraction with the new drivers gave the same table. cdac_settle at tt gave 3.87e-5 LSB against 3.88e-5 on the first drawing, and the start-pattern kick in refbuf_kick fell from 83.3 to 79.7 mV (`signoff sim signoff/betsar.toml refbuf_kick cdac_settle top_reset --corner tt` on commits 00298f9 and f5aebb8).

@@ -21,11 +21,11 @@ each decision leaves on the decap is absorbed by redundant weights in the
 first seven decisions, so the buffer only has to recover fully before the
 last four.
 
-The CDAC array is drawn in Magic as a common-centroid array of both sides with
-its dummies, shields, drivers and bottom-plate switches, and every
-whole-converter figure below is simulated on its extracted netlist. The other
-blocks are schematic netlists, each with an estimated capacitance on every
-routed net (Section 7.3). Every figure is from transistor-level
+The CDAC array and the comparator are drawn in Magic, and every
+whole-converter figure below is simulated on their extracted netlists
+(Section 7). The buffer with its decap, the bootstrap cells and the bias are
+schematic netlists, each with an estimated capacitance on every routed net
+(Section 7.4). Every figure is from transistor-level
 simulation in ngspice with the kit's models, except the SNDR, SFDR, ENOB, DNL
 and INL, which are from the behavioural model (Section 4.4). None is from
 silicon.
@@ -823,7 +823,7 @@ at the sign-off corners.
 The envelope decay at ff, 1.98 V, 125 C with high resistors and capacitors
 is the closest to its limit, 0.8 ns inside it.
 
-7. Blocks and the drawn array
+7. Blocks and the drawn cells
 =============================
 
 7.1 Block figures
@@ -1010,20 +1010,72 @@ alike. The whole-converter rows on the redrawn array were not run here.
    Figure 7. Unit sites of the CDAC by decision, half and side, from the same
    plan
 
-7.3 Wire loads of the schematic blocks
+7.3 Drawn comparator
+--------------------
+
+layout/comparator.tcl draws the comparator at its schematic sizes in a cell of
+33.5 x 36.2 um (1,211 um2), mirrored about a vertical axis with the P half on
+the left. The input pair is one row of four 4/0.5 um fingers in the order
+A B B A on a shared tail, with a dummy finger at each end of each half whose
+terminals are all on vss. The integration capacitors are 3 x 3 um MIM
+plates on both sides of the pair, and the StrongARM latch and the output
+latch sit above it, mirrored about the same axis. One vss guard ring
+surrounds the cell. The inputs enter on the lower edge, which faces the
+array's top-plate routes, and the clock and the outputs leave on the right
+edge toward the logic. Figure 8 is its floor plan.
+
+Without mismatch, the offset of the comparator comes from wiring that loads
+one node of a pair more than its mirror. Each node of the integration,
+regeneration and latch pairs therefore has its lane beside its partner's
+between two supply lanes, with stubs of the same length, and the
+integration-node lanes change places at the axis. The design note on the
+systematic offset of the drawn comparator gives the five layouts that led
+there. signoff/comparator.toml judges the cell alone: DRC, LVS against the
+schematic, and the comp_systematic_offset row on its extraction (the
+comp_offset search with no mismatch, at most 0.44 mV at every corner, the
+0.25 LSB that the DC error budget gives systematic offset). Table 15 gives
+its figures, and Table 13 those of the comparator in the converter's
+benches.
+
+.. list-table:: Table 15. Drawn comparator, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - comp_systematic_offset, at most 0.44 in size (mV)
+     - @CSO_TT@
+     - @CSO_SLOW@
+     - @CSO_FAST@
+   * - DRC errors
+     - @C_DRC@
+     -
+     -
+   * - LVS against the schematic
+     - @C_LVS@
+     -
+     -
+
+.. figure:: figures/comparator_layout.png
+
+   Figure 8. Floor plan of the comparator, written by tools/plot_comparator.py
+   from the GDS that `make layout` draws
+
+7.4 Wire loads of the schematic blocks
 --------------------------------------
 
-Every routed net of the comparator, the buffer, the bootstrap cell, the bias
-and the top level carries an estimated capacitance to vss, an assumed route
+Every routed net of the buffer, the bootstrap cell, the bias and the top
+level carries an estimated capacitance to vss, an assumed route
 length from the floor plan times the kit's capacitance per length of the
 layer (area and both fringes, nominal, from the kit's Magic extraction
-rules). Table 15 gives the layers in use. The vref route from the buffer to
+rules). Table 16 gives the layers in use. The vref route from the buffer to
 the array is the kit's metal-3 resistor, 10 um wide and 150 um long
 (0.69 ohm), with 15 fF at each end. The design note on the wire-load
 estimates gives every length, and each schematic shows its own beside each
 capacitor.
 
-.. list-table:: Table 15. Capacitance per length of the wire estimates
+.. list-table:: Table 16. Capacitance per length of the wire estimates
    :header-rows: 1
 
    * - Layer and width
@@ -1031,7 +1083,7 @@ capacitor.
      - Used for
    * - metal 1, 0.14 um
      - 0.085
-     - nets inside the comparator, buffer, bootstrap and bias
+     - nets inside the buffer, bootstrap and bias
    * - metal 1, 1 um
      - 0.107
      - the buffer's output-stage nets
@@ -1079,13 +1131,13 @@ gives every run and every cut.
 10. Limitations
 ===============
 
-Only the CDAC array is drawn. The comparator, the buffer and its decap, the
-bootstrap cells and the bias are schematic netlists with estimated wire loads,
-and the comparator carries a stated imbalance of 1 fF on its integration
-nodes. That imbalance alone gives 1.2 to 2.2 mV of systematic offset, more
-than the 0.25 LSB that the DC budget allows, so the drawn comparator must
-hold its integration nodes to about 0.2 fF of each other. The DC error of
-Section 4.2 includes this offset.
+The buffer with its decap, the bootstrap cells and the bias are not drawn
+yet. They are schematic netlists with estimated wire loads, and so are the
+routes between the blocks at the top level. A drawing of the bootstrap cell
+exists, but with its extraction the reset driver's boost came up after the
+input drivers' gates at the start of tracking, and the top plates then
+exceeded the supply by 2.3 mV at slow. It stays out of the converter until
+the phases close the bottom-plate switches after the reset switch is on.
 
 The largest voltage across a bootstrap device still exceeds the supply by 13
 to 21 mV at every corner and crossing, because switching edges couple through

@@ -155,8 +155,9 @@ Verilog, Magic, netgen, KLayout, OpenROAD with the OpenROAD flow scripts at
 pytest runs the unit tests. `.ci/run` installs pytest, numpy and scipy from
 the package index and make, rsync and patch where they are missing, checks
 that the other tools and the flow scripts are there, and calls `make test`.
-tools/plot_datasheet.py, tools/plot_floorplan.py and the plots of the model targets also need
-matplotlib, which CI does not use.
+tools/plot_datasheet.py, tools/plot_floorplan.py, tools/plot_comparator.py
+and the plots of the model targets also need matplotlib, which CI does not
+use.
 
 ## 5. Layout of the repository
 

@@ -161,8 +161,8 @@ co-simulated logic drives it (an and2_0 cell, through its series resistance
 from the kit's Liberty, onto 23 fF of wire) and the inputs through 500 ohm
 each. Each lag is the array run's own measurement on a ramp, and the model's
 lag composed from the resistances and capacitances agrees with it within
-0.05 ns. The figures are from the conversion bench of the CI run of commit
-41ad982, side P (side N is within 0.07 ns).
+0.07 ns. The figures are from the conversion bench of the CI run of commit
+75cf5cb, side P (side N is within 0.07 ns).
 
 .. list-table:: Table 4. Sampling instant, extracted array
    :header-rows: 1
@@ -177,28 +177,28 @@ lag composed from the resistances and capacitances agrees with it within
      - 8.15
    * - Aperture delay, fall of phi_top to the opening of the top plates (ns)
      - 4.07
-     - 8.54
+     - 8.53
      - 2.61
    * - Capacitance that each input drives (pF)
-     - 7.99
-     - 9.08
-     - 7.02
+     - 7.72
+     - 8.82
+     - 6.76
    * - Top-plate reset switch (ohm)
      - 478
      - 527
      - 484
    * - Input node behind its source (ns)
-     - 4.02
-     - 4.57
-     - 3.54
+     - 3.89
+     - 4.44
+     - 3.41
    * - Bottom plate of decision 1 half a behind its source (ns)
-     - 5.20
-     - 6.02
-     - 4.59
+     - 5.08
+     - 5.90
+     - 4.47
    * - Sampled input behind the fall of phi_top (ns)
-     - 3.66
-     - 0.91
-     - 4.08
+     - 3.53
+     - 0.77
+     - 3.95
 
 With a sharp phi_top edge (100 ohm) the aperture delay was 3.11, 5.34 and
 2.25 ns at tt, slow and fast (CI run of commit 5694ef7). With the transistor
@@ -214,11 +214,11 @@ that starts P3, and 3.2 to 4.8 ns after it with the co-simulated logic.
 Table 5 gives every row of the specification and the project's own rows at
 the three corners of the sign-off (tt at 1.8 V and 27 C, slow at ss, 1.62 V
 and -40 C, fast at ff, 1.98 V and 125 C). Every figure is from the CI run of
-commit 41ad982, `.ci/run` on a clean clone, which ran `signoff run` on
+commit 75cf5cb, `.ci/run` on a clean clone, which ran `signoff run` on
 signoff/betsar.toml. The whole-converter rows (DC error, supply current and
 reference settling) and the block rows marked "extracted array" ran with the
-extracted CDAC and the schematic netlists of the other blocks. An empty cell
-is a corner that the row does not name.
+extracted CDAC and comparator and the schematic netlists of the other
+blocks. An empty cell is a corner that the row does not name.
 
 .. list-table:: Table 5. Performance
    :header-rows: 1
@@ -232,39 +232,39 @@ is a corner that the row does not name.
      - Status
    * - DC error with offset and gain, extracted array (LSB)
      - 2 at tt, 3 at every corner
-     - 1.39
-     - 1.17
-     - 1.83
+     - 0.61
+     - 0.94
+     - 0.61
      - met
    * - Supply current at 1.8 V, 1 MS/s (uA)
      - at most 500
-     - 293.5
+     - 294.4
      - -
      - -
      - met
    * - vref error before D8 to D11, model's worst histories, extracted array (LSB)
      - at most 0.5
-     - 0.349
-     - 0.338
-     - 0.333
+     - 0.289
+     - 0.269
+     - 0.245
      - met
    * - Model codes against transistor codes, DC inputs and a sine (LSB)
      - at most 1
-     - 0
+     - 1
      - 1
      - 1
      - met
    * - SNDR at 1 MS/s near Nyquist, model with mismatch, worst of 8 seeds (dB)
      - at least 56 (59 stretch)
-     - 60.41
-     - 60.79
-     - 59.80
+     - 60.63
+     - 60.83
+     - 60.14
      - met, stretch met
    * - Reference buffer phase margin with the extracted array (deg)
      - at least 55
-     - 67.2
-     - 69.2
-     - 66.0
+     - 67.4
+     - 69.3
+     - 66.1
      - met
    * - Bias current error 5 us after 1.62 V (%)
      - at most 10
@@ -280,7 +280,7 @@ is a corner that the row does not name.
      - met
    * - Comparator offset sigma, 30 fixed seeds (mV)
      - at most 8
-     - 2.65
+     - 2.89
      - -
      - -
      - met
@@ -316,44 +316,44 @@ is a corner that the row does not name.
      - met
    * - Reference envelope decay after a kick, extracted array (ns)
      - at most 40
-     - 30.2
+     - 30.1
      - 35.6
-     - 26.5
+     - 26.3
      - met
    * - Array settling 31 ns after the largest step, extracted array (LSB)
      - at most 0.1
      - 3.9e-5
-     - 3.4e-5
-     - 3.0e-5
+     - 3.5e-5
+     - 3.3e-5
      - met
    * - Top-plate residue at sampling, extracted array (LSB)
      - at most 0.1
-     - 0.0089
-     - 0.0338
-     - 0.0014
+     - 0.0094
+     - 0.0348
+     - 0.0015
      - met
    * - vref settled after the supply ramps (us)
      - at most 5
-     - 0.83
-     - 0.88
-     - 0.63
+     - 0.82
+     - 0.95
+     - 0.64
      - met
    * - Comparator input noise, estimate from .noise (uV rms)
      - at most 450
-     - 206
-     - 162
-     - 284
+     - 186
+     - 149
+     - 251
      - met
    * - Supply less the largest voltage across a reset switch, first tracking phase (V)
      - at least 0
      - 0.090
-     - 0.016
+     - 0.014
      - 0.116
      - met
    * - Supply less the largest voltage across a reset switch, power-up (V)
      - at least 0
-     - 0.077
-     - 0.064
+     - 0.078
+     - 0.065
      - 0.104
      - met
    * - Supply less the largest voltage across a bootstrap device (V)
@@ -386,23 +386,23 @@ worst over the measured conversions, beside the model's worst.
      - D10
      - D11
    * - tt
-     - -0.899, +0.899, -0.899, then +0.818, +0.856, -0.880, -0.891
-     - 0.349 (model 0.462)
-     - 0.226 (0.326)
-     - 0.170 (0.206)
-     - 0.104 (0.129)
+     - -0.899, +0.899, -0.899, then +0.819, +0.858, -0.879, -0.850
+     - 0.289 (model 0.361)
+     - 0.173 (0.243)
+     - 0.134 (0.154)
+     - 0.069 (0.104)
    * - slow
-     - +0.898, -0.898, +0.898, then -0.820, +0.863, +0.856, -0.890
-     - 0.338 (0.456)
-     - 0.257 (0.291)
-     - 0.222 (0.196)
-     - 0.090 (0.120)
+     - -0.898, +0.898, -0.898, then +0.833, +0.864, -0.878, -0.892
+     - 0.269 (model 0.377)
+     - 0.210 (0.226)
+     - 0.160 (0.152)
+     - 0.074 (0.097)
    * - fast
-     - -0.899, +0.899, -0.899, then +0.874, +0.863, -0.895, +0.880
-     - 0.333 (0.485)
-     - 0.276 (0.363)
-     - 0.157 (0.215)
-     - 0.118 (0.164)
+     - -0.899, +0.899, -0.899, then +0.876, +0.862, -0.893
+     - 0.245 (model 0.354)
+     - 0.203 (0.262)
+     - 0.101 (0.168)
+     - 0.101 (0.136)
 
 4.2 DC conversion
 -----------------
@@ -414,14 +414,15 @@ same input, and convert 18 inputs from both ends of the range to the centre.
 The transistor-logic and co-simulated jobs gave the same code at every
 corner, and the bench fails when they differ. Figure 1 shows the error of
 every code against its ideal code centre, offset and gain included. The
-largest error is +1.39 LSB at tt (-0.1000 V), +1.17 LSB at slow (+0.6000 V)
-and +1.83 LSB at fast (-0.6000 V). About one LSB of each is the comparator's
-systematic offset from the stated 1 fF imbalance of its integration nodes
-(Section 5), which moves every code up.
+largest error is -0.61 LSB at tt (-0.1000 V), -0.94 LSB at slow (-0.8500 V)
+and -0.61 LSB at fast (-0.1000 V). Before the comparator was drawn, its
+schematic carried a stated 1 fF imbalance on its integration nodes, whose
+systematic offset of 1.2 to 2.2 mV moved every code up by about one LSB. The
+drawn comparator leaves under 0.09 mV (Section 7.3).
 
 .. figure:: figures/dc_error.png
 
-   Figure 1. DC error of every input at the three corners, extracted array, CI run of 41ad982, written by tools/plot_datasheet.py
+   Figure 1. DC error of every input at the three corners, extracted array and comparator, CI run of 75cf5cb, written by tools/plot_datasheet.py
 
 4.3 Supply current
 ------------------
@@ -437,23 +438,23 @@ average over the one conversion of the transistor-logic job.
      - slow
      - fast
    * - refbuf
-     - 254.0
-     - 182.1
-     - 371.3
+     - 253.4
+     - 181.6
+     - 370.9
    * - bias
      - 16.7
      - 11.6
      - 25.1
    * - sar_ctrl and clock
-     - 16.4
-     - 13.3
-     - 30.0
+     - 16.9
+     - 13.8
+     - 30.7
    * - comparator
-     - 2.5
-     - 2.2
-     - 3.2
+     - 3.5
+     - 3.1
+     - 4.4
    * - cdac drivers
-     - 0.9
+     - 0.8
      - 0.7
      - 5.9
    * - bootstrap, three copies
@@ -461,9 +462,9 @@ average over the one conversion of the transistor-logic job.
      - 3.0
      - 6.1
    * - Total
-     - 293.5
-     - 213.1
-     - 441.6
+     - 294.4
+     - 213.9
+     - 443.0
 
 4.4 Dynamic performance, behavioural model
 ------------------------------------------
@@ -478,7 +479,7 @@ poles fitted to the kick run at the corner, to within 0.0047 to 0.0067 LSB
 rms from 2 to 900 ns after the kick. The input network (Section 3.4) sets the
 voltage that each bottom plate holds when the top plates open. The
 comparator's offset, taken from the transient search of the mismatch-free
-comparator with its stated imbalance, and its .noise estimate are added to
+drawn comparator's extraction, and its .noise estimate are added to
 every decision, with sampled kT/C, the switch steps and capacitor mismatch
 from the kit's sw_mm_cmim, all from a fixed seed. Each command makes its own
 block runs at its corner (the array on the extracted netlist, the buffer kick
@@ -561,40 +562,41 @@ gives both sets of codes in the CI run.
      - 8
    * - tt
      - 512, 512
-     - 620, 620
-     - 303, 303
-     - 814, 814
-     - 134, 134
-     - 948, 948
-     - 41, 41
-     - 996, 996
+     - 619, 619
+     - 302, 302
+     - 813, 813
+     - 133, 133
+     - 947, 947
+     - 40, 40
+     - 995, 995
    * - slow
      - 517, 517
-     - 615, 614
+     - 614, 614
      - 307, 307
-     - 810, 810
-     - 138, 138
+     - 809, 809
+     - 137, 137
      - 945, 945
-     - 42, 42
-     - 996, 996
+     - 41, 41
+     - 995, 995
    * - fast
-     - 512, 512
-     - 621, 621
-     - 303, 303
-     - 815, 815
-     - 134, 134
-     - 949, 949
-     - 42, 42
-     - 996, 996
+     - 510, 511
+     - 619, 619
+     - 301, 301
+     - 813, 813
+     - 133, 133
+     - 947, 947
+     - 40, 40
+     - 994, 995
 
-The other differences of one code in the CI run are DC inputs at fast
-(-0.8990, -0.8500 and -0.7444 V). `make sine` converts a longer record of 132
+The model differs by one code on two sine samples at fast and on two DC
+inputs at each corner, -0.1000 V at all three and +0.7400 V at tt, -0.8500 V
+at slow and -0.7400 V at fast. `make sine` converts a longer record of 132
 samples of a 492.4 kHz sine at -0.5 dBFS on the whole converter, co-simulated,
 outside CI, and fits a sine to the codes of the transistors and of the model
 on the same samples, with nominal matching and no noise. Table 10 gives the
 runs of `make sine CORNER=tt` and `CORNER=fast` on commit 3eb9c1c, which
-precedes the wire loads, the repaired bootstrap cell and the model's
-comparator offset. They were not made again. An ideal quantiser gives
+precedes the wire loads, the repaired bootstrap cell, the model's
+comparator offset and the drawn comparator. They were not made again. An ideal quantiser gives
 61.46 dB for this record, and 132 samples resolve a SINAD to about 0.5 dB.
 
 .. list-table:: Table 10. Transistor sine record against the model
@@ -632,8 +634,8 @@ converted again from reset. No history moved the model's error by more than
 slowest time constant is about 40 ns, so it is gone well before the next
 conversion's first decision, and the kick run shows no tail above 2e-5 LSB
 from 700 to 900 ns after the kick. Ties therefore go to the largest steps
-between inputs. The model reads 0.03 to 0.15 LSB more than the transistors
-before D8 to D11 (Table 6). Within 0.1 LSB of each decision's worst lie most
+between inputs. The model reads up to 0.11 LSB more than the transistors
+before D8 to D11, and 0.01 LSB less before D10 at slow (Table 6). Within 0.1 LSB of each decision's worst lie most
 of the grid inputs before D10 and D11, and those are not all converted
 (signoff/pending).
 
@@ -643,7 +645,8 @@ noise), as the run of commit 1aa4ce0 gave them. Table 11 compares them with
 the weights in use. The closed form takes a single-pole recovery, which is
 the most pessimistic of the three estimates, and leaves 0.58 LSB on vref
 before D8 with the weights in use, against 0.46 LSB from the model and 0.34
-LSB from the transistors at slow in the CI run of 41ad982. The weights in use
+LSB from the transistors at slow in the CI run of 41ad982, and 0.27 LSB from
+the transistors on the redrawn array in that of 75cf5cb. The weights in use
 stay.
 
 .. list-table:: Table 11. Weights in use against the closed form at slow
@@ -699,20 +702,17 @@ the slack.
 5. Mismatch
 ===========
 
-There is no trim, so every offset is untrimmed. The comparator schematic
-carries a stated imbalance of 1 fF on its integration node intp, which
-stands for the routing mismatch that the drawn cell is allowed. Its
-systematic offset, found by the search of comp_offset on the mismatch-free
-comparator in comp_noise, is 1.60, 1.21 and 2.23 mV at tt, slow and fast
-(inp must be that much above inn), which is 0.91, 0.69 and 1.27 LSB against
-the 0.25 LSB that the DC budget gives systematic offset. The offset is about
-proportional to the imbalance (0.51 mV for 0.2 fF at fast), so the drawn
-comparator must keep its integration nodes within about 0.2 fF of each other.
-The model takes this offset into every decision.
+There is no trim, so every offset is untrimmed. Without mismatch, the drawn
+comparator's extraction gives a systematic offset of -0.076, -0.051 and
+-0.081 mV at tt, slow and fast (row comp_systematic_offset, Section 7.3),
+well inside the 0.25 LSB (0.44 mV) that the DC budget gives systematic
+offset. Its schematic had carried a stated imbalance of 1 fF on its
+integration node intp before it was drawn, which gave 1.60, 1.21 and
+2.23 mV. The model takes the offset into every decision.
 
-The comparator's offset sigma over 30 fixed seeds is 2.65 mV at tt (Table 5)
-and was 2.62 to 2.73 mV at the
-four crossings of Section 6.
+The comparator's offset sigma over 30 fixed seeds is 2.89 mV at tt on the
+extraction (Table 5), against 2.65 mV on the schematic, and 2.86 to 3.00 mV at
+the four crossings of Section 6.
 
 The reference buffer's offset moves vref and so sets the gain error. Over 30
 fixed seeds at tt (`make refbuf-offset`, run once on the cells of commit
@@ -728,14 +728,14 @@ and random offsets are outside that budget.
 ============
 
 Each block's shortest bench ran once outside CI at the four crossings of
-benches/crossings.toml, with `make crossings` on the cells of commit 3620b6d,
-and bootstrap_track again on the repaired cell of commit 43f264e. The other
-benches were not run again at the crossings after the wire loads went in.
-Table 12 gives the results. The four corners are ss at 1.98 V and -40 C, ff
-at 1.62 V and 125 C, ss at 1.62 V and -40 C with resistors and capacitors
-low, and ff at 1.98 V and 125 C with resistors and capacitors high. Every row
-is met except the bootstrap's device stress, which misses by 13 to 21 mV as
-at the sign-off corners.
+benches/crossings.toml, with `make crossings` on commit 75cf5cb, which
+simulates the drawn array and comparator from their extractions and the
+other blocks from their schematics with wire loads. Table 12 gives the
+results. The four corners are ss at 1.98 V and -40 C, ff at 1.62 V and
+125 C, ss at 1.62 V and -40 C with resistors and capacitors low, and ff at
+1.98 V and 125 C with resistors and capacitors high. Every row is met except
+the bootstrap's device stress, which misses by 13 to 21 mV, as it does at
+the sign-off corners.
 
 .. list-table:: Table 12. Block rows at the crossings
    :header-rows: 1
@@ -749,16 +749,16 @@ at the sign-off corners.
      - ff, 1.98 V, 125 C, RC high
    * - Buffer phase margin (deg)
      - at least 55
-     - 69.3
+     - 69.4
      - 67.1
-     - 67.7
-     - 68.6
+     - 67.8
+     - 68.7
    * - Bias current error 5 us after 1.62 V (%)
      - at most 10
-     - 3.71
-     - 0.06
-     - 0.20
-     - 2.41
+     - 3.70
+     - 0.05
+     - 0.02
+     - 2.40
    * - Bias current of the live state (uA)
      - 5 to 20
      - 9.12
@@ -767,40 +767,40 @@ at the sign-off corners.
      - 10.56
    * - Comparator offset sigma, 30 seeds (mV)
      - at most 8
-     - 2.62
-     - 2.72
-     - 2.62
-     - 2.73
+     - 2.86
+     - 3.00
+     - 2.87
+     - 2.99
    * - Reference envelope decay after a kick (ns)
      - at most 40
-     - 27.5
-     - 33.2
-     - 23.4
-     - 39.2
+     - 26.6
+     - 32.9
+     - 22.8
+     - 38.7
    * - Array settling 31 ns after the largest step (LSB)
      - at most 0.1
      - 3.9e-5
-     - 6.4e-5
+     - 6.6e-5
      - 4.7e-5
-     - 2.5e-5
+     - 2.6e-5
    * - Top-plate residue at sampling (LSB)
      - at most 0.1
-     - 0.0019
-     - 0.0128
-     - 0.0071
-     - 0.0156
+     - 0.0040
+     - 0.0158
+     - 0.0123
+     - 0.0160
    * - Reset switch headroom, first tracking phase (V)
      - at least 0
-     - 0.036
-     - 0.037
-     - 0.032
-     - 0.040
+     - 0.095
+     - 0.091
+     - 0.053
+     - 0.107
    * - Reset switch headroom, power-up (V)
      - at least 0
-     - 0.023
-     - 0.027
-     - 0.024
-     - 0.030
+     - 0.081
+     - 0.080
+     - 0.070
+     - 0.095
    * - Bootstrap device headroom, repaired cell (V)
      - at least 0
      - -0.020
@@ -809,19 +809,19 @@ at the sign-off corners.
      - -0.013
    * - vref settled after the supply ramps (us)
      - at most 5
-     - 0.75
-     - 0.62
-     - 0.65
-     - 0.77
+     - 0.87
+     - 0.79
+     - 0.70
+     - 0.93
    * - Comparator input noise, estimate (uV rms)
      - at most 450
-     - 174
-     - 281
-     - 175
-     - 274
+     - 156
+     - 243
+     - 156
+     - 239
 
 The envelope decay at ff, 1.98 V, 125 C with high resistors and capacitors
-is the closest to its limit, 0.8 ns inside it.
+is the closest to its limit, 1.3 ns inside it.
 
 7. Blocks and the drawn cells
 =============================
@@ -831,7 +831,7 @@ is the closest to its limit, 0.8 ns inside it.
 
 Table 13 gives the figures of each block that the rows do not hold. They were
 printed by the refbuf_loop, refbuf_kick, comp_noise and bootstrap_track
-benches of the CI run of commit 41ad982.
+benches of the CI run of commit 75cf5cb.
 
 .. list-table:: Table 13. Block figures
    :header-rows: 1
@@ -850,41 +850,41 @@ benches of the CI run of commit 41ad982.
      - 71.0
      - 67.8
    * - Reference buffer unity-gain frequency (MHz)
-     - 4.46
-     - 3.58
-     - 5.48
+     - 4.47
+     - 3.59
+     - 5.49
    * - Peak of the closed-loop output impedance at the array (ohm)
      - 400
      - 413
      - 384
    * - Frequency of that peak (MHz)
-     - 6.54
-     - 5.31
-     - 8.07
+     - 6.56
+     - 5.33
+     - 8.11
    * - vref at DC with 0.9 V in (V)
      - 0.89959
      - 0.89926
      - 0.90004
    * - Start-pattern kick on vref, extracted array (mV)
-     - 83.3
-     - 72.8
-     - 89.7
+     - 79.7
+     - 70.1
+     - 85.5
    * - Kick overshoot (mV)
-     - 17.1
-     - 14.6
-     - 19.8
-   * - Comparator systematic offset of the stated imbalance (mV)
-     - 1.60
-     - 1.21
-     - 2.23
+     - 16.4
+     - 14.1
+     - 18.9
+   * - Comparator systematic offset, extracted (mV)
+     - -0.04
+     - -0.04
+     - -0.12
    * - Comparator input capacitance (fF)
-     - 16.8
-     - 17.4
-     - 16.3
+     - 20.0
+     - 20.6
+     - 19.5
    * - Comparator decision time, 0.2 mV input (ns)
-     - 7.7
-     - 10.3
-     - 6.3
+     - 10.7
+     - 15.0
+     - 8.8
    * - Bootstrap boost voltage, extracted array as load (V)
      - 1.62
      - 1.44
@@ -905,7 +905,7 @@ reference error before the late decisions depends on.
 
 Figure 2 shows vref after the start-pattern kick at the three corners, and
 Figure 6 the output impedance, both drawn by tools/plot_datasheet.py from
-the decks of the CI run of commit 41ad982.
+the decks of the CI run of commit 75cf5cb.
 
 .. figure:: figures/vref_kick.png
 
@@ -950,7 +950,7 @@ drawing (commit 00298f9) and on the redrawn array (commit f5aebb8), each from
 tt` on this machine. On the redrawn array `signoff run signoff/cdac.toml`
 found no DRC error, an LVS match and the unit_wrong_bit fault, and ended
 SIGNOFF PASS. The first drawing gave the same cdac_weights figures in the CI
-run of commit 41ad982.
+run of commit 41ad982, and the redrawn one in that of 75cf5cb.
 
 .. list-table:: Table 14. Figures of the drawn array, extracted
    :header-rows: 1
@@ -997,7 +997,11 @@ longer couple to topn, as the design note on the top-plate shield shows. The
 top plates still differ by about 59 fF to vss, because the dummy columns
 carry P straps so that the outer P columns see the same neighbours as the
 inner ones. That difference scales the input and the decisions of one side
-alike. The whole-converter rows on the redrawn array were not run here.
+alike. On the redrawn array with the drawn comparator, the CI run of 75cf5cb
+gave a DC error of 0.61, 0.94 and 0.61 LSB and a ref_settling error of 0.289,
+0.269 and 0.245 LSB at tt, slow and fast, against 1.39, 1.17 and 1.83 LSB and
+0.349, 0.338 and 0.333 LSB on the first drawing with the schematic comparator
+(CI run of 41ad982). The kick at tt fell from 83.3 to 79.7 mV.
 
 .. figure:: figures/cdac_layout.png
 
@@ -1034,8 +1038,15 @@ there. signoff/comparator.toml judges the cell alone: DRC, LVS against the
 schematic, and the comp_systematic_offset row on its extraction (the
 comp_offset search with no mismatch, at most 0.44 mV at every corner, the
 0.25 LSB that the DC error budget gives systematic offset). Table 15 gives
-its figures, and Table 13 those of the comparator in the converter's
-benches.
+its figures from the CI run of commit 75cf5cb, which ended SIGNOFF PASS for
+signoff/comparator.toml, and Table 13 those of the comparator in the
+converter's benches. The latch nodes carry about 12 fF of wiring each,
+against the 1.7 fF of their estimate, because their lanes reach three
+channels, so the decision takes 10.7, 15.0 and 8.8 ns at tt, slow and fast
+against 7.7, 10.3 and 6.3 ns on the schematic, within the 31 ns half
+period of comp_clk. The comparator's planted layout fault draws the right
+half of the input pair in the left half's order, which crosses the drains
+of one finger, and LVS catches it.
 
 .. list-table:: Table 15. Drawn comparator, extracted
    :header-rows: 1
@@ -1045,15 +1056,15 @@ benches.
      - slow
      - fast
    * - comp_systematic_offset, at most 0.44 in size (mV)
-     - @CSO_TT@
-     - @CSO_SLOW@
-     - @CSO_FAST@
+     - -0.076
+     - -0.051
+     - -0.081
    * - DRC errors
-     - @C_DRC@
+     - 0
      -
      -
    * - LVS against the schematic
-     - @C_LVS@
+     - match
      -
      -
 
@@ -1116,17 +1127,17 @@ tighter tolerance.
 9. Run cost
 ===========
 
-The CI run of commit 00298f9 took 28.8 minutes of wall time and 169.3
+The CI run of commit 75cf5cb took 27.0 minutes of wall time and 160.6
 CPU-minutes on the 8 cores of this machine, read by /usr/bin/time around
-`.ci/run`, with at most 13.77 GB in use (sampled every 5 s) and 3.19 GB in
+`.ci/run`, with at most 13.63 GB in use (sampled every 5 s) and 3.19 GB in
 the largest process. The budget is 30 minutes, 150 CPU-minutes and 16 GB, so
 the CPU budget is missed and stays in signoff/pending. Each conversion bench
-runs two jobs at a time. The transistor-logic job of each corner took 867 to
-997 CPU-seconds, the co-simulated conversions about 45 CPU-seconds each, and
-the model's block runs about 105 CPU-seconds for each command at each
-corner. The run of 41ad982, with three jobs at a time, took 30.6 minutes and
-182.8 CPU-minutes and gave the same figures. The design note on the CI budget
-gives every run and every cut.
+runs two jobs at a time. The transistor-logic job of each corner took 831 to
+961 CPU-seconds, the co-simulated conversions about 41 CPU-seconds each, and
+the model's block runs about 115 CPU-seconds for each command at each
+corner. The runs of 00298f9 (first drawing of the array, schematic
+comparator) and 41ad982 (three jobs at a time) took 169.3 and 182.8
+CPU-minutes. The design note on the CI budget gives every run and every cut.
 
 10. Limitations
 ===============

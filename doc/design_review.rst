@@ -346,9 +346,12 @@ lists the cases that held when checked.
        route is a metal-3 resistor of the kit. The comparator's integration nodes carry a stated 1 fF
        imbalance, whose offset (1.60, 1.21 and 2.23 mV at tt, slow and fast) is above that budget, so the
        drawn comparator must hold the imbalance to about 0.2 fF. The model takes the comparator's offset
-       from the transient search that finds it.
+       from the transient search that finds it. The comparator is now drawn, and its extraction
+       replaces the estimates.
      - comp_noise prints systematic_offset_mv at every corner. comp_offset, refbuf_loop, refbuf_kick and
-       conversion at every corner on the loaded netlists. Design note on the wire-load estimates.
+       conversion at every corner on the loaded netlists. Design note on the wire-load estimates. Row
+       comp_systematic_offset of signoff/comparator.toml on the drawn comparator: -0.076, -0.051 and
+       -0.081 mV at tt, slow and fast (CI run of 75cf5cb).
    * - 36
      - bootstrap_track loaded the cell with one 40 um switch, four times the real load of about 10.7 um of
        sampling switches a side, so its boost, droop and stress belonged to another circuit.
@@ -432,7 +435,8 @@ lists the cases that held when checked.
        datasheet has an annotated floor plan and a unit map. The driver gates had moved decision 1's
        weight by +0.12 LSB at tt.
      - cdac_weights at tt, slow and fast on the redrawn array (commit f5aebb8): 0.021, 0.018 and
-       0.026 LSB against 0.074, 0.055 and 0.098. dc_error runs at the merge.
+       0.026 LSB against 0.074, 0.055 and 0.098. dc_error 0.61, 0.94 and 0.61 LSB on the redrawn array
+       and drawn comparator (CI run of 75cf5cb).
 
 6. Cases that held
 ==================

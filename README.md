@@ -19,46 +19,47 @@ kick with an 11-cycle redundant CDAC. Its main figure is 56 dB SNDR held from
 ## 1. Results
 
 Table 1 gives every row of the specification and the project's own rows. Each
-figure is from the CI run of commit 41ad982, `.ci/run` on a clean clone with
-an empty HOME, which ran `signoff run` on signoff/cdac.toml and
-signoff/betsar.toml. The run of 00298f9, which changed only how many jobs run
-at once, gave every figure again. The whole-converter rows and the rows marked
-"extracted" ran with the extracted CDAC array and the schematic netlists of
-the other blocks, each with its estimated wire loads. The rows marked "model"
-are from the behavioural model, with its parameters from block runs at the
-same corner on the extracted array.
+figure is from the CI run of commit 75cf5cb, `.ci/run` on a clean clone with
+an empty HOME, which ran `signoff run` on signoff/cdac.toml,
+signoff/comparator.toml and signoff/betsar.toml. The whole-converter rows and
+the rows marked "extracted" ran with the extracted CDAC array and comparator
+and the schematic netlists of the other blocks, each with its estimated wire
+loads. The rows marked "model" are from the behavioural model, with its
+parameters from block runs at the same corner on the extracted cells.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| dc_error_typ, DC error with offset and gain | at most 2 LSB | 1.39 | | | met, extracted |
-| dc_error, DC error with offset and gain | at most 3 LSB | 1.39 | 1.17 | 1.83 | met, extracted |
-| supply_current | at most 500 uA | 293.5 | | | met, extracted |
-| ref_settling, before D8 to D11, model's worst histories | at most 0.5 LSB | 0.349 | 0.338 | 0.333 | met, extracted |
-| buffer_phase_margin | at least 55 deg | 67.2 | 69.2 | 66.0 | met, extracted |
+| dc_error_typ, DC error with offset and gain | at most 2 LSB | 0.61 | | | met, extracted |
+| dc_error, DC error with offset and gain | at most 3 LSB | 0.61 | 0.94 | 0.61 | met, extracted |
+| supply_current | at most 500 uA | 294.4 | | | met, extracted |
+| ref_settling, before D8 to D11, model's worst histories | at most 0.5 LSB | 0.289 | 0.269 | 0.245 | met, extracted |
+| buffer_phase_margin | at least 55 deg | 67.4 | 69.3 | 66.1 | met, extracted |
 | bias_startup, error 5 us after 1.62 V | at most 10 % | 1.08 | 0.03 | 2.55 | met |
-| comp_offset_sigma, 30 seeds | at most 8 mV | 2.65 | | | met |
-| model_agreement, DC inputs and a 464 kHz sine | at most 1 LSB | 0 | 1 | 1 | met, model and extracted |
-| sndr, worst of 8 seeds | at least 56 dB | 60.41 | 60.79 | 59.80 | met, model |
-| sndr_stretch | at least 59 dB | 60.41 | 60.79 | 59.80 | met, model, gates nothing |
+| comp_offset_sigma, 30 seeds | at most 8 mV | 2.89 | | | met, extracted |
+| model_agreement, DC inputs and a 464 kHz sine | at most 1 LSB | 1 | 1 | 1 | met, model and extracted |
+| sndr, worst of 8 seeds | at least 56 dB | 60.63 | 60.83 | 60.14 | met, model |
+| sndr_stretch | at least 59 dB | 60.63 | 60.83 | 60.14 | met, model, gates nothing |
 | logic_bench, code bench failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs in Icarus | 0 | 0 | | | met |
 | flow setup slack, 5% derate (slow and fast libraries) | at least 0 ns | | 1.613 | 3.779 | met |
 | flow hold slack, 5% derate (slow and fast libraries) | at least 0 ns | | 0.616 | 0.147 | met |
 | flow_violations | 0 | 0 | | | met |
-| cdac_weights (signoff/cdac.toml) | at most 0.5 LSB | 0.074 | 0.055 | 0.098 | met, extracted; DRC and LVS clean |
+| cdac_weights (signoff/cdac.toml) | at most 0.5 LSB | 0.021 | 0.018 | 0.026 | met, extracted; DRC and LVS clean |
+| comp_systematic_offset (signoff/comparator.toml) | at most 0.44 mV in size | -0.076 | -0.051 | -0.081 | met, extracted; DRC and LVS clean |
 | bias_final_low and bias_final_high | 5 to 20 uA | 10.37 | 7.27 | 15.63 | met |
-| tau_ref, envelope decay after a kick | at most 40 ns | 30.2 | 35.6 | 26.5 | met, extracted |
-| cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 3.9e-5 | 3.4e-5 | 3.0e-5 | met, extracted |
-| top_reset, residue at sampling | at most 0.1 LSB | 0.0089 | 0.0338 | 0.0014 | met, extracted |
-| vref_powerup, vref settled after the ramps | at most 5 us | 0.83 | 0.88 | 0.63 | met |
-| comp_noise, estimate from .noise | at most 450 uV | 206 | 162 | 284 | met |
-| reset_switch_stress, headroom at the first tracking phase | at least 0 V | 0.090 | 0.016 | 0.116 | met, extracted |
-| reset_switch_stress_powerup, headroom at power-up | at least 0 V | 0.077 | 0.064 | 0.104 | met |
+| tau_ref, envelope decay after a kick | at most 40 ns | 30.1 | 35.6 | 26.3 | met, extracted |
+| cdac_settle, 31 ns after the largest step | at most 0.1 LSB | 3.9e-5 | 3.5e-5 | 3.3e-5 | met, extracted |
+| top_reset, residue at sampling | at most 0.1 LSB | 0.0094 | 0.0348 | 0.0015 | met, extracted |
+| vref_powerup, vref settled after the ramps | at most 5 us | 0.82 | 0.95 | 0.64 | met |
+| comp_noise, estimate from .noise | at most 450 uV | 186 | 149 | 251 | met |
+| reset_switch_stress, headroom at the first tracking phase | at least 0 V | 0.090 | 0.014 | 0.116 | met, extracted |
+| reset_switch_stress_powerup, headroom at power-up | at least 0 V | 0.078 | 0.065 | 0.104 | met |
 | bootstrap_stress, headroom of every bootstrap device | at least 0 V | -0.016 | -0.016 | -0.016 | missed after six attempts, pending |
 
-The DC error includes the systematic offset of a stated 1 fF imbalance on the
-comparator's integration nodes (1.60, 1.21 and 2.23 mV at tt, slow and fast),
-which is about one LSB of each figure. The ref_settling figure is the worst
+The drawn comparator's wiring leaves a systematic offset under 0.09 mV at
+every corner, against 1.2 to 2.2 mV from the 1 fF imbalance that its
+schematic stated before it was drawn, and the DC error fell by about one LSB
+with it. The ref_settling figure is the worst
 vref error before D8 to D11 against vref's value in reset. The model searches
 the history of three conversions and the measured input that leave vref
 furthest from it before each decision, and the bench converts those histories
@@ -68,40 +69,41 @@ spectrum, DNL and INL, the rate sweep, the sine agreement, the transistor
 sine records, the sampling instant, the wire-load basis, the crossings, the
 mismatch figures, the block figures and the layout.
 
-The CI run of 00298f9 took 28.8 minutes of wall time and 169.3 CPU-minutes on
-8 cores (read by /usr/bin/time around `.ci/run`), with at most 13.77 GB in use
-(`free -m` sampled every 5 s) and 3.19 GB in the largest process. Layout runs
-in Magic of other worktrees shared the machine during that run, with no
-ngspice run beside it. The wall time and memory meet the budget of 30 minutes
-and 16 GB, and the CPU time misses its 150 CPU-minutes, so the budget stays in
-signoff/pending as ci:budget (the design note on the CI budget gives every run
-and every cut). The run of 41ad982 took 30.6 minutes and 182.8 CPU-minutes
-with three jobs at once in each conversion bench, and that of 4d5d962, before
-this work, 29.3 minutes and 163.7 CPU-minutes. Table 2 gives the time of the
-benches at tt in the run of 00298f9. The command benches print their own CPU
-time. For the deck benches it is the wall time of each run, from the file
-times of its run folder, with one ngspice thread a run.
+The CI run of 75cf5cb took 27.0 minutes of wall time and 160.6 CPU-minutes on
+8 cores (read by /usr/bin/time around `.ci/run`), with at most 13.63 GB in use
+(`free -m` sampled every 5 s) and 3.19 GB in the largest process. The wall
+time and memory meet the budget of 30 minutes and 16 GB, and the CPU time
+misses its 150 CPU-minutes, so the budget stays in signoff/pending as
+ci:budget (the design note on the CI budget gives every run and every cut).
+The run of 00298f9, with the first drawing of the array and the schematic
+comparator, took 28.8 minutes and 169.3 CPU-minutes, and that of 41ad982,
+with three jobs at once in each conversion bench, 30.6 minutes and 182.8
+CPU-minutes. Table 2 gives the time of the benches at tt in the run of
+75cf5cb. The command benches print their own CPU time. For the deck benches
+it is the wall time of each run, from the file times of its run folder, with
+one ngspice thread a run.
 
 | Bench | Time at tt | Read from |
 |---|---|---|
-| conversion, transistor-logic job (one conversion) | 867 s | CPU, printed |
-| conversion, two co-simulated DC jobs (18 conversions) | 811 s | CPU, printed |
-| conversion, sine job (eight conversions, co-simulated) | 369 s | CPU, printed |
-| model block runs, in each of conversion, ref_settling and sndr | about 105 s | CPU, printed |
-| ref_settling job (seven conversions, co-simulated) | 326 s | CPU, printed |
-| bootstrap_track | 107 s | wall, run folder |
-| powerup | 67 s | wall, run folder |
-| cdac_settle, top_reset | 46 to 47 s each | wall, run folder |
+| conversion, transistor-logic job (one conversion) | 898 s | CPU, printed |
+| conversion, two co-simulated DC jobs (18 conversions) | 729 s | CPU, printed |
+| conversion, sine job (eight conversions, co-simulated) | 328 s | CPU, printed |
+| model block runs, in each of conversion, ref_settling and sndr | about 115 s | CPU, printed |
+| ref_settling job (seven conversions, co-simulated) | 242 s | CPU, printed |
+| bootstrap_track | 115 s | wall, run folder |
+| powerup | 55 s | wall, run folder |
+| cdac_settle, top_reset | 45 s each | wall, run folder |
 | comp_offset | 2 to 3 s a sample, 30 samples | wall, run folder |
-| refbuf_kick, comp_noise | 9 to 22 s each | wall, run folder |
+| refbuf_kick, comp_noise | 11 to 24 s each | wall, run folder |
 | bias_startup, refbuf_loop | under 5 s each | wall, run folder |
-| flow (OpenROAD, two threads, slow and fast timing) | 120 s | wall, run folder |
+| flow (OpenROAD, two threads, slow and fast timing) | 108 s | wall, run folder |
 
-One co-simulated conversion took about 45 CPU-seconds in the CI run of
-00298f9 (50 in that of 41ad982), and 35 CPU-seconds in a run of the same kind
-of job at tt with fewer runs beside it (build/run_main_conv2, job ends, 142 s for four conversions).
-The CI run of d398c37 took 714 CPU-seconds for 18 co-simulated conversions at
-tt, 40 s each, with the 0.5 ns step limit.
+One co-simulated conversion took about 41 CPU-seconds in the CI run of 75cf5cb
+(45 in that of 00298f9 and 50 in that of 41ad982), and 35 CPU-seconds in a run
+of the same kind of job at tt with fewer runs beside it (build/run_main_conv2,
+job ends, 142 s for four conversions). The CI run of d398c37 took 714
+CPU-seconds for 18 co-simulated conversions at tt, 40 s each, with the 0.5 ns
+step limit.
 
 ## 2. Use
 

@@ -8,7 +8,7 @@ With the extraction of the drawn bootstrap driver in all three places (xbootp, x
 
 The waveforms of top_reset at slow show the mechanism. phi_s and phi_top rise together at the start of tracking. Each driver first lifts its gate line to about vdd, and its boost follows some nanoseconds later. The input drivers' switches conduct at once, because their sources sit near the input, and the bottom plates jump with the full-scale input. The reset switch's source sits at vref (0.9 V), so with its gate at about 1.55 V it barely conducts until its boost arrives, and the top plate follows the bottom plates up to about vref + 0.72 V for some nanoseconds.
 
-The peak therefore depends on how the reset driver's boost is timed against the input drivers' gates. The drawn driver is slower than the schematic one, because of its wiring (cbot 141 fF and ctop 89 fF of extracted capacitance). Table 1 gives top_reset at slow with each driver taken from the extraction or the schematic without wire loads. Each is a run of the saved deck of the CI run of 5754a8a, with the subcircuit of one or two drivers swapped.
+The peak therefore depends on how the reset driver's boost is timed against the input drivers' gates. The drawn driver is slower than the schematic one, because of its wiring (cbot 141 fF and ctop 89 fF of extracted capacitance). Table 1 gives top_reset at slow with each driver taken from the extraction or the schematic without wire loads. The first row is `signoff sim` of top_reset with the bootstrap's extraction left out of the configuration, the second the CI run of 5754a8a, and the last two that run's saved deck with the subcircuit of one or two drivers swapped for the schematic's.
 
 | Input drivers | Reset driver | Top plate peak (V) | Headroom (mV) |
 |---|---|---|---|
@@ -18,6 +18,8 @@ The peak therefore depends on how the reset driver's boost is timed against the 
 | schematic | extracted | 1.6951 | -75.1 |
 
 ## 3. Attempts
+
+Each attempt changed the drawing and the schematic alike and ran `signoff sim signoff/betsar.toml top_reset` at slow on a copy of the tree.
 
 1. CBOOST 28 x 28 um in place of 24 x 24 um, to restore the boost that the wiring takes: the boost rose by 30 mV at slow, and the headroom fell to -6.7 mV because the larger plate slows the rise of cbot.
 2. CBT 13 x 13 um in place of 15 x 15 um, so that cbot's load with its wiring is that of the schematic: headroom +0.4 mV at slow.

@@ -84,3 +84,11 @@ So a run takes 9% more CPU time with eight at once and 30% more with fourteen. T
 | 00298f9 | 28 min 48 s | 169.3 min | 13.77 GB | 3.19 GB |
 
 The run of 00298f9 gave the same figures and codes as that of 41ad982. Magic runs of other worktrees shared the machine during it, with no ngspice run beside it. The co-simulated jobs took 325 to 462 CPU-seconds against 375 to 552, and the conversion bench at tt took 1,311 s of wall time against 1,326 s, because the transistor-logic job sets it either way. The transistor-logic jobs did not gain (867 to 997 CPU-seconds against 886 to 982). The wall time now meets its 30 minutes, and the CPU time misses 150 CPU-minutes by 19.3. The transistor-logic jobs (2,759 CPU-seconds, about 1,000 of them the setup of Section 2) and the model's block runs, repeated in the conversion, ref_settling and sndr benches and the msb_unit fault at every corner (about 1,100 CPU-seconds), are the largest parts left.
+
+## 8. Drawn comparator and redrawn array
+
+| Commit | Wall time | CPU time | Peak memory in use | Largest process |
+|---|---|---|---|---|
+| 75cf5cb | 27 min 02 s | 160.6 min | 13.63 GB | 3.19 GB |
+
+The run of 75cf5cb adds the drawn comparator and its configuration, and the array redrawn with trunks that end at their last unit. Nothing else ran on the machine during it. The co-simulated jobs took 314 to 434 CPU-seconds and the transistor-logic jobs 831 to 961. The redrawn array carries less wiring (3.31 and 3.42 pF of bottom-plate wiring against 3.81 and 3.91 pF) and every job of the run was faster than in the run of 00298f9, but a run of the same decks on the first drawing with nothing beside it was not made, so the share of the drawing in the saving is not known. The CPU time misses 150 CPU-minutes by 10.6, and ci:budget stays in signoff/pending.

@@ -27,6 +27,19 @@ Each attempt changed the drawing and the schematic alike and ran `signoff sim si
 
 None of them is kept, because none of them leaves a margin, and each works on the speed of one driver against an identical one.
 
-## 4. State
+## 4. A later phi_s
 
-The drawn bootstrap driver stays out of the converter, and the converter simulates the schematic driver with its wire-load estimates. The repair is a sequence in which the top-plate reset switch is fully on before the bottom-plate switches close, for example phi_s rising after phi_top in place of with it. That changes the control logic and the phases of every block bench that drives the bootstrap cells, so it is left for the next change of the logic.
+The saved top_reset deck of the CI run of 5754a8a at slow (all three drivers drawn) was run again with only the rise of phi_s at the bench's source moved later, phi_top unchanged. Table 2 gives the result. The rerun with no delay gave -0.4 mV in place of the -2.3 mV of the CI run.
+
+| Rise of phi_s after phi_top | Headroom (mV) | Top-plate residue at sampling (LSB) |
+|---|---|---|
+| 0 | -0.4 | 0.039 |
+| 5 ns | +118.2 | 0.010 |
+| 10 ns | +100.4 | 0.021 |
+| 31 ns | -63.5 | 0.078 |
+
+A few nanoseconds let the reset driver's boost arrive before the bottom plates move. A whole half period is too long, because the reset gate then sits boosted above top plates that the inputs pull down, and the gate-drain voltage rises to 1.68 V. tt and fast were not run.
+
+## 5. State
+
+The drawn bootstrap driver stays out of the converter, and the converter simulates the schematic driver with its wire-load estimates. The repair is a sequence in which the top-plate reset switch is fully on before the bottom-plate switches close, with phi_s rising a few nanoseconds after phi_top at every corner. That delay must hold over the corners, and it changes the phases of every block bench that drives the bootstrap cells, so it is not made here.

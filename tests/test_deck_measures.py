@@ -25,7 +25,12 @@ VDD = 1.8
 # names of a block deck, takes that deck's .param and .csparam lines as they
 # are, and reads the deck's own .meas file.
 def deck_params(bench):
-    return re.findall(r"(?m)^\.(?:cs)?param\b.*$", (BENCHES / f"{bench}.sp").read_text())
+    """The deck's .param and .csparam lines, those of the bench files that it
+    includes (such as comp_offset.cir) too."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    for name in re.findall(r"(?m)^\.include\s+(\S+\.cir)\s*$", text):
+        text += (BENCHES / name).read_text()
+    return re.findall(r"(?m)^\.(?:cs)?param\b.*$", text)
 
 
 def simulate(folder, bench, circuit, analysis, measure=None, vdd=VDD):

@@ -49,12 +49,14 @@ logic: build/logic/sar_ctrl.spice build/logic/sar_ctrl.v
 
 # ---------------------------------------------------------------- layout
 # Magic draws each cell from its own script, which takes the GDS path from
-# CELL_GDS (CDAC_GDS, COMPARATOR_GDS); a Tcl error stops it before the GDS.
+# the cell's name in capitals with _GDS (CDAC_GDS, COMPARATOR_GDS), and its
+# settings and units from layout/common.tcl; a Tcl error stops it before the
+# GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELL    ?= cdac
 DRAWN   := cdac comparator
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
 	$(shell echo $* | tr a-z A-Z)_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	grep -q '^$*: wrote' build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }

@@ -6,27 +6,11 @@
 # CDAC_GDS names the GDS written (default build/layout/cdac.gds). The floor plan
 # for the layout figures goes beside it (cdac_plan.txt).
 
-crashbackups stop
-drc off
-locking disable
-snap internal
+source [file join [file dirname [info script]] common.tcl]
 
-if {[info exists ::env(CDAC_GDS)]} {
-    set gds_out $::env(CDAC_GDS)
-} else {
-    set gds_out build/layout/cdac.gds
-}
+set gds_out [gds_path cdac]
 
 # ---------------------------------------------------------------- drawing helpers
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-# Internal units of 5 nm; box values sets the box without printing it
-proc grid {value} {
-    return [expr {int(round($value * 200))}]
-}
-
 proc put {layer x1 y1 x2 y2} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer

@@ -5,27 +5,11 @@
 # Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 # COMPARATOR_GDS names the GDS written (default build/layout/comparator.gds).
 
-crashbackups stop
-drc off
-locking disable
-snap internal
+source [file join [file dirname [info script]] common.tcl]
 
-if {[info exists ::env(COMPARATOR_GDS)]} {
-    set gds_out $::env(COMPARATOR_GDS)
-} else {
-    set gds_out build/layout/comparator.gds
-}
+set gds_out [gds_path comparator]
 
 # ---------------------------------------------------------------- drawing helpers
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-# Internal units of 5 nm. box values sets the box without printing it
-proc grid {value} {
-    return [expr {int(round($value * 200))}]
-}
-
 proc put {layer x1 y1 x2 y2} {
     box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]

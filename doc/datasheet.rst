@@ -1130,8 +1130,10 @@ tighter tolerance.
 The CI run of commit 75cf5cb took 27.0 minutes of wall time and 160.6
 CPU-minutes on the 8 cores of this machine, read by /usr/bin/time around
 `.ci/run`, with at most 13.63 GB in use (sampled every 5 s) and 3.19 GB in
-the largest process. The budget is 30 minutes, 150 CPU-minutes and 16 GB, so
-the CPU budget is missed and stays in signoff/pending. Each conversion bench
+the largest process. The run of commit a1341bc gave the same figures in 32.4
+minutes and 191.5 CPU-minutes, every job taking 15 to 30% more CPU time on
+the same decks. The budget is 30 minutes, 150 CPU-minutes and 16 GB, so the
+budget is missed and stays in signoff/pending. Each conversion bench
 runs two jobs at a time. The transistor-logic job of each corner took 831 to
 961 CPU-seconds, the co-simulated conversions about 41 CPU-seconds each, and
 the model's block runs about 115 CPU-seconds for each command at each

@@ -69,12 +69,18 @@ spectrum, DNL and INL, the rate sweep, the sine agreement, the transistor
 sine records, the sampling instant, the wire-load basis, the crossings, the
 mismatch figures, the block figures and the layout.
 
-The CI run of 75cf5cb took 27.0 minutes of wall time and 160.6 CPU-minutes on
-8 cores (read by /usr/bin/time around `.ci/run`), with at most 13.63 GB in use
-(`free -m` sampled every 5 s) and 3.19 GB in the largest process. The wall
-time and memory meet the budget of 30 minutes and 16 GB, and the CPU time
-misses its 150 CPU-minutes, so the budget stays in signoff/pending as
-ci:budget (the design note on the CI budget gives every run and every cut).
+The last CI run, of a1341bc on a clean clone with a copy of the shared
+documents beside it (so that the lock check ran and passed), took 32.4
+minutes of wall time and 191.5 CPU-minutes on 8 cores (read by /usr/bin/time
+around `.ci/run`), with at most 13.63 GB in use (`free -m` sampled every 5 s)
+and 3.19 GB in the largest process. It gave every figure of the run of
+75cf5cb again, and differs from it only in how the offset benches and the
+Magic scripts share their common parts. The run of 75cf5cb took 27.0 minutes
+and 160.6 CPU-minutes. Every job of the later run took 15 to 30% more CPU
+time on the same decks, and the cause was not found. Both runs miss the CPU
+budget of 150 CPU-minutes and the later one the 30 minutes too, so the budget
+stays in signoff/pending as ci:budget (the design note on the CI budget gives
+every run and every cut).
 The run of 00298f9, with the first drawing of the array and the schematic
 comparator, took 28.8 minutes and 169.3 CPU-minutes, and that of 41ad982,
 with three jobs at once in each conversion bench, 30.6 minutes and 182.8

@@ -90,5 +90,8 @@ The run of 00298f9 gave the same figures and codes as that of 41ad982. Magic run
 | Commit | Wall time | CPU time | Peak memory in use | Largest process |
 |---|---|---|---|---|
 | 75cf5cb | 27 min 02 s | 160.6 min | 13.63 GB | 3.19 GB |
+| a1341bc | 32 min 22 s | 191.5 min | 13.63 GB | 3.19 GB |
 
 The run of 75cf5cb adds the drawn comparator and its configuration, and the array redrawn with trunks that end at their last unit. Nothing else ran on the machine during it. The co-simulated jobs took 314 to 434 CPU-seconds and the transistor-logic jobs 831 to 961. The redrawn array carries less wiring (3.31 and 3.42 pF of bottom-plate wiring against 3.81 and 3.91 pF) and every job of the run was faster than in the run of 00298f9, but a run of the same decks on the first drawing with nothing beside it was not made, so the share of the drawing in the saving is not known. The CPU time misses 150 CPU-minutes by 10.6, and ci:budget stays in signoff/pending.
+
+The run of a1341bc, with a copy of the shared documents beside the clone so that the lock check ran, gave the same figures as that of 75cf5cb. It differs only in how the offset benches and the Magic scripts share their common parts, and the extractions are the same. Nothing else ran on the machine. Every job took 15 to 30% more CPU time on the same decks (transistor-logic jobs 977 to 1,112 CPU-seconds against 831 to 961), so the run took 191.5 CPU-minutes and 32.4 minutes. As in Section 4, the cause of such a spread between runs of the same decks was not found.
